@@ -1,0 +1,129 @@
+"""Gates against the specification's limits: at the limit passes, just past fails, a single bad
+item among good ones fails, the worst value is the max of a '≤' row and the min of a '≥' row."""
+import math
+from types import SimpleNamespace
+
+import pytest
+
+from ufcimlatch import CheckError, gates
+from ufcimlatch.signoff import judge_delay
+from ufcimlatch.spec import Row, parse
+
+SPEC = parse()
+DELAY = SPEC.row("delay")
+AREA = SPEC.row("area")
+LIM_S = DELAY.limit_si  # read from the specification
+GE_ROW = Row("synthetic_ge", "synthetic ≥ row", ">=", 2.0, "mV", True)  # the other side of a limit
+
+
+def M(v, **c):
+    return gates.Measurement(v, c)
+
+
+def test_delay_at_limit_passes():
+    assert gates.judge(DELAY, [M(LIM_S)]).passed
+
+
+def test_delay_just_past_limit_fails():
+    assert not gates.judge(DELAY, [M(LIM_S * 1.0001)]).passed
+
+
+def test_area_at_limit_passes_and_just_past_fails():
+    assert AREA.holds(AREA.value)
+    assert not AREA.holds(AREA.value + 0.01)
+
+
+def test_ge_row_at_limit_passes_just_below_fails():
+    assert gates.judge(GE_ROW, [M(2e-3)]).passed
+    assert not gates.judge(GE_ROW, [M(2e-3 * 0.9999)]).passed
+
+
+@pytest.mark.parametrize("bad", [0, 1, 2])
+def test_single_failing_item_fails_le(bad):
+    vals = [LIM_S * 0.5, LIM_S * 0.7, LIM_S * 0.9]
+    vals[bad] = LIM_S * 1.001
+    v = gates.judge(DELAY, [M(x, i=i) for i, x in enumerate(vals)])
+    assert not v.passed and [m.conditions["i"] for m in v.failing] == [bad]
+
+
+@pytest.mark.parametrize("bad", [0, 1, 2])
+def test_single_failing_item_fails_ge(bad):
+    vals = [3e-3, 4e-3, 5e-3]
+    vals[bad] = 1.999e-3
+    v = gates.judge(GE_ROW, [M(x, i=i) for i, x in enumerate(vals)])
+    assert not v.passed and [m.conditions["i"] for m in v.failing] == [bad]
+
+
+@pytest.mark.parametrize("order", [(1e-9, 2e-9), (2e-9, 1e-9)])
+def test_worst_of_le_row_is_max_in_both_orders(order):
+    v = gates.judge(DELAY, [M(order[0]), M(order[1])])
+    assert v.worst == 2e-9
+
+
+@pytest.mark.parametrize("order", [(3e-3, 4e-3), (4e-3, 3e-3)])
+def test_worst_of_ge_row_is_min_in_both_orders(order):
+    v = gates.judge(GE_ROW, [M(order[0]), M(order[1])])
+    assert v.worst == 3e-3
+
+
+@pytest.mark.parametrize("bad", [None, math.nan])
+def test_missing_value_raises(bad):
+    with pytest.raises(CheckError):
+        gates.judge(DELAY, [M(1e-9), M(bad)])
+
+
+def test_no_values_raises():
+    with pytest.raises(CheckError):
+        gates.judge(DELAY, [])
+
+
+def test_sign_flags():
+    assert gates.judge_all_true("sign", [({}, 1), ({}, 1)])
+    assert not gates.judge_all_true("sign", [({}, 1), ({}, 0)])
+    assert not gates.judge_all_true("sign", [({}, 0), ({}, 1)])
+    with pytest.raises(CheckError):
+        gates.judge_all_true("sign", [({}, 1), ({}, None)])
+    with pytest.raises(CheckError):
+        gates.judge_all_true("sign", [])
+
+
+def _res(points, sign=1.0):
+    vals = []
+    for corner, temp, vid, d in points:
+        c = {"corner": corner, "temperature": temp, "vdd": 1.2, "vid": vid}
+        vals.append({"param": "t_delay", "conditions": c, "value": d, "unit": "s"})
+        vals.append({"param": "sign_ok", "conditions": c, "value": sign, "unit": ""})
+    return SimpleNamespace(values=vals, path="runner")
+
+
+def test_judge_delay_one_corner_fails_others_pass():
+    pts = [("tt", 27, 5e-3, 1e-9), ("tt", 27, -5e-3, 1.1e-9),
+           ("ss", -40, 5e-3, LIM_S * 1.001), ("ss", -40, -5e-3, 2e-9),
+           ("ff", 85, 5e-3, 0.8e-9), ("ff", 85, -5e-3, 0.9e-9)]
+    rows, checks = judge_delay(SPEC, "sky130A", _res(pts), "schematic")
+    verdict = {(r["corner"], r["temp"]): r["passed"] for r in rows}
+    assert verdict == {("tt", 27.0): True, ("ss", -40.0): False, ("ff", 85.0): True}
+    tt = next(r for r in rows if r["corner"] == "tt")
+    assert tt["value"] == 1.1e-9 and tt["worst_conditions"]["vid"] == -5e-3
+    assert checks[0]["passed"]
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_judge_delay_worst_sign_both_orders(order):
+    pts = [("tt", 27, 5e-3, 1.3e-9), ("tt", 27, -5e-3, 1.2e-9)]
+    if order:
+        pts.reverse()
+    rows, _ = judge_delay(SPEC, "sky130A", _res(pts), "schematic")
+    assert rows[0]["value"] == 1.3e-9
+
+
+def test_judge_delay_wrong_supply_raises():
+    r = _res([("tt", 27, 5e-3, 1e-9)])
+    r.values[0]["conditions"]["vdd"] = 1.8
+    with pytest.raises(CheckError):
+        judge_delay(SPEC, "sky130A", r, "schematic")
+
+
+def test_judge_delay_wrong_sign_fails_check():
+    _, checks = judge_delay(SPEC, "sky130A", _res([("tt", 27, 5e-3, 1e-9)], sign=0.0), "schematic")
+    assert not checks[0]["passed"]

@@ -1,0 +1,79 @@
+"""Decision delay from an independent bench: waveforms from comparator/bench/tb_delay_wave.spice,
+50 % crossings found with numpy. Used to hold the datasheet's delay figure against another method.
+"""
+from __future__ import annotations
+
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from . import REPO, CheckError
+from .kits import get as get_kit
+
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+
+
+def crossing(t: np.ndarray, v: np.ndarray, level: float, rising: bool, after: float = 0.0) -> float:
+    """First time after `after` at which v crosses `level` in the given sense (linear interpolation)."""
+    s = v - level
+    idx = np.nonzero((t[1:] > after) & ((s[:-1] < 0) & (s[1:] >= 0) if rising else (s[:-1] > 0) & (s[1:] <= 0)))[0]
+    if idx.size == 0:
+        raise CheckError(f"no {'rising' if rising else 'falling'} crossing of {level} V after {after} s")
+    i = idx[0]
+    return float(t[i] + (level - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i]))
+
+
+def run(workdir: Path, dut: Path, vid: float, kit: str = "sky130A", corner: str = "tt",
+        temp: float = 27.0, vdd: float = 1.2, vcm: float = 0.6, t_dr: float = 100e-12,
+        cload: float = 10e-15) -> dict:
+    """Delay (s) from clk 50 % to the 50 % crossing of the output that should rise, and which
+    output rose. Raises CheckError when the run fails or neither output decides."""
+    k = get_kit(kit, "comparator")
+    workdir.mkdir(parents=True, exist_ok=True)
+    out = workdir / "wave.txt"
+    if out.exists():
+        out.unlink()
+    deck = (REPO / "comparator" / "bench" / "tb_delay_wave.spice").read_text()
+    subs = {
+        "lib": str(k.root / "libs.tech" / "combined" / "sky130.lib.spice"), "corner": corner,
+        "dut": str(Path(dut).resolve()), "temp": f"{temp:g}", "vdd": f"{vdd:g}",
+        "trst0": f"{2e-9 + t_dr:.6g}", "trst1": f"{2.05e-9 + t_dr:.6g}",
+        "vinp": f"{vcm + vid / 2:.9g}", "vinn": f"{vcm - vid / 2:.9g}",
+        "cload": f"{cload:.6g}", "out": str(out),
+    }
+    for key, val in subs.items():
+        deck = deck.replace(f"@{key}@", val)
+    left = re.findall(r"@\w+@", deck)
+    if left:
+        raise CheckError(f"independent delay bench: unfilled placeholders {left}")
+    (workdir / "deck.spice").write_text(deck)
+    (workdir / ".spiceinit").write_text(SPICEINIT)
+    try:
+        p = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=workdir, capture_output=True,
+                           text=True, timeout=600)
+    except FileNotFoundError as e:
+        raise CheckError("ngspice is not installed") from e
+    except subprocess.TimeoutExpired as e:
+        raise CheckError("independent delay bench timed out") from e
+    (workdir / "ngspice.log").write_text(p.stdout + p.stderr)
+    if p.returncode != 0 or not out.is_file():
+        raise CheckError(f"independent delay bench failed (exit {p.returncode}); see {workdir}/ngspice.log")
+    data = np.loadtxt(out, skiprows=1)
+    if data.ndim != 2 or data.shape[1] != 4 or data.shape[0] < 100:
+        raise CheckError(f"unparsed waveform file {out}")
+    t, clk, outp, outn = data.T
+    half = vdd / 2
+    t0 = crossing(t, clk, half, rising=True)
+    res = {}
+    for name, v in (("outp", outp), ("outn", outn)):
+        try:
+            res[name] = crossing(t, v, half, rising=True, after=t0)
+        except CheckError:
+            res[name] = None
+    rose = [n for n in ("outp", "outn") if res[n] is not None]
+    if not rose:
+        raise CheckError("independent delay bench: neither output decided")
+    first = min(rose, key=lambda n: res[n])
+    return {"delay": res[first] - t0, "rose": first, "both_rose": len(rose) == 2}

@@ -1,0 +1,35 @@
+# ufcimlatch: the field's verbs. KIT selects the process kit (sky130A; SG13G2 is not built yet).
+PY ?= python3
+KIT ?= sky130A
+OUT ?= build
+export PDK_ROOT ?= /opt/pdk
+
+.PHONY: datasheet sim signoff layout drc lvs pex lef netlist test unmet clean
+
+# Main job: characterise the comparator and print its datasheet table.
+datasheet sim:
+	$(PY) -m ufcimlatch characterise --kit $(KIT) --out $(OUT)/characterise/$(KIT)
+
+# Everything a block passes: benches, layout, DRC, LVS, extraction, extracted re-run, LEF, area.
+signoff:
+	$(PY) -m ufcimlatch signoff --kit $(KIT) --out $(OUT)/signoff/$(KIT)
+
+layout drc lvs pex lef:
+	$(PY) -m ufcimlatch step $@ --kit $(KIT) --out $(OUT)/steps/$(KIT)
+
+netlist:
+	$(PY) -m ufcimlatch step netlist --kit $(KIT) --out $(OUT)/steps/$(KIT)
+
+# Tests: the sign-off runs inside them; the unmet list is printed whatever their outcome.
+test:
+	mkdir -p $(OUT)
+	$(PY) -m pytest -q -p no:cacheprovider --junitxml=$(OUT)/test-report.xml tests; \
+	  t=$$?; $(PY) -m ufcimlatch unmet; u=$$?; \
+	  echo "make test: pytest exit $$t, unmet list exit $$u"; \
+	  if [ $$t -ne 0 ] || [ $$u -ne 0 ]; then exit 1; fi
+
+unmet:
+	$(PY) -m ufcimlatch unmet
+
+clean:
+	rm -rf $(OUT)

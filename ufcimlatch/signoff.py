@@ -15,7 +15,7 @@ from collections import defaultdict
 from pathlib import Path
 
 from . import REPO, CheckError, gates, kits, reports
-from .spec import Spec, parse
+from .spec import UNITS, Spec, parse
 
 BLOCK = "comparator"
 BLOCK_DIR = REPO / BLOCK
@@ -76,7 +76,11 @@ def judge_delay(spec: Spec, kit: str, res, view: str) -> tuple[list[dict], list[
                 raise CheckError(f"delay value without condition {key}: {c}")
         if abs(float(c["vdd"]) - supply) > 1e-9:
             raise CheckError(f"delay measured at vdd {c['vdd']} V, not the specification's {supply} V")
-        groups[(str(c["corner"]), float(c["temperature"]))].append(gates.Measurement(v["value"], c))
+        unit = v.get("unit") or "s"
+        if unit not in UNITS:
+            raise CheckError(f"delay value in unknown unit {unit!r}")
+        si = None if v["value"] is None else v["value"] * UNITS[unit]
+        groups[(str(c["corner"]), float(c["temperature"]))].append(gates.Measurement(si, c))
     rows = []
     for (corner, temp), ms in sorted(groups.items()):
         vd = gates.judge(row, ms)

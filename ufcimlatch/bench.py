@@ -183,7 +183,47 @@ def _load_datasheet(datasheet: Path) -> tuple[dict, Path]:
     if not isinstance(ds, dict) or "parameters" not in ds or "paths" not in ds:
         raise BenchError(f"datasheet {datasheet} lacks 'paths' or 'parameters'")
     root = (datasheet.parent / ds["paths"].get("root", ".")).resolve()
+    check_pins(ds, root)
     return ds, root
+
+
+def symbol_pins(sym: Path) -> list[str]:
+    """Pin names of an xschem symbol, in the order its pin boxes are written."""
+    if not sym.is_file():
+        raise BenchError(f"DUT symbol not found: {sym}")
+    return re.findall(r"^B 5 .*?\{name=(\S+?)[ }]", sym.read_text(), flags=re.M)
+
+
+def check_pins(ds: dict, root: Path) -> None:
+    """The datasheet's pins must be the symbol's pins, in the order every view keeps."""
+    if "name" not in ds or not isinstance(ds.get("pins"), dict):
+        raise BenchError("datasheet lacks 'name' or 'pins'")
+    sym = root / ds["paths"].get("schematic", "xschem") / f"{ds['name']}.sym"
+    sym_pins = symbol_pins(sym)
+    ds_pins = list(ds["pins"])
+    if ds["name"] == DUT_NAME and tuple(sym_pins) != PIN_ORDER:
+        raise BenchError(f"symbol {sym} pins {sym_pins} are not the block's pin order {list(PIN_ORDER)}")
+    missing = [p for p in sym_pins if p not in ds_pins]
+    extra = [p for p in ds_pins if p not in sym_pins]
+    if missing or extra:
+        raise BenchError(f"datasheet pins differ from symbol {sym.name}: missing {missing}, unknown {extra}")
+
+
+# Tools whose parameters the sign-off judges from the layout flow (LEF), not from a bench.
+LAYOUT_TOOLS = ("magic_area",)
+
+
+def _bench_params(ds: dict) -> dict[str, dict]:
+    """The datasheet's parameters that a simulation bench measures (tool ngspice)."""
+    out = {}
+    for pname, param in ds["parameters"].items():
+        tool = param.get("tool")
+        if tool in LAYOUT_TOOLS or (isinstance(tool, dict) and set(tool) <= set(LAYOUT_TOOLS)):
+            continue
+        out[pname] = param
+    if not out:
+        raise BenchError("the datasheet has no bench (ngspice) parameter")
+    return out
 
 
 def _tool_config(param: dict) -> dict:
@@ -541,7 +581,9 @@ def run_cace(datasheet: Path, workdir: Path, jobs: int) -> BenchResult:
     shutil.copytree(root, copy, ignore=shutil.ignore_patterns("runs", "build", "__pycache__"))
     ds_copy = copy / datasheet.relative_to(root)
     env = _tool_env(run_root)
-    cmd = ["cace", str(ds_copy), "-j", str(max(1, int(jobs))), "--no-progress-bar"]
+    bench_params = _bench_params(ds)
+    cmd = ["cace", str(ds_copy), "-j", str(max(1, int(jobs))), "--no-progress-bar",
+           "-s", "schematic", "-p", *bench_params]
     proc = _run(cmd, run_root, env, CACE_TIMEOUT_S, "CACE", log_stem="cace")
     if proc.returncode not in (0, 2):
         raise BenchError(f"CACE exited {proc.returncode} (1 error, 3 unknown, 4 cancelled); "
@@ -555,7 +597,7 @@ def run_cace(datasheet: Path, workdir: Path, jobs: int) -> BenchResult:
     notes: list[str] = [f"CACE exit code {proc.returncode}"]
     spec = _spec_of(ds)
     values: list[dict[str, Any]] = []
-    for pname, param in ds["parameters"].items():
+    for pname, param in bench_params.items():
         cfg = _tool_config(param)
         variables = cfg.get("variables") or []
         stem = Path(cfg["template"]).stem
@@ -672,7 +714,7 @@ def run_runner(datasheet: Path, workdir: Path, jobs: int, dut_netlist: Path | No
     # plan: one simulation per (template, N, condition set)
     sims: dict[tuple, dict] = {}
     plan: list[tuple[str, dict, tuple, list[str | None]]] = []
-    for pname, param in ds["parameters"].items():
+    for pname, param in _bench_params(ds).items():
         cfg = _tool_config(param)
         template = cfg.get("template")
         if not template or not str(template).endswith(".sch"):

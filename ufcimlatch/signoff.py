@@ -138,6 +138,7 @@ def signoff(kit: str, out: Path, path: str = "cace", jobs: int | None = None) ->
         ext = step("extract", lambda: layout_flow.extract(lay))
         if ext is not None:
             lvs_spice, pex_spice = ext
+            R["lvs_netlist"] = str(lvs_spice)
 
             def lvs():
                 rpt = layout_flow.lvs(lvs_spice, SCHEMATIC_NETLIST, lay / "lvs")

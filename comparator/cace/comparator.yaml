@@ -177,3 +177,14 @@ parameters:
       vdd:
         unit: V
         enumerate: [1.2]
+
+  area:
+    display: Layout area
+    description: Bounding-box area of the layout. The sign-off reads it from the LEF that Magic writes (ufcimlatch.signoff); CACE's magic_area is not run on a schematic characterisation.
+    spec:
+      area:
+        display: Layout area
+        unit: µm²
+        maximum:
+          value: 800
+    tool: magic_area

@@ -135,6 +135,13 @@ def signoff(kit: str, out: Path, path: str = "cace", jobs: int | None = None) ->
                                 "detail": f"drc(full) total {rep.total}"
                                 + (f": {rep.rules[:5]}" if rep.rules else "")})
         step("drc", drc)
+
+        def drc_gds():
+            rep = reports.parse_drc(layout_flow.drc_gds(lay), BLOCK)
+            R["checks"].append({"check": "drc gds", "kit": kit, "passed": rep.clean,
+                                "detail": f"drc(full) on the GDS read back, total {rep.total}"
+                                + (f": {rep.rules[:5]}" if rep.rules else "")})
+        step("drc gds", drc_gds)
         ext = step("extract", lambda: layout_flow.extract(lay))
         if ext is not None:
             lvs_spice, pex_spice = ext

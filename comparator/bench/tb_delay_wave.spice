@@ -1,7 +1,7 @@
 * Independent delay bench for the comparator (hand-written; not netlisted from xschem).
 * It writes waveforms with wrdata; Python (ufcimlatch.delaycheck) finds the 50 % crossings
 * with numpy, so neither the bench nor the measurement is shared with the CACE datasheet bench.
-* Placeholders in @name@ form are filled by ufcimlatch.delaycheck.
+* Placeholders (a word between two at-signs) are filled by ufcimlatch.delaycheck.
 .lib @lib@ @corner@
 .include @dut@
 .option temp=@temp@

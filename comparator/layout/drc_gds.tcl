@@ -1,0 +1,69 @@
+# drc_gds.tcl -- Magic full DRC of cell `comparator` read back from its GDS.
+#
+# Run:
+#   UFC_OUT=build/layout magic -dnull -noconsole \
+#       -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \
+#       comparator/layout/drc_gds.tcl
+# Reads $UFC_OUT/comparator.gds into a fresh Magic (no .mag files), checks a
+# flattened copy with style drc(full) and writes $UFC_OUT/comparator.gds.drc.rpt
+# in the format of drc.tcl.  This checks the contact cuts as written to GDS,
+# which the .mag-based check does not see:
+#   ufcimlatch magic drc report
+#   cell comparator
+#   style drc(full)
+#   rule <count> <rule text>      (one line per distinct rule, may be none)
+#   total <N>                     (drc list count total)
+#   end
+
+if {![info exists env(UFC_OUT)]} {
+    puts stderr "drc_gds.tcl: set UFC_OUT to the output folder"
+    quit -noprompt
+}
+set OUT [file normalize $env(UFC_OUT)]
+cd $OUT
+if {![file exists [file join $OUT comparator.gds]]} {
+    puts stderr "drc_gds.tcl: $OUT/comparator.gds not found"
+    quit -noprompt
+}
+# work in a sub-folder so that no .mag file of the output folder is read
+file mkdir [file join $OUT gdsdrc]
+cd [file join $OUT gdsdrc]
+gds read [file join $OUT comparator.gds]
+load comparator
+select top cell
+flatten comparator_gdsflat
+load comparator_gdsflat
+select top cell
+
+drc style drc(full)
+drc on
+drc check
+drc catchup
+set total [drc list count total]
+if {$total eq ""} { set total 0 }
+
+# per-rule error counts (number of error areas listed for each rule text)
+set rules [dict create]
+set why [drc listall why]
+foreach {text boxes} $why {
+    set text [string map {"\n" " "} $text]
+    if {[dict exists $rules $text]} {
+        dict set rules $text [expr {[dict get $rules $text] + [llength $boxes]}]
+    } else {
+        dict set rules $text [llength $boxes]
+    }
+}
+
+set rpt [file join $OUT comparator.gds.drc.rpt]
+set fh [open $rpt w]
+puts $fh "ufcimlatch magic drc report"
+puts $fh "cell comparator"
+puts $fh "style drc(full)"
+foreach text [lsort [dict keys $rules]] {
+    puts $fh "rule [dict get $rules $text] $text"
+}
+puts $fh "total $total"
+puts $fh "end"
+close $fh
+puts "drc_gds.tcl: total $total, report $rpt"
+quit -noprompt

@@ -113,7 +113,7 @@ exports it). It has `** sch_path: xschem/comparator.sch` in place of the absolut
 
 `cace comparator/cace/comparator.yaml -j 4` run directly took 10.8 s and exited 0. One ngspice run of this bench takes about 7 s on one thread.
 
-The schematic comes out 18 % slower than `comparator_ref.spice` (1.40997 ns against 1.19441 ns),
+The schematic comes out 18 % slower than `comparator_ref.spice` (a hand-written device table without junction areas, since removed) (1.40997 ns against 1.19441 ns),
 although the device list is the same: same names, nets, L, W, nf and m.
 The difference comes from the source/drain parameters that the kit symbols write
 (`ad as pd ps` from `0.29 µm × W/nf`, and `nrd nrs = 0.29/W`); `comparator_ref.spice` has none.

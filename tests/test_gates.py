@@ -127,3 +127,21 @@ def test_judge_delay_wrong_supply_raises():
 def test_judge_delay_wrong_sign_fails_check():
     _, checks = judge_delay(SPEC, "sky130A", _res([("tt", 27, 5e-3, 1e-9)], sign=0.0), "schematic")
     assert not checks[0]["passed"]
+
+
+@pytest.mark.parametrize("rel", [0.05, 0.02])
+def test_agreement_inside_and_just_past_on_both_sides(rel):
+    a = 1.4e-9
+    assert gates.agree(a, a * (1 + rel), rel) and gates.agree(a, a * (1 - rel), rel)
+    assert not gates.agree(a, a * (1 + rel * 1.001), rel)
+    assert not gates.agree(a, a * (1 - rel * 1.001), rel)
+
+
+def test_agreement_catches_a_factor_of_two_both_ways():
+    assert not gates.agree(1.4e-9, 2.8e-9, 0.05) and not gates.agree(2.8e-9, 1.4e-9, 0.05)
+
+
+@pytest.mark.parametrize("bad", [(None, 1.0), (1.0, math.nan), (0.0, 0.0)])
+def test_agreement_without_values_raises(bad):
+    with pytest.raises(CheckError):
+        gates.agree(*bad, 0.05)

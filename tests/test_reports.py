@@ -16,12 +16,17 @@ def test_drc_clean_report_is_clean():
     assert r.clean and r.total == 0
 
 
+def test_drc_just_past_limit_one_error_is_not_clean():
+    r = reports.parse_drc(DRC / "just_past.rpt", "comparator")
+    assert not r.clean and r.total == 1
+
+
 def test_drc_one_error_is_not_clean():
     r = reports.parse_drc(DRC / "one_error.rpt", "comparator")
     assert not r.clean and r.total == 2
 
 
-@pytest.mark.parametrize("case", ["truncated", "garbled", "wrong_style", "wrong_cell", "zero_with_rule",
+@pytest.mark.parametrize("case", ["truncated", "garbled", "undecided", "wrong_style", "wrong_cell", "zero_with_rule",
                                   "no_total", "empty", "crash", "missing"])
 def test_drc_bad_report_raises(case):
     with pytest.raises(CheckError):

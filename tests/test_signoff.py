@@ -81,3 +81,21 @@ def test_cace_path_ran_and_is_reported(signoff_sky130):
     assert bp["schematic"] == "cace", f"CACE did not run the datasheet: {bp.get('fallback_reason')}"
     assert bp["extracted"] == "runner"
     assert "bench path: schematic=cace" in table(signoff_sky130)
+
+
+def test_committed_lef_is_the_layouts(signoff_sky130):
+    # the hand-over LEF in comparator/layout is the one this layout writes, unchanged
+    from conftest import REPO
+    fresh = (SIGNOFF_OUT / "layout" / "comparator.lef").read_text()
+    assert (REPO / "comparator" / "layout" / "comparator.lef").read_text() == fresh
+
+
+def test_lef_has_every_pin_with_its_direction(signoff_sky130):
+    import re
+    from ufcimlatch.bench import PIN_ORDER
+    text = (SIGNOFF_OUT / "layout" / "comparator.lef").read_text()
+    pins = dict(re.findall(r"^\s*PIN (\S+)\s*\n\s*DIRECTION (\S+) ;", text, flags=re.M))
+    assert list(pins) == list(PIN_ORDER)
+    want = {"inp": "INPUT", "inn": "INPUT", "clk": "INPUT", "rstn": "INPUT", "outp": "OUTPUT",
+            "outn": "OUTPUT", "vdd": "INOUT", "vlat": "INOUT", "vss": "INOUT"}
+    assert pins == want

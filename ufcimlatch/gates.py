@@ -62,3 +62,13 @@ def judge_all_true(name: str, flags: list[tuple[dict, float]]) -> bool:
         if f is None or (isinstance(f, float) and math.isnan(f)):
             raise CheckError(f"{name}: no value at {cond}")
     return all(f == 1 for _, f in flags)
+
+
+def agree(reported: float, independent: float, rel: float) -> bool:
+    """A reported figure agrees with an independent one when |a - b| <= rel * |a| (limit included)."""
+    for v in (reported, independent):
+        if v is None or not isinstance(v, (int, float)) or math.isnan(v):
+            raise CheckError("agreement check without a value")
+    if reported == 0:
+        raise CheckError("agreement check against a reported zero is undecided")
+    return abs(reported - independent) <= rel * abs(reported) * (1 + 1e-12)

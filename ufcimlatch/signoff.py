@@ -11,6 +11,7 @@ import os
 import subprocess
 import time
 import traceback
+from concurrent.futures import ThreadPoolExecutor
 from collections import defaultdict
 from pathlib import Path
 
@@ -23,6 +24,10 @@ DATASHEET = BLOCK_DIR / "cace" / "comparator.yaml"
 SCHEMATIC_NETLIST = BLOCK_DIR / "netlist" / "comparator.spice"
 DELAY_PARAM = "t_delay"
 SIGN_PARAM = "sign_ok"
+# Agreement of a reported figure with its independent check: tight enough to catch a factor
+# of 2, a swapped edge (the other output's delay) or min for max.
+DELAY_AGREE = 0.05
+AREA_AGREE = 0.02
 
 
 def jobs_default() -> int:
@@ -129,19 +134,12 @@ def signoff(kit: str, out: Path, path: str = "cace", jobs: int | None = None) ->
     lay = out / "layout"
     gds = step("layout", lambda: layout_flow.draw(lay))
     if gds is not None:
-        def drc():
-            rep = reports.parse_drc(layout_flow.drc(lay), BLOCK)
-            R["checks"].append({"check": "drc", "kit": kit, "passed": rep.clean,
-                                "detail": f"drc(full) total {rep.total}"
-                                + (f": {rep.rules[:5]}" if rep.rules else "")})
-        step("drc", drc)
-
-        def drc_gds():
-            rep = reports.parse_drc(layout_flow.drc_gds(lay), BLOCK)
-            R["checks"].append({"check": "drc gds", "kit": kit, "passed": rep.clean,
-                                "detail": f"drc(full) on the GDS read back, total {rep.total}"
-                                + (f": {rep.rules[:5]}" if rep.rules else "")})
-        step("drc gds", drc_gds)
+        def drc(name, run, what):
+            rep = reports.parse_drc(run(lay), BLOCK)
+            R["checks"].append({"check": name, "kit": kit, "passed": rep.clean,
+                                "detail": f"{what} total {rep.total}" + (f": {rep.rules[:5]}" if rep.rules else "")})
+        step("drc", lambda: drc("drc", layout_flow.drc, "drc(full)"))
+        step("drc gds", lambda: drc("drc gds", layout_flow.drc_gds, "drc(full) on the GDS read back,"))
         ext = step("extract", lambda: layout_flow.extract(lay))
         if ext is not None:
             lvs_spice, pex_spice = ext
@@ -174,7 +172,7 @@ def signoff(kit: str, out: Path, path: str = "cace", jobs: int | None = None) ->
                               "value": a, "unit": "µm²", "passed": row.holds(a), "limit": f"≤ {row.value:g} µm²",
                               "worst_conditions": {"w": w, "h": h}, "n": 1, "path": "lef"})
             gw, gh = reports.gds_bbox_um(gds, BLOCK)
-            ok = abs(gw * gh - a) <= 0.02 * a
+            ok = gates.agree(a, gw * gh, AREA_AGREE)
             R["checks"].append({"check": "area independent", "kit": kit, "passed": ok,
                                 "detail": f"LEF {w:.3f}x{h:.3f} = {a:.2f} µm²; GDS bbox {gw:.3f}x{gh:.3f} = {gw * gh:.2f} µm²"})
         step("lef and area", area)
@@ -191,21 +189,26 @@ def signoff(kit: str, out: Path, path: str = "cace", jobs: int | None = None) ->
                 raise CheckError(f"no {view} delay figure to compare")
             ref = sch_rows[view]
             wc = ref["worst_conditions"]
-            got = []
-            for vid in (5e-3, -5e-3):
-                d = delaycheck.run(out / "independent" / f"{view}_{'p' if vid > 0 else 'n'}", net, vid,
-                                   kit, ref["corner"], ref["temp"], float(wc["vdd"]),
-                                   float(wc.get("vcm", 0.6)), float(wc.get("t_dR", 100e-12)),
-                                   float(wc.get("cload", 10e-15)))
+            try:  # the datasheet bench's own conditions, none assumed
+                cond = (kit, ref["corner"], ref["temp"], float(wc["vdd"]), float(wc["vcm"]),
+                        float(wc["t_dR"]), float(wc["cload"]))
+                vin = abs(float(wc["vid"]))
+            except KeyError as e:
+                raise CheckError(f"datasheet bench result lacks condition {e}") from e
+
+            def one(vid):
+                d = delaycheck.run(out / "independent" / f"{view}_{'p' if vid > 0 else 'n'}", net, vid, *cond)
                 want = "outp" if vid > 0 else "outn"
                 if d["rose"] != want or d["both_rose"]:
                     raise CheckError(f"independent bench: for vid {vid} {d['rose']} rose (both: {d['both_rose']})")
-                got.append(d["delay"])
-            worst = max(got)
-            ok = abs(worst - ref["value"]) <= 0.05 * ref["value"]
+                return d["delay"]
+            with ThreadPoolExecutor(max_workers=min(2, jobs or jobs_default())) as ex:
+                got = list(ex.map(one, (vin, -vin)))
+            worst = gates.worst(spec.row("delay"), [gates.Measurement(g) for g in got]).value
+            ok = gates.agree(ref["value"], worst, DELAY_AGREE)
             R["checks"].append({"check": f"delay independent {view}", "kit": kit, "passed": ok,
                                 "detail": f"datasheet bench {ref['value'] * 1e9:.4f} ns, independent bench "
-                                          f"{worst * 1e9:.4f} ns (tolerance 5 %)"})
+                                          f"{worst * 1e9:.4f} ns (tolerance {DELAY_AGREE:.0%})"})
     step("independent delay", independent)
 
     (out / "results.json").write_text(json.dumps(R, indent=1, default=str))

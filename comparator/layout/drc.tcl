@@ -18,6 +18,7 @@ if {![info exists env(UFC_OUT)]} {
     quit -noprompt
 }
 set OUT [file normalize $env(UFC_OUT)]
+source [file join [file dirname [file normalize [info script]]] drc_report.tcl]
 cd $OUT
 if {![file exists [file join $OUT comparator.mag]]} {
     puts stderr "drc.tcl: $OUT/comparator.mag not found"
@@ -30,35 +31,7 @@ flatten comparator_drcflat
 load comparator_drcflat
 select top cell
 
-drc style drc(full)
-drc on
-drc check
-drc catchup
-set total [drc list count total]
-if {$total eq ""} { set total 0 }
-
-# per-rule error counts (number of error areas listed for each rule text)
-set rules [dict create]
-set why [drc listall why]
-foreach {text boxes} $why {
-    set text [string map {"\n" " "} $text]
-    if {[dict exists $rules $text]} {
-        dict set rules $text [expr {[dict get $rules $text] + [llength $boxes]}]
-    } else {
-        dict set rules $text [llength $boxes]
-    }
-}
-
+set total [ufc_drc_report [file join $OUT comparator.drc.rpt] comparator]
 set rpt [file join $OUT comparator.drc.rpt]
-set fh [open $rpt w]
-puts $fh "ufcimlatch magic drc report"
-puts $fh "cell comparator"
-puts $fh "style drc(full)"
-foreach text [lsort [dict keys $rules]] {
-    puts $fh "rule [dict get $rules $text] $text"
-}
-puts $fh "total $total"
-puts $fh "end"
-close $fh
 puts "drc.tcl: total $total, report $rpt"
 quit -noprompt

@@ -63,3 +63,17 @@ def test_dut_that_crashes_ngspice_is_a_clear_error(tmp_path):
 def test_committed_netlist_is_the_schematics_export(tmp_path):
     out = bench.export_netlist(REPO / "comparator/xschem/comparator.sch", tmp_path / "comparator.spice")
     assert out.read_text() == (REPO / "comparator/netlist/comparator.spice").read_text()
+
+
+VARS = [None, "t_delay", "sign_ok", None, None]
+
+
+def test_bench_data_file_read():
+    got = bench._read_data_file(REPO / "tests/cases/bench/good.data", VARS)
+    assert got == {"t_delay": [1.40997e-09], "sign_ok": [1.0]}
+
+
+@pytest.mark.parametrize("case", ["empty", "truncated", "nan", "garbled", "extra_column", "missing"])
+def test_bench_data_file_bad_raises(case):
+    with pytest.raises(bench.BenchError):
+        bench._read_data_file(REPO / f"tests/cases/bench/{case}.data", VARS)

@@ -44,3 +44,21 @@ names when one is missing.
   and the record of which specification items are built and by which test (`coverage.yaml`).
 - `tests/`: tests; `tests/cases/` inputs written here, `tests/fixtures/` files from elsewhere,
   `tests/faults/` planted faults (patches applied to copies).
+
+## Measured so far (SKY130 comparator, first-cut sizing)
+
+From `make test` at commit 798b388 (its sign-off step is `python -m ufcimlatch signoff --kit
+sky130A`; no Monte Carlo, so no seed), tt, 27 °C, vdd = vlat = 1.2 V, input common mode 0.6 V,
+±5 mV input, reset delay t_dR 100 ps, 10 fF on each output:
+
+| row | view | figure | limit (specification) | path |
+|---|---|---|---|---|
+| decision delay at 5 mV input | schematic | 1.410 ns | ≤ 3 ns | CACE |
+| decision delay at 5 mV input | extracted (parasitic C) | 1.864 ns | ≤ 3 ns | runner |
+| layout area | layout (LEF SIZE 11.56 × 23.54 µm) | 272.12 µm² | ≤ 800 µm² | LEF |
+
+Checks in the same run: Magic `drc(full)` total 0 on the flattened cell and 0 on the GDS read
+back; netgen "Circuits match uniquely." with no property errors and the positional wrapper's pins
+matched; every decision's sign right; an independent hand-written bench measured with numpy gave
+1.420 ns (schematic) and 1.877 ns (extracted), within the 5 % agreement the sign-off requires.
+Nothing else of the specification is measured yet: `make unmet` lists it all.

@@ -103,6 +103,9 @@ exports it). It has `** sch_path: xschem/comparator.sch` in place of the absolut
 
 ## Figures measured (tt, 27 °C, vdd = vlat = 1.2 V, vcm 0.6 V, t_dR 100 ps, cload 10 fF)
 
+Run on the working tree that was then committed as a4d0e72 (no Monte Carlo, no seed). The
+sign-off's own figures, with their commit, are in the top-level README.
+
 | path   | command                                            | vid    | t_delay    | sign_ok | wall time |
 | :----- | :------------------------------------------------- | -----: | ---------: | ------: | --------: |
 | CACE   | `python -m ufcimlatch.bench cace -j 4`              | +5 mV  | 1.40997 ns | 1       | 10.1 s (4 sims) |

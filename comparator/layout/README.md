@@ -71,6 +71,9 @@ one instance per finger), as in the reference netlist; the pex netlist adds 73 c
 
 ## Measured (this table, 2026-12-17)
 
+Run on the working tree that was then committed as 1e12d92. The sign-off's own figures, with
+their commit, are in the top-level README.
+
 Commands: the five Magic commands of the table above with `UFC_OUT=build/layout`, then
 `lvs(build/layout/comparator.lvs.spice, comparator/netlist/comparator_ref.spice, build/layout)`
 (and the same with `comparator/netlist/comparator.spice`). The sign-off

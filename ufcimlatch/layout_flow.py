@@ -145,28 +145,27 @@ def _require(*paths: Path) -> None:
 
 
 # --------------------------------------------------------------------------- steps
+def _step(script: str, outputs: list[str], out: Path | str, script_dir: Path | None) -> list[Path]:
+    """Run one Magic script with stale outputs removed first; every output must then exist."""
+    out = _prepare(out)
+    paths = [out / name for name in outputs]
+    _clear(*paths)
+    _magic(script, out, script_dir, script.replace(".tcl", ".log").replace("comparator", "draw"))
+    _require(*paths)
+    return paths
+
+
 def draw(out: Path | str, script_dir: Path | None = None) -> Path:
     """Draw the layout (comparator.tcl); returns ``out/comparator.gds``.
 
     Also writes ``comparator.mag`` and the device cells' ``.mag`` files in ``out``.
     """
-    out = _prepare(out)
-    gds = out / f"{CELL}.gds"
-    mag = out / f"{CELL}.mag"
-    _clear(gds, mag)
-    _magic("comparator.tcl", out, script_dir, "draw.log")
-    _require(gds, mag)
-    return gds
+    return _step("comparator.tcl", [f"{CELL}.gds", f"{CELL}.mag"], out, script_dir)[0]
 
 
 def drc(out: Path | str, script_dir: Path | None = None) -> Path:
     """Full Magic DRC (drc.tcl) of ``out/comparator.mag``; returns the report path."""
-    out = _prepare(out)
-    rpt = out / f"{CELL}.drc.rpt"
-    _clear(rpt)
-    _magic("drc.tcl", out, script_dir, "drc.log")
-    _require(rpt)
-    return rpt
+    return _step("drc.tcl", [f"{CELL}.drc.rpt"], out, script_dir)[0]
 
 
 def drc_gds(out: Path | str, script_dir: Path | None = None) -> Path:
@@ -175,33 +174,18 @@ def drc_gds(out: Path | str, script_dir: Path | None = None) -> Path:
     Same report format as :func:`drc`, written to ``out/comparator.gds.drc.rpt``;
     it sees the contact cuts as written to GDS.
     """
-    out = _prepare(out)
-    rpt = out / f"{CELL}.gds.drc.rpt"
-    _clear(rpt)
-    _magic("drc_gds.tcl", out, script_dir, "drc_gds.log")
-    _require(rpt)
-    return rpt
+    return _step("drc_gds.tcl", [f"{CELL}.gds.drc.rpt"], out, script_dir)[0]
 
 
 def extract(out: Path | str, script_dir: Path | None = None) -> tuple[Path, Path]:
     """Extraction (extract.tcl); returns (LVS netlist, parasitic-C netlist)."""
-    out = _prepare(out)
-    lvs_sp = out / f"{CELL}.lvs.spice"
-    pex_sp = out / f"{CELL}.pex.spice"
-    _clear(lvs_sp, pex_sp)
-    _magic("extract.tcl", out, script_dir, "extract.log")
-    _require(lvs_sp, pex_sp)
+    lvs_sp, pex_sp = _step("extract.tcl", [f"{CELL}.lvs.spice", f"{CELL}.pex.spice"], out, script_dir)
     return lvs_sp, pex_sp
 
 
 def lef(out: Path | str, script_dir: Path | None = None) -> Path:
     """LEF abstract (lef.tcl); returns ``out/comparator.lef``."""
-    out = _prepare(out)
-    lef_path = out / f"{CELL}.lef"
-    _clear(lef_path)
-    _magic("lef.tcl", out, script_dir, "lef.log")
-    _require(lef_path)
-    return lef_path
+    return _step("lef.tcl", [f"{CELL}.lef"], out, script_dir)[0]
 
 
 def wrap_netlist(src: Path | str, dst: Path | str) -> Path:

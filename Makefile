@@ -20,16 +20,19 @@ layout drc lvs pex lef:
 netlist:
 	$(PY) -m ufcimlatch step netlist --kit $(KIT) --out $(OUT)/steps/$(KIT)
 
-# Tests: the sign-off runs inside them; the unmet list is printed whatever their outcome.
+# Tests: the sign-off runs inside them, into $(OUT)/signoff (UFCIMLATCH_BUILD, read by
+# tests/conftest.py); the JUnit report goes to $(OUT)/test-report.xml; the unmet list reads
+# that same folder and is printed whatever the tests' outcome.
 test:
 	mkdir -p $(OUT)
-	$(PY) -m pytest -q -p no:cacheprovider --junitxml=$(OUT)/test-report.xml tests; \
-	  t=$$?; $(PY) -m ufcimlatch unmet; u=$$?; \
+	UFCIMLATCH_BUILD=$(abspath $(OUT)) $(PY) -m pytest -q -p no:cacheprovider \
+	  --junitxml=$(abspath $(OUT))/test-report.xml tests; \
+	  t=$$?; $(PY) -m ufcimlatch unmet --build $(abspath $(OUT)); u=$$?; \
 	  echo "make test: pytest exit $$t, unmet list exit $$u"; \
 	  if [ $$t -ne 0 ] || [ $$u -ne 0 ]; then exit 1; fi
 
 unmet:
-	$(PY) -m ufcimlatch unmet
+	$(PY) -m ufcimlatch unmet --build $(abspath $(OUT))
 
 clean:
 	rm -rf $(OUT)

@@ -1,15 +1,31 @@
+import os
 import sys
 from pathlib import Path
 
 REPO = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(REPO))
 CASES = REPO / "tests" / "cases"
+# One build folder for the sign-off, the JUnit report and the unmet list (make test OUT=...).
+BUILD = Path(os.environ.get("UFCIMLATCH_BUILD") or REPO / "build").resolve()
 
 import shutil  # noqa: E402
 
 import pytest  # noqa: E402
 
-SIGNOFF_OUT = REPO / "build" / "signoff" / "sky130A"
+SIGNOFF_OUT = BUILD / "signoff" / "sky130A"
+
+
+def pytest_configure(config):
+    config.addinivalue_line(
+        "markers", "proves(*items): the items of the specification this test proves, each as "
+        "'<kit>/<block>: <section>: <text>'; recorded in the JUnit report, where the unmet list reads them")
+
+
+def pytest_collection_modifyitems(config, items):
+    for it in items:
+        for m in it.iter_markers("proves"):
+            for ident in m.args:
+                it.user_properties.append(("proves", ident))
 
 
 @pytest.fixture(scope="session")

@@ -27,12 +27,14 @@ def _limit_si(name):
     raise AssertionError(f"datasheet has no {name}")
 
 
+@pytest.mark.proves("sky130A/comparator: CI: the datasheet's limits, corners, temperatures, supplies and loads compared with the specification's")
 def test_delay_limit_is_the_specifications():
     row = SPEC.row("delay")
     assert row.op == "<="
     assert _limit_si("t_delay") == {"maximum": pytest.approx(row.limit_si, rel=1e-12)}
 
 
+@pytest.mark.proves("sky130A/comparator: CI: the datasheet's limits, corners, temperatures, supplies and loads compared with the specification's")
 def test_area_limit_is_the_specifications():
     row = SPEC.row("area")
     assert row.op == "<=" and _limit_si("area") == {"maximum": row.value}
@@ -44,6 +46,7 @@ def test_limits_reader_agrees():
     assert lim["area"]["max"] == SPEC.row("area").value
 
 
+@pytest.mark.proves("sky130A/comparator: CI: the datasheet's limits, corners, temperatures, supplies and loads compared with the specification's")
 def test_kit_and_supply_are_the_specifications():
     ds = _ds()
     kit = SPEC.kit(ds["PDK"])
@@ -56,6 +59,7 @@ def test_kit_and_supply_are_the_specifications():
     assert vdds == {kit.supply}
 
 
+@pytest.mark.proves("sky130A/comparator: CI: the datasheet's limits, corners, temperatures, supplies and loads compared with the specification's")
 def test_corners_and_temperatures_are_the_specifications():
     ds = _ds()
     for name, p in ds["parameters"].items():
@@ -68,6 +72,8 @@ def test_corners_and_temperatures_are_the_specifications():
     assert float(ds["default_conditions"]["temperature"]["typical"]) in SPEC.temperatures
 
 
+@pytest.mark.proves("sky130A/comparator: CI: the datasheet's limits, corners, temperatures, supplies and loads compared with the specification's")
+@pytest.mark.proves('sky130A/comparator: Row condition: delay: at 5 mV input')
 def test_delay_input_is_the_rows_input_both_signs():
     m = re.search(r"at ([0-9.]+) (mV) input", SPEC.row("delay").text)
     want = float(m.group(1)) * UNITS[m.group(2)]
@@ -110,3 +116,91 @@ def test_bad_datasheet_is_a_clear_error(tmp_path, damage):
         bench.read_limits(ds_path)
         bench.run_runner(ds_path, tmp_path / "run", 1)
     assert str(e.value)
+
+
+# A malformed datasheet says what is wrong and where (file, line), with the reason of CACE's own
+# reader (cace_read_yaml, called in-process).
+
+def _damaged(tmp_path, text):
+    blk = _copy_block(tmp_path)
+    ds_path = blk / "cace" / "comparator.yaml"
+    ds_path.write_text(text)
+    return ds_path
+
+
+def _line_of(text, needle, start=0):
+    return text[:text.index(needle, start)].count("\n") + 1
+
+
+def test_cut_short_list_names_file_and_line(tmp_path):
+    text = DS.read_text()
+    full = "variables: [null, t_delay, null, null, null]"
+    ds_path = _damaged(tmp_path, text.replace(full, "variables: [null, t_delay,", 1))
+    opened = _line_of(text, full)
+    with pytest.raises(bench.BenchError) as e:
+        bench.read_limits(ds_path)
+    msg = str(e.value)
+    # PyYAML notices the list is unclosed at the next key, two lines down; the message names both.
+    assert f"{ds_path}:{opened + 2}:" in msg
+    assert f"flow sequence begun at line {opened}" in msg
+    assert "CACE's reader (cace_read_yaml) stops there too: ParserError" in msg
+
+
+def test_file_cut_inside_a_list_names_file_and_line(tmp_path):
+    text = DS.read_text()
+    at = text.index("enumerate: [5, -5]", text.index("sign_ok:"))
+    ds_path = _damaged(tmp_path, text[:at] + "enumerate: [5,")
+    with pytest.raises(bench.BenchError) as e:
+        bench.read_limits(ds_path)
+    msg = str(e.value)
+    assert f"{ds_path}:{_line_of(text, 'enumerate: [5, -5]', at)}:" in msg
+    assert "found '<stream end>'" in msg and "CACE's reader (cace_read_yaml) stops there too" in msg
+
+
+@pytest.mark.parametrize("damage,reason", [
+    ("no_description", 'Field "description" is missing in datasheet.'),
+    ("no_tool", "No tool listed in t_delay."),
+    ("variables_text", "Refusing to automatically convert string at 't_delay.Ngspice.Simulation.variables' to list"),
+])
+def test_datasheet_cace_refuses_gives_caces_reason(tmp_path, damage, reason):
+    ds = _ds()
+    if damage == "no_description":
+        del ds["description"]
+    elif damage == "no_tool":
+        del ds["parameters"]["t_delay"]["tool"]
+    else:
+        ds["parameters"]["t_delay"]["tool"]["ngspice"]["variables"] = "t_delay"
+    ds_path = _damaged(tmp_path, yaml.safe_dump(ds, allow_unicode=True))
+    with pytest.raises(bench.BenchError) as e:
+        bench.read_limits(ds_path)
+    assert f"{ds_path}: CACE's datasheet reader refuses it: " in str(e.value)
+    assert reason in str(e.value)
+
+
+def test_datasheet_not_utf8_names_file_and_line(tmp_path):
+    raw = DS.read_bytes()
+    at = raw.index("°C".encode())
+    ds_path = _damaged(tmp_path, "")
+    ds_path.write_bytes(raw[:at] + "°C".encode("latin-1") + raw[at + len("°C".encode()):])
+    with pytest.raises(bench.BenchError) as e:
+        bench.read_limits(ds_path)
+    line = raw[:at].count(b"\n") + 1
+    assert f"{ds_path}:{line}: datasheet is not UTF-8 text" in str(e.value)
+
+
+@pytest.mark.proves('sky130A/comparator: Datasheet: a CACE datasheet that drives its xschem benches')
+def test_committed_datasheet_is_read_by_cace():
+    assert bench.cace_reader_verdict(DS) is None
+
+
+def test_bench_cli_malformed_datasheet_no_traceback(tmp_path):
+    import subprocess
+    import sys
+    text = DS.read_text()
+    ds_path = _damaged(tmp_path, text.replace("variables: [null, t_delay, null, null, null]",
+                                              "variables: [null, t_delay,", 1))
+    p = subprocess.run([sys.executable, "-m", "ufcimlatch.bench", "runner", "--datasheet", str(ds_path),
+                        "--workdir", str(tmp_path / "run")], capture_output=True, text=True, timeout=300)
+    assert p.returncode == 1
+    assert "Traceback" not in p.stderr + p.stdout
+    assert f"BenchError: {ds_path}:" in p.stderr and "datasheet is not valid YAML" in p.stderr

@@ -7,30 +7,7 @@ import pytest
 from conftest import CASES
 from ufcimlatch import CheckError, reports
 
-DRC = CASES / "drc"
 NG = CASES / "netgen"
-
-
-def test_drc_clean_report_is_clean():
-    r = reports.parse_drc(DRC / "clean.rpt", "comparator")
-    assert r.clean and r.total == 0
-
-
-def test_drc_just_past_limit_one_error_is_not_clean():
-    r = reports.parse_drc(DRC / "just_past.rpt", "comparator")
-    assert not r.clean and r.total == 1
-
-
-def test_drc_one_error_is_not_clean():
-    r = reports.parse_drc(DRC / "one_error.rpt", "comparator")
-    assert not r.clean and r.total == 2
-
-
-@pytest.mark.parametrize("case", ["truncated", "garbled", "undecided", "wrong_style", "wrong_cell", "zero_with_rule",
-                                  "no_total", "empty", "crash", "missing"])
-def test_drc_bad_report_raises(case):
-    with pytest.raises(CheckError):
-        reports.parse_drc(DRC / f"{case}.rpt", "comparator")
 
 
 def _netgen(name):
@@ -122,13 +99,3 @@ def test_lvs_bad_input_raises(tmp_path, damage):
         (tmp_path / "r.json").write_text(json.dumps([{"name": ["comparator_wrap"] * 2}]))
     with pytest.raises(CheckError):
         reports.parse_netgen(tmp_path / "r.txt", tmp_path / "r.json", "comparator_wrap")
-
-
-def test_lef_size():
-    assert reports.parse_lef_size(CASES / "lef" / "good.lef", "comparator") == (20.5, 30.0)
-
-
-@pytest.mark.parametrize("case", ["truncated", "garbled", "other_macro", "missing"])
-def test_lef_bad_raises(case):
-    with pytest.raises(CheckError):
-        reports.parse_lef_size(CASES / "lef" / f"{case}.lef", "comparator")

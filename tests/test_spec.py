@@ -23,12 +23,45 @@ def test_rows_and_conditions():
 def test_items_include_milestones_faults_and_ci_paragraph():
     sections = {i.section for i in S.parse().items}
     assert sections == {"Milestone 1", "Milestone 2", "Milestone 3", "Faults", "Next release",
-                        "CI planted fault", "CI damaged copy", "CI memory test"}
+                        "CI planted fault", "CI damaged copy", "CI memory test", "CI", "Kit rule",
+                        "Row condition", "Datasheet"}
 
 
-@pytest.mark.skipif(not SHARED.is_file(), reason="no shared/ beside this checkout: only the repository copy exists")
 def test_repository_copy_equals_shared():
+    # CI and the developers' clean-clone command put ../shared beside the checkout; without it the
+    # specification's copy cannot be held against the user's text, and that fails (nothing is skipped).
+    assert SHARED.is_file(), (f"no {SHARED}: clone the repository beside shared/ "
+                              f"(cp -r shared $d/ && git clone . $d/p), then run the tests again")
     assert COPY.read_bytes() == SHARED.read_bytes(), "spec/specification.md differs from shared/: copy it again"
+
+
+def test_environment_cannot_replace_the_specification(tmp_path, monkeypatch):
+    other = tmp_path / "s.md"
+    other.write_text(COPY.read_text(encoding="utf-8").replace("≤ 3 ns", "≤ 30 ns"), encoding="utf-8")
+    monkeypatch.setenv("UFCIMLATCH_SPEC", str(other))
+    assert S.parse().row("delay").limit_si == pytest.approx(3e-9)
+    assert S.locate() in (SHARED, COPY)
+
+
+def test_specification_not_utf8_is_a_clear_error(tmp_path):
+    p = tmp_path / "s.md"
+    p.write_bytes(COPY.read_bytes().replace("≤ 3 ns".encode(), b"\xa3 3 ns"))
+    with pytest.raises(S.SpecError, match="not UTF-8"):
+        S.parse(p)
+
+
+def test_kit_devices_and_minimum_length():
+    s = S.parse()
+    sky = s.kit("sky130A")
+    assert sky.devices == ("nfet_01v8_lvt", "pfet_01v8_lvt") and sky.min_l_um == 0.35
+    sg = s.kit("ihp-sg13g2")
+    assert sg.devices == ("sg13_lv_nmos", "sg13_lv_pmos") and sg.min_l_um is None
+
+
+def test_stretch_rows_are_read():
+    texts = {i.text for i in S.parse().stretch}
+    assert texts == {"multiply-accumulate code error ≤ 1 LSB in 95 % of Monte Carlo samples at low supply",
+                     "a 16-input pattern test at transistor level"}
 
 
 @pytest.mark.parametrize("edit", [
@@ -39,6 +72,10 @@ def test_repository_copy_equals_shared():
     ("- SKY130 at 1.2 V:", "- SKY130 at low voltage:"),
     ("CI also plants faults (", "CI also plants faults: ("),
     ("Faults, each applied to a copy, that must fail:", "Faults that must fail:\n"),
+    ("- 4-bit SAR read-out that uses the comparator.", "- A read-out that uses the comparator."),
+    ("ends within 60 minutes", "ends soon"),
+    ("Stretch rows: ", "Other rows: "),
+    ("the report says which path ran", "the report says nothing"),
 ])
 def test_changed_specification_raises(tmp_path, edit):
     text = COPY.read_text(encoding="utf-8")

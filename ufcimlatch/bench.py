@@ -30,9 +30,11 @@ import operator
 import os
 import re
 import shutil
+import signal
 import subprocess
 import sys
 import tempfile
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -41,9 +43,15 @@ from typing import Any
 
 import yaml
 
+from . import CheckError
+
 PIN_ORDER = ("inp", "inn", "clk", "rstn", "outp", "outn", "vdd", "vlat", "vss")
 DUT_NAME = "comparator"
 
+# Guards against a hung tool, never a bound on work: each is many times the longest run seen
+# on this machine (a whole CACE run of the datasheet about 32 s with -j 2, a whole runner run
+# of its two ngspice simulations about 17 s with -j 2, an xschem export under 1 s). A tool that runs past its guard is
+# stopped with its process group, and that is a failure that names the tool.
 CACE_TIMEOUT_S = 1200
 NGSPICE_TIMEOUT_S = 600
 XSCHEM_TIMEOUT_S = 120
@@ -58,7 +66,7 @@ RESERVED = (
 )
 
 
-class BenchError(RuntimeError):
+class BenchError(CheckError):
     """A bench could not produce its values (tool missing, crash, timeout, bad output)."""
 
 
@@ -89,7 +97,10 @@ _BASE_UNITS = re.compile(r"^(?:[Vv]|[Aa]|[Ss]|[Ff]|[Hh]|[Hh]z|\u03a9|[Oo]hm|\u00
 
 
 def _unit_factor(unit: str | None) -> float:
-    """Factor from the datasheet unit to SI ('ns' -> 1e-9, 'V' -> 1, '' -> 1)."""
+    """Factor from the datasheet unit to SI ('ns' -> 1e-9, 'V' -> 1, '' -> 1).
+
+    A unit this module does not know raises BenchError: scaling it by 1 would put a
+    wrong number into the bench or the table without a word."""
     if not unit:
         return 1.0
     if _BASE_UNITS.match(unit):
@@ -98,9 +109,10 @@ def _unit_factor(unit: str | None) -> float:
         pre, rest = unit[:n], unit[n:]
         if pre in _PREFIX and rest and _BASE_UNITS.match(rest):
             return _PREFIX[pre]
-    if unit.startswith("%"):
+    if unit == "%":
         return 0.01
-    return 1.0
+    raise BenchError(f"unit {unit!r} is not one this module converts (an SI prefix and one of "
+                     f"V A s F H Hz Ω ohm °C K W m, or %)")
 
 
 def _condition_string(value: Any, unit: str | None) -> str:
@@ -153,34 +165,148 @@ def _xschemrc(env: dict[str, str], pdk: str) -> str:
     return rc
 
 
+# Tool processes running now, each the leader of its own process group (so that a tool's own
+# children go with it), and a flag set on Ctrl-C so that no new tool starts after it.
+_LIVE: set[subprocess.Popen] = set()
+_LIVE_LOCK = threading.Lock()
+_ABORT = threading.Event()
+
+
+def _kill_group(proc: subprocess.Popen) -> None:
+    try:
+        os.killpg(proc.pid, signal.SIGKILL)
+    except (ProcessLookupError, PermissionError):
+        pass
+
+
+def abort_tools() -> None:
+    """Stop every tool this module started and refuse new ones (used on Ctrl-C)."""
+    with _LIVE_LOCK:
+        _ABORT.set()
+        for proc in list(_LIVE):
+            _kill_group(proc)
+
+
+def reset_abort() -> None:
+    with _LIVE_LOCK:
+        _ABORT.clear()
+
+
 def _run(cmd: list[str], cwd: Path, env: dict[str, str], timeout: float, what: str,
          log_stem: str | None = None) -> subprocess.CompletedProcess:
+    with _LIVE_LOCK:
+        if _ABORT.is_set():
+            raise BenchError(f"{what} not started: the run was interrupted")
+        try:
+            proc = subprocess.Popen(cmd, cwd=cwd, env=env, stdout=subprocess.PIPE,
+                                    stderr=subprocess.PIPE, stdin=subprocess.DEVNULL, text=True,
+                                    start_new_session=True)
+        except OSError as exc:
+            raise BenchError(f"{what} could not start: {exc}") from exc
+        _LIVE.add(proc)
     try:
-        proc = subprocess.run(cmd, cwd=cwd, env=env, capture_output=True, text=True,
-                              timeout=timeout, stdin=subprocess.DEVNULL)
-    except subprocess.TimeoutExpired as exc:
-        raise BenchError(f"{what} timed out after {timeout:.0f} s: {' '.join(cmd)}") from exc
-    except OSError as exc:
-        raise BenchError(f"{what} could not start: {exc}") from exc
+        try:
+            out, err = proc.communicate(timeout=timeout)
+        except subprocess.TimeoutExpired as exc:
+            _kill_group(proc)
+            proc.communicate()
+            raise BenchError(f"{what} timed out after {timeout:g} s (a guard against a hung "
+                             f"tool) and was stopped: {' '.join(cmd)}") from exc
+        except BaseException:
+            _kill_group(proc)
+            proc.communicate()
+            raise
+    finally:
+        with _LIVE_LOCK:
+            _LIVE.discard(proc)
+    if _ABORT.is_set():
+        raise BenchError(f"{what} stopped: the run was interrupted")
     if log_stem:
-        (cwd / f"{log_stem}_stdout.out").write_text(proc.stdout or "")
-        (cwd / f"{log_stem}_stderr.out").write_text(proc.stderr or "")
-    return proc
+        (cwd / f"{log_stem}_stdout.out").write_text(out or "")
+        (cwd / f"{log_stem}_stderr.out").write_text(err or "")
+    return subprocess.CompletedProcess(cmd, proc.returncode, out, err)
 
 
 # --------------------------------------------------------------------------
 # datasheet
 # --------------------------------------------------------------------------
 
+def cace_reader_verdict(datasheet: Path) -> str | None:
+    """CACE's own reason for refusing a datasheet, from its reader (cace.common.cace_read.
+    cace_read_yaml: yaml.safe_load, then validate_datasheet), called in this process without
+    running anything; None when CACE reads it. Raises BenchError when CACE cannot be imported
+    (the reader cannot run)."""
+    import logging
+    try:
+        import cace.parameter  # noqa: F401  (cace.common.cace_read needs it imported first)
+        from cace.common.cace_read import cace_read_yaml
+    except Exception as exc:  # any import failure: the reader cannot run
+        raise BenchError(f"CACE's datasheet reader cannot be imported: {exc}") from exc
+    logger = logging.getLogger("__cace__")
+    saved = (list(logger.handlers), logger.propagate)
+    msgs: list[str] = []
+
+    class _Keep(logging.Handler):
+        def emit(self, record):
+            if record.levelno >= logging.ERROR:
+                msgs.append(record.getMessage())
+
+    for h in saved[0]:
+        logger.removeHandler(h)
+    logger.addHandler(_Keep())
+    logger.propagate = False
+    try:
+        try:
+            ok = cace_read_yaml(str(datasheet))
+        except Exception as exc:  # CACE raises on bad YAML and on some bad values
+            return f"{type(exc).__name__}: {exc}"
+    finally:
+        for h in list(logger.handlers):
+            logger.removeHandler(h)
+        for h in saved[0]:
+            logger.addHandler(h)
+        logger.propagate = saved[1]
+    if not ok:
+        return "; ".join(msgs) or "cace_read_yaml returned no datasheet"
+    return None
+
+
+def _cace_reason(datasheet: Path) -> str:
+    """CACE's reason for refusing the datasheet, for a message (never raises)."""
+    try:
+        return cace_reader_verdict(datasheet) or "reads it"
+    except BenchError as exc:
+        return str(exc)
+
+
 def _load_datasheet(datasheet: Path) -> tuple[dict, Path]:
     datasheet = Path(datasheet)
     if not datasheet.is_file():
         raise BenchError(f"datasheet not found: {datasheet}")
     try:
-        ds = yaml.safe_load(datasheet.read_text())
+        text = datasheet.read_text(encoding="utf-8")
+    except UnicodeDecodeError as exc:
+        line = datasheet.read_bytes()[:exc.start].count(b"\n") + 1
+        raise BenchError(f"{datasheet}:{line}: datasheet is not UTF-8 text ({exc.reason} at byte "
+                         f"{exc.start})") from exc
+    try:
+        ds = yaml.safe_load(text)
     except yaml.YAMLError as exc:
-        raise BenchError(f"datasheet {datasheet} is not valid YAML: {exc}") from exc
-    if not isinstance(ds, dict) or "parameters" not in ds or "paths" not in ds:
+        mark = getattr(exc, "problem_mark", None) or getattr(exc, "context_mark", None)
+        where = f"{datasheet}:{mark.line + 1}:{mark.column + 1}" if mark else str(datasheet)
+        ctx, ctx_mark = getattr(exc, "context", None), getattr(exc, "context_mark", None)
+        if ctx and ctx_mark is not None and ctx_mark is not mark:
+            ctx = f"{ctx} begun at line {ctx_mark.line + 1}, column {ctx_mark.column + 1}"
+        what = ": ".join(str(x) for x in (ctx, getattr(exc, "problem", None)) if x)
+        raise BenchError(f"{where}: datasheet is not valid YAML: {what or exc}\n"
+                         f"  CACE's reader (cace_read_yaml) stops there too: "
+                         f"{_cace_reason(datasheet)}") from exc
+    if not isinstance(ds, dict):
+        raise BenchError(f"{datasheet}: datasheet is not a YAML mapping")
+    reason = cace_reader_verdict(datasheet)
+    if reason is not None:
+        raise BenchError(f"{datasheet}: CACE's datasheet reader refuses it: {reason}")
+    if "parameters" not in ds or "paths" not in ds:
         raise BenchError(f"datasheet {datasheet} lacks 'paths' or 'parameters'")
     root = (datasheet.parent / ds["paths"].get("root", ".")).resolve()
     check_pins(ds, root)
@@ -320,6 +446,31 @@ def _conditions_for(ds: dict, pname: str, template_text: str,
     return out
 
 
+# CACE 2.13 fills its reserved placeholder CACE{random} from the wall clock (parameter_ngspice.py:
+# str(int(time.time() * 1000) & 0x7FFFFFFF)), and a datasheet condition named `random` is
+# overwritten by it. A bench that needs a seed names the datasheet condition `seed` (an ordinary
+# condition, which CACE substitutes like any other); the runner fills CACE{random} from it too,
+# so both paths draw the same samples, and the CACE path refuses a bench that uses CACE{random}.
+SEED_CONDITION = "seed"
+
+
+def _datasheet_seed(ds: dict, pname: str) -> int:
+    """The fixed seed of parameter `pname`: its `seed` condition, else the default condition."""
+    param = ds["parameters"][pname]
+    for where, conds in ((f"parameter {pname}", param.get("conditions") or {}),
+                         ("default_conditions", ds.get("default_conditions") or {})):
+        if SEED_CONDITION not in conds:
+            continue
+        spec = conds[SEED_CONDITION] or {}
+        vals = [spec["typical"]] if "typical" in spec else list(spec.get("enumerate") or [])
+        if len(vals) != 1 or isinstance(vals[0], bool) or not isinstance(vals[0], int):
+            raise BenchError(f"{where}: condition {SEED_CONDITION} must hold one integer "
+                             f"(typical: N), has {vals!r}")
+        return vals[0]
+    raise BenchError(f"parameter {pname}: its bench uses CACE{{random}} but the datasheet has no "
+                     f"'{SEED_CONDITION}' condition (typical: N) to fill it with a fixed seed")
+
+
 def _condition_sets(conds: list[tuple[str, list[Any], str | None]]) -> list[dict[str, str | None]]:
     """All combinations; the first condition varies fastest (CACE's run order)."""
     names = [c[0] for c in conds]
@@ -410,9 +561,12 @@ def substitute_template(text: str, values: dict[str, Any], specs: dict[str, dict
 # netlists
 # --------------------------------------------------------------------------
 
-def export_netlist(sch: Path, out: Path) -> Path:
+def export_netlist(sch: Path, out: Path, pdk: str) -> Path:
     """Export the subcircuit netlist of an xschem schematic (as CACE does it).
 
+    ``pdk`` is the kit folder under $PDK_ROOT, given by the caller (a command's ``--kit``, a
+    datasheet's PDK); the environment's ``PDK`` does not override it: the tools run with PDK
+    set to ``pdk``.
     xschem -n -s -r -x -q --tcl 'set top_is_subckt 1' with the PDK xschemrc, run
     in the schematic's folder; the absolute '** sch_path:' comment is cut to
     '<folder>/<name>.sch' (e.g. xschem/comparator.sch) so that the file depends
@@ -427,7 +581,7 @@ def export_netlist(sch: Path, out: Path) -> Path:
     with tempfile.TemporaryDirectory(prefix="xschem_export_", dir=out.parent) as tmp:
         tmpd = Path(tmp)
         env = _tool_env(tmpd)
-        pdk = os.environ.get("PDK") or "sky130A"
+        env["PDK"] = pdk
         name = sch.stem + ".spice"
         cmd = ["xschem", "-n", "-s", "-r", "-x", "-q",
                "--tcl", "set top_is_subckt 1; set undo_type memory",
@@ -497,6 +651,17 @@ def _prepare_dut(dut_netlist: Path, dest: Path, notes: list[str], reorder_pins: 
 # data files
 # --------------------------------------------------------------------------
 
+def _finite(text: str, what: str) -> float:
+    """A finite number from a data or summary file; `what` names the place in the error."""
+    try:
+        num = float(text)
+    except ValueError as exc:
+        raise BenchError(f"{what} is not a number") from exc
+    if not math.isfinite(num):
+        raise BenchError(f"{what} is not finite")
+    return num
+
+
 def _read_data_file(path: Path, variables: list[str | None]) -> dict[str, list[float]]:
     """Parse a bench data file the way CACE does (space separated, columns = variables)."""
     if not path.is_file():
@@ -512,13 +677,7 @@ def _read_data_file(path: Path, variables: list[str | None]) -> dict[str, list[f
             for idx, entry in enumerate(entries):
                 name = variables[idx]
                 if name:
-                    try:
-                        num = float(entry)
-                    except ValueError as exc:
-                        raise BenchError(f"{path}: value {entry!r} of {name} is not a number") from exc
-                    if not math.isfinite(num):
-                        raise BenchError(f"{path}: value {entry!r} of {name} is not finite")
-                    got[name].append(num)
+                    got[name].append(_finite(entry, f"{path}: value {entry!r} of {name}"))
     for name, vals in got.items():
         if not vals:
             raise BenchError(f"{path}: no value for {name}")
@@ -547,23 +706,106 @@ def _spec_of(ds: dict) -> dict[str, tuple[str, str | None]]:
 # CACE path
 # --------------------------------------------------------------------------
 
-_SUMMARY_ROW = re.compile(r"^\|(.+)\|\s*$")
+# Status words of CACE 2.13's ResultType (parameter.py), as summary.md prints them.
+CACE_STATUS = ("Pass", "Fail", "Error", "Unknown", "Skip", "Cancel")
+_SUMMARY_HEADER = ["Parameter", "Tool", "Result", "Min Limit", "Min Value", "Typ Target",
+                   "Typ Value", "Max Limit", "Max Value", "Status"]
 
 
-def _parse_cace_summary(path: Path) -> dict[str, str]:
-    """{result: status word} from CACE's summary.md table."""
+def _cells(line: str) -> list[str] | None:
+    line = line.strip()
+    if not (line.startswith("|") and line.endswith("|") and len(line) > 1):
+        return None
+    return [c.strip().replace("\u200b", "") for c in line[1:-1].split("|")]
+
+
+def _parse_cace_summary(path: Path, required: tuple[str, ...] | list[str] = ()) -> dict[str, str]:
+    """{result: status word} from CACE's summary.md table (CACE 2.13: one header, one alignment
+    line, then one row of 10 cells per spec'd result). A missing or empty file, a table without
+    CACE's header, a row of another shape, an unknown status word or a result of `required`
+    without its row raises BenchError, naming the file and line."""
     if not path.is_file():
         raise BenchError(f"CACE summary missing: {path}")
+    lines = path.read_text(encoding="utf-8", errors="replace").splitlines()
+    head = None
+    for i, line in enumerate(lines):
+        cells = _cells(line)
+        if cells is not None and cells and cells[0] == "Parameter":
+            head = i
+            if cells != _SUMMARY_HEADER:
+                raise BenchError(f"{path}:{i + 1}: summary table header {cells} is not CACE's "
+                                 f"{_SUMMARY_HEADER}")
+            break
+    if head is None:
+        raise BenchError(f"{path}: no CACE summary table (no '| Parameter | ... | Status |' header)")
+    align = _cells(lines[head + 1]) if head + 1 < len(lines) else None
+    if not align or len(align) != 10 or not all(re.fullmatch(r":?-+:?", c) for c in align):
+        raise BenchError(f"{path}:{head + 2}: the summary table's alignment line is missing or garbled")
     status: dict[str, str] = {}
-    for line in path.read_text().splitlines():
-        m = _SUMMARY_ROW.match(line.strip())
-        if not m:
-            continue
-        cells = [c.strip().replace("\u200b", "") for c in m.group(1).split("|")]
-        if len(cells) != 10 or cells[0] == "Parameter" or cells[0].startswith(":-"):
-            continue
-        status[cells[2]] = cells[9].split()[0] if cells[9] else ""
+    for i in range(head + 2, len(lines)):
+        line = lines[i]
+        if not line.strip():
+            break
+        cells = _cells(line)
+        if cells is None or len(cells) != 10:
+            raise BenchError(f"{path}:{i + 1}: summary row has "
+                             f"{'no table form' if cells is None else f'{len(cells)} cells, not 10'}: "
+                             f"{line.strip()[:120]!r}")
+        word = cells[9].split()[0] if cells[9].split() else ""
+        if word not in CACE_STATUS or not cells[2]:
+            raise BenchError(f"{path}:{i + 1}: summary row with result {cells[2]!r} and status "
+                             f"{cells[9]!r} (CACE writes one of {', '.join(CACE_STATUS)})")
+        if cells[2] in status:
+            raise BenchError(f"{path}:{i + 1}: a second row for result {cells[2]}")
+        status[cells[2]] = word
+    missing = [r for r in required if r not in status]
+    if missing:
+        raise BenchError(f"{path}: CACE summary has no row for {', '.join(missing)}")
     return status
+
+
+def _read_simulation_summary(path: Path, variables: list[str | None],
+                             expected_runs: int) -> list[tuple[int, dict[str, float]]]:
+    """[(run index, {variable: value})] from CACE's parameters/<param>/simulation_summary.csv
+    (CACE 2.13: header 'run,<varied conditions>,<variables>', one row 'run_N,...' per run).
+    Raises BenchError on a missing, empty or garbled file, a row of another length, a missing
+    or extra run (runs 0..expected_runs-1, each once) and a value that is not a finite number."""
+    if not path.is_file():
+        raise BenchError(f"CACE wrote no {path}")
+    with open(path, newline="", encoding="utf-8", errors="replace") as fh:
+        table = [(i + 1, row) for i, row in enumerate(csv.reader(fh)) if row]
+    if not table:
+        raise BenchError(f"{path} is empty")
+    hline, header = table[0]
+    names = [v for v in variables if v]
+    if header[0] != "run" or len(set(header)) != len(header) or any(v not in header for v in names):
+        raise BenchError(f"{path}:{hline}: header {header} is not 'run,<conditions>,{','.join(names)}'")
+    if len(header) < 1 + len(names) or header[len(header) - len(names):] != names:
+        raise BenchError(f"{path}:{hline}: header {header} does not end with the variables {names}")
+    out: list[tuple[int, dict[str, float]]] = []
+    seen: set[int] = set()
+    for lineno, row in table[1:]:
+        if len(row) != len(header):
+            raise BenchError(f"{path}:{lineno}: {len(row)} fields, the header has {len(header)}: {row}")
+        m = re.fullmatch(r"run_(\d+)", row[0])
+        if not m:
+            raise BenchError(f"{path}:{lineno}: bad run name {row[0]!r}")
+        n = int(m.group(1))
+        if n in seen:
+            raise BenchError(f"{path}:{lineno}: run {n} appears twice")
+        seen.add(n)
+        vals: dict[str, float] = {}
+        for name in names:
+            text = row[header.index(name)].strip()
+            vals[name] = _finite(text, f"{path}:{lineno}: {name}={text!r} of {row[0]}")
+        out.append((n, vals))
+    if not out:
+        raise BenchError(f"{path} has a header but no rows")
+    want = set(range(expected_runs))
+    if seen != want:
+        raise BenchError(f"{path}: runs {sorted(seen)}, the datasheet's condition sets give "
+                         f"{sorted(want)} (missing {sorted(want - seen)}, extra {sorted(seen - want)})")
+    return sorted(out)
 
 
 def run_cace(datasheet: Path, workdir: Path, jobs: int) -> BenchResult:
@@ -572,6 +814,19 @@ def run_cace(datasheet: Path, workdir: Path, jobs: int) -> BenchResult:
     datasheet = Path(datasheet).resolve()
     ds, root = _load_datasheet(datasheet)
     limits = read_limits(datasheet)
+    bench_params = _bench_params(ds)
+    templates = root / ds["paths"].get("templates", "cace/templates")
+    expected_runs: dict[str, int] = {}
+    for pname, param in bench_params.items():
+        tpath = templates / str(_tool_config(param).get("template"))
+        if not tpath.is_file():
+            raise BenchError(f"template not found: {tpath}")
+        ttext = tpath.read_text()
+        if "random" in _template_condition_names(ttext):
+            raise BenchError(f"{tpath}: uses CACE{{random}}, which CACE 2.13 fills from the wall "
+                             f"clock; use the datasheet condition CACE{{{SEED_CONDITION}}} "
+                             f"for a fixed seed")
+        expected_runs[pname] = len(_condition_sets(_conditions_for(ds, pname, ttext, {})))
     if not shutil.which("cace"):
         raise BenchError("cace not found on PATH (pip install cace)")
     workdir = Path(workdir).resolve()
@@ -581,7 +836,6 @@ def run_cace(datasheet: Path, workdir: Path, jobs: int) -> BenchResult:
     shutil.copytree(root, copy, ignore=shutil.ignore_patterns("runs", "build", "__pycache__"))
     ds_copy = copy / datasheet.relative_to(root)
     env = _tool_env(run_root)
-    bench_params = _bench_params(ds)
     cmd = ["cace", str(ds_copy), "-j", str(max(1, int(jobs))), "--no-progress-bar",
            "-s", "schematic", "-p", *bench_params]
     proc = _run(cmd, run_root, env, CACE_TIMEOUT_S, "CACE", log_stem="cace")
@@ -593,9 +847,11 @@ def run_cace(datasheet: Path, workdir: Path, jobs: int) -> BenchResult:
     if not runs:
         raise BenchError(f"CACE wrote no run folder under {runs_dir}")
     run = runs[-1]
-    tool_status = _parse_cace_summary(run / "summary.md")
-    notes: list[str] = [f"CACE exit code {proc.returncode}"]
     spec = _spec_of(ds)
+    required = [v for p in bench_params.values() for v in (_tool_config(p).get("variables") or [])
+                if v and v in spec]
+    tool_status = _parse_cace_summary(run / "summary.md", required)
+    notes: list[str] = [f"CACE exit code {proc.returncode}"]
     values: list[dict[str, Any]] = []
     for pname, param in bench_params.items():
         cfg = _tool_config(param)
@@ -604,19 +860,14 @@ def run_cace(datasheet: Path, workdir: Path, jobs: int) -> BenchResult:
         suffix = cfg.get("suffix", ".data")
         pdir = run / "parameters" / pname
         summary_csv = pdir / "simulation_summary.csv"
+        expected = expected_runs[pname]
         if not summary_csv.is_file():
             raise BenchError(f"CACE wrote no {summary_csv} (parameter {pname} failed); "
                              f"see {run / 'flow.log'}")
-        with open(summary_csv, newline="") as fh:
-            rows = list(csv.DictReader(fh))
-        if not rows:
-            raise BenchError(f"{summary_csv} has no rows")
-        for row in rows:
-            rname = row.get("run", "")
-            m = re.fullmatch(r"run_(\d+)", rname)
-            if not m:
-                raise BenchError(f"{summary_csv}: bad run name {rname!r}")
-            n = int(m.group(1))
+        rows = _read_simulation_summary(summary_csv, variables, expected)
+        width = len(str(expected))
+        for n, shown in rows:
+            rname = f"run_{n:0{width}d}"
             rdir = pdir / rname
             cfile = rdir / "conditions.yaml"
             if not cfile.is_file():
@@ -627,20 +878,10 @@ def run_cace(datasheet: Path, workdir: Path, jobs: int) -> BenchResult:
                 if var not in spec:
                     continue
                 sval = got[var][-1]
-                shown = row.get(var)
-                if shown is None or shown == "":
-                    raise BenchError(f"{summary_csv}: no {var} for {rname}")
-                try:
-                    shown_f = float(shown)
-                except ValueError as exc:
-                    raise BenchError(f"{summary_csv}: {var}={shown!r} for {rname} is not a number") from exc
-                if abs(shown_f - sval) > 2e-3 * max(abs(sval), 1e-30):
-                    raise BenchError(f"{rname}: {var} in summary ({shown}) and data file ({sval}) differ")
+                if abs(shown[var] - sval) > 2e-3 * max(abs(sval), 1e-30):
+                    raise BenchError(f"{rname}: {var} in summary ({shown[var]}) and data file ({sval}) differ")
                 _, unit = spec[var]
                 values.append(_record(var, _public_conditions(cset), sval, unit, notes))
-            for var in [v for v in variables if v and v in spec]:
-                if var not in tool_status:
-                    raise BenchError(f"CACE summary.md has no row for {var}")
     if not values:
         raise BenchError("CACE produced no values")
     return BenchResult(path="cace", datasheet=datasheet, values=values, limits=limits,
@@ -701,7 +942,7 @@ def run_runner(datasheet: Path, workdir: Path, jobs: int, dut_netlist: Path | No
     if dut_netlist is None:
         view = "schematic"
         dut = export_netlist(schem_dir / f"{ds['name']}.sch",
-                             run_root / "netlist" / "schematic" / f"{ds['name']}.spice")
+                             run_root / "netlist" / "schematic" / f"{ds['name']}.spice", pdk)
     else:
         view = "extracted"
         dut = _prepare_dut(Path(dut_netlist), run_root / "netlist" / "extracted" / f"{ds['name']}.spice",
@@ -724,6 +965,8 @@ def run_runner(datasheet: Path, workdir: Path, jobs: int, dut_netlist: Path | No
             raise BenchError(f"template not found: {tpath}")
         ttext = tpath.read_text()
         conds = _conditions_for(ds, pname, ttext, override)
+        seed = (str(_datasheet_seed(ds, pname)) if "random" in _template_condition_names(ttext)
+                else None)
         specs = {}
         for name in [c[0] for c in conds]:
             src = dict((ds.get("default_conditions") or {}).get(name, {}))
@@ -731,10 +974,10 @@ def run_runner(datasheet: Path, workdir: Path, jobs: int, dut_netlist: Path | No
             specs[name] = src
         for n, cset in enumerate(_condition_sets(conds)):
             key = (str(tpath), n, tuple(sorted((k, str(v)) for k, v in cset.items())),
-                   cfg.get("spiceinit_path"))
+                   cfg.get("spiceinit_path"), seed)
             if key not in sims:
                 sims[key] = {"template": tpath, "text": ttext, "n": n, "cset": cset,
-                             "cfg": cfg, "specs": specs,
+                             "cfg": cfg, "specs": specs, "seed": seed,
                              "dir": run_root / "sims" / f"{tpath.stem}_{len(sims):03d}"}
             plan.append((pname, cfg, key, cfg.get("variables") or []))
 
@@ -747,8 +990,7 @@ def run_runner(datasheet: Path, workdir: Path, jobs: int, dut_netlist: Path | No
             "filename": stem, "templates": str(templates), "root": str(root),
             "simpath": str(rdir), "DUT_name": ds["name"], "netlist_source": view,
             "jobs": 1, "N": sim["n"], "DUT_path": str(dut), "PDK_ROOT": env["PDK_ROOT"],
-            "PDK": pdk, "include_DUT": str(dut),
-            "random": str(int(time.time() * 1000) & 0x7FFFFFFF),
+            "PDK": pdk, "include_DUT": str(dut), "random": sim["seed"],
         }
         for k in list(values):
             if k in reserved:
@@ -771,16 +1013,25 @@ def run_runner(datasheet: Path, workdir: Path, jobs: int, dut_netlist: Path | No
         if proc.returncode != 0:
             raise BenchError(f"ngspice exited {proc.returncode} in {rdir}: {(proc.stderr or '')[-800:]}")
 
-    with ThreadPoolExecutor(max_workers=max(1, int(jobs))) as pool:
+    pool = ThreadPoolExecutor(max_workers=max(1, int(jobs)))
+    errors = []
+    try:
         futures = [pool.submit(one, sim) for sim in sims.values()]
-        errors = []
         for fut in futures:
             try:
                 fut.result()
-            except BenchError as exc:
+            except (BenchError, OSError) as exc:
                 errors.append(str(exc))
-        if errors:
-            raise BenchError("; ".join(errors))
+    except BaseException:
+        # Ctrl-C (or any other exit): stop the running tools, start no queued run, and wait
+        # for the workers to return, so that none writes into the run folder afterwards.
+        abort_tools()
+        pool.shutdown(wait=True, cancel_futures=True)
+        reset_abort()
+        raise
+    pool.shutdown(wait=True)
+    if errors:
+        raise BenchError("; ".join(errors))
 
     spec = _spec_of(ds)
     values: list[dict[str, Any]] = []
@@ -806,6 +1057,18 @@ def _repo_root() -> Path:
     return Path(__file__).resolve().parent.parent
 
 
+def positive_int(text: str) -> int:
+    """argparse type: an integer of at least 1 (a count of parallel runs)."""
+    import argparse
+    try:
+        n = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not an integer") from None
+    if n < 1:
+        raise argparse.ArgumentTypeError(f"{n} is not a count of parallel runs (at least 1)")
+    return n
+
+
 def main(argv: list[str] | None = None) -> int:
     import argparse
     ap = argparse.ArgumentParser(prog="python -m ufcimlatch.bench")
@@ -813,11 +1076,12 @@ def main(argv: list[str] | None = None) -> int:
     ex = sub.add_parser("export", help="regenerate comparator/netlist/comparator.spice from the schematic")
     ex.add_argument("--sch", type=Path, default=_repo_root() / "comparator/xschem/comparator.sch")
     ex.add_argument("--out", type=Path, default=_repo_root() / "comparator/netlist/comparator.spice")
+    ex.add_argument("--kit", default="sky130A", help="kit folder under $PDK_ROOT (the environment's PDK is not read)")
     for name in ("cace", "runner"):
         p = sub.add_parser(name)
         p.add_argument("--datasheet", type=Path, default=_repo_root() / "comparator/cace/comparator.yaml")
         p.add_argument("--workdir", type=Path, default=_repo_root() / "build/bench")
-        p.add_argument("-j", "--jobs", type=int, default=4)
+        p.add_argument("-j", "--jobs", type=positive_int, default=4)
         if name == "runner":
             p.add_argument("--dut", type=Path, default=None)
             p.add_argument("--corner", default=None)
@@ -826,7 +1090,7 @@ def main(argv: list[str] | None = None) -> int:
     args = ap.parse_args(argv)
     try:
         if args.cmd == "export":
-            print(export_netlist(args.sch, args.out))
+            print(export_netlist(args.sch, args.out, args.kit))
             return 0
         if args.cmd == "cace":
             res = run_cace(args.datasheet, args.workdir, args.jobs)

@@ -1,5 +1,9 @@
-"""Decision delay from an independent bench: waveforms from comparator/bench/tb_delay_wave.spice,
-50 % crossings found with numpy. Used to hold the datasheet's delay figure against another method.
+"""Decision delay from an independent bench, written separately from the datasheet's: waveforms
+from comparator/bench/tb_delay_wave.spice, 50 % crossings found with numpy. Used to hold the
+datasheet's delay figure against another method.
+
+The waveform file is read by `read_wave`, which raises CheckError on a missing, empty, garbled or
+truncated file (a run that did not reach its stop time): such a file never gives a figure.
 """
 from __future__ import annotations
 
@@ -13,6 +17,54 @@ from . import REPO, CheckError
 from .kits import get as get_kit
 
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+TSTOP = 8e-9  # stop time of the transient (s), filled into the deck as @tstop@
+WAVE_COLUMNS = ("time", "v(clk)", "v(outp)", "v(outn)")
+MIN_POINTS = 100
+NGSPICE_TIMEOUT_S = 600  # a guard against a hung ngspice, not a bound on work
+
+
+def read_wave(path: Path, tstop: float = TSTOP) -> np.ndarray:
+    """Columns time, v(clk), v(outp), v(outn) of a wrdata file written by tb_delay_wave.spice.
+
+    Raises CheckError, with the reason, when the file is missing, empty, garbled (a header other
+    than the four vector names, a value that is not a number, a row of another width, time not
+    increasing) or truncated (fewer than MIN_POINTS rows, or a last time short of `tstop`).
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"independent delay bench: waveform file {path} is missing")
+    text = path.read_text(encoding="utf-8", errors="replace")
+    lines = [ln for ln in text.splitlines() if ln.strip()]
+    if not lines:
+        raise CheckError(f"independent delay bench: waveform file {path} is empty")
+    head = tuple(lines[0].split())
+    if head != WAVE_COLUMNS:
+        raise CheckError(f"independent delay bench: waveform file {path} is garbled: header {head}, "
+                         f"expected {WAVE_COLUMNS}")
+    rows = []
+    for n, ln in enumerate(lines[1:], start=2):
+        parts = ln.split()
+        if len(parts) != len(WAVE_COLUMNS):
+            raise CheckError(f"independent delay bench: waveform file {path} is garbled or cut short: "
+                             f"line {n} has {len(parts)} values, expected {len(WAVE_COLUMNS)}")
+        try:
+            row = [float(x) for x in parts]
+        except ValueError as e:
+            raise CheckError(f"independent delay bench: waveform file {path} is garbled: line {n}: {e}") from e
+        if not all(np.isfinite(row)):
+            raise CheckError(f"independent delay bench: waveform file {path} is garbled: line {n} "
+                             f"holds a value that is not finite")
+        rows.append(row)
+    if len(rows) < MIN_POINTS:
+        raise CheckError(f"independent delay bench: waveform file {path} is truncated: {len(rows)} "
+                         f"rows, at least {MIN_POINTS} expected")
+    data = np.array(rows)
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise CheckError(f"independent delay bench: waveform file {path} is garbled: time does not increase")
+    if data[-1, 0] < tstop * (1 - 1e-6):
+        raise CheckError(f"independent delay bench: waveform file {path} is truncated: the run stopped "
+                         f"at {data[-1, 0]:.4g} s, before its stop time {tstop:.4g} s")
+    return data
 
 
 def crossing(t: np.ndarray, v: np.ndarray, level: float, rising: bool, after: float = 0.0) -> float:
@@ -41,7 +93,7 @@ def run(workdir: Path, dut: Path, vid: float, kit: str = "sky130A", corner: str 
         "dut": str(Path(dut).resolve()), "temp": f"{temp:g}", "vdd": f"{vdd:g}",
         "trst0": f"{2e-9 + t_dr:.6g}", "trst1": f"{2.05e-9 + t_dr:.6g}",
         "vinp": f"{vcm + vid / 2:.9g}", "vinn": f"{vcm - vid / 2:.9g}",
-        "cload": f"{cload:.6g}", "out": str(out),
+        "cload": f"{cload:.6g}", "out": str(out), "tstop": f"{TSTOP:.6g}",
     }
     for key, val in subs.items():
         deck = deck.replace(f"@{key}@", val)
@@ -52,18 +104,15 @@ def run(workdir: Path, dut: Path, vid: float, kit: str = "sky130A", corner: str 
     (workdir / ".spiceinit").write_text(SPICEINIT)
     try:
         p = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=workdir, capture_output=True,
-                           text=True, timeout=600)
+                           text=True, timeout=NGSPICE_TIMEOUT_S)
     except FileNotFoundError as e:
         raise CheckError("ngspice is not installed") from e
     except subprocess.TimeoutExpired as e:
-        raise CheckError("independent delay bench timed out") from e
+        raise CheckError(f"independent delay bench timed out after {NGSPICE_TIMEOUT_S} s (a hung ngspice)") from e
     (workdir / "ngspice.log").write_text(p.stdout + p.stderr)
-    if p.returncode != 0 or not out.is_file():
+    if p.returncode != 0:
         raise CheckError(f"independent delay bench failed (exit {p.returncode}); see {workdir}/ngspice.log")
-    data = np.loadtxt(out, skiprows=1)
-    if data.ndim != 2 or data.shape[1] != 4 or data.shape[0] < 100:
-        raise CheckError(f"unparsed waveform file {out}")
-    t, clk, outp, outn = data.T
+    t, clk, outp, outn = read_wave(out).T
     half = vdd / 2
     t0 = crossing(t, clk, half, rising=True)
     res = {}

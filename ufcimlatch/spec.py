@@ -21,13 +21,15 @@ class SpecError(CheckError):
 
 
 def locate(explicit: str | os.PathLike | None = None) -> Path:
-    """Path of the specification to read: argument, $UFCIMLATCH_SPEC, shared/, repository copy."""
-    for cand in (explicit, os.environ.get("UFCIMLATCH_SPEC")):
-        if cand:
-            p = Path(cand)
-            if not p.is_file():
-                raise SpecError(f"specification not found at {p}")
-            return p
+    """Path of the specification to read: an explicit argument (tests of a changed text), else
+    ../shared beside the checkout, else the repository's unchanged copy. No environment variable
+    can put another specification in place of these; every results file records which one it
+    was judged against (ufcimlatch.provenance), and the unmet list refuses any other."""
+    if explicit:
+        p = Path(explicit)
+        if not p.is_file():
+            raise SpecError(f"specification not found at {p}")
+        return p
     shared = REPO.parent / "shared" / "spec" / "specification.md"
     if shared.is_file():
         return shared
@@ -95,17 +97,34 @@ class KitSpec:
     kit: str  # folder under $PDK_ROOT
     supply: float  # volts: the low supply the rows are measured at
     devices: tuple[str, ...]
+    min_l_um: float | None = None  # "with L ≥ x µm", where the specification gives one
+
+
+# The blocks of the design, each found by a phrase of the specification (a changed text raises),
+# and whether it has a layout (DRC, LVS, extraction and the layout faults apply to it).
+BLOCKS = (
+    ("comparator", r"^Central block: a StrongARM-type latch comparator", True),
+    ("bitcell8t", r"^- 16 of the project's own 8T cells", True),
+    ("column", r"^- Charge-domain multiply-accumulate on ", True),
+    ("sar", r"^- 4-bit SAR read-out that uses the comparator", True),
+    ("sar_logic", r"^- Sequencer and SAR logic written in Verilog", False),
+)
+LAYOUT_BLOCKS = tuple(b for b, _, lay in BLOCKS if lay)
+ALL = "*"  # an item of the whole project, not of one kit or block
 
 
 @dataclass(frozen=True)
 class Item:
-    """Something the specification asks to be built: a bench, view, block, cell, check or fault."""
+    """Something the specification asks to be built: a bench, view, block, cell, check or fault,
+    for one kit and one block (ALL where it belongs to the whole project)."""
     section: str
     text: str
+    kit: str = ALL
+    block: str = ALL
 
     @property
     def ident(self) -> str:
-        return f"{self.section}: {self.text}"
+        return f"{self.kit}/{self.block}: {self.section}: {self.text}"
 
 
 @dataclass
@@ -116,6 +135,7 @@ class Spec:
     temperatures: list[float]
     rows: list[Row]
     items: list[Item] = field(default_factory=list)
+    stretch: list[Item] = field(default_factory=list)  # measured and printed; they gate nothing
 
     def row(self, key: str) -> Row:
         for r in self.rows:
@@ -128,6 +148,12 @@ class Spec:
             if k.kit == kit:
                 return k
         raise SpecError(f"the specification names no kit {kit!r}")
+
+    def item(self, ident: str) -> Item:
+        for i in self.items:
+            if i.ident == ident:
+                return i
+        raise SpecError(f"the specification has no item {ident!r}")
 
 
 KIT_FOLDERS = {"SKY130": "sky130A", "SG13G2": "ihp-sg13g2"}
@@ -164,7 +190,12 @@ def _number(s: str) -> float:
 
 def parse(path: str | os.PathLike | None = None) -> Spec:
     p = locate(path)
-    text = p.read_text(encoding="utf-8")
+    try:
+        text = p.read_bytes().decode("utf-8")
+    except UnicodeDecodeError as e:
+        raise SpecError(f"specification {p} is not UTF-8 text (byte {e.start}: {e.reason})") from e
+    except OSError as e:
+        raise SpecError(f"specification {p} cannot be read: {e}") from e
     lines = text.splitlines()
 
     # Kits: "- SKY130 at 1.2 V: nfet..., with ..." under "Central block".
@@ -178,7 +209,11 @@ def parse(path: str | os.PathLike | None = None) -> Spec:
         if short not in KIT_FOLDERS:
             raise SpecError(f"kit {short!r} of the specification has no folder mapping")
         devs = tuple(re.findall(r"\b(?:nfet|pfet)_\w+|\bsg13_\w+", m.group(3)))
-        kits.append(KitSpec(short, KIT_FOLDERS[short], float(m.group(2)), devs))
+        if not devs:
+            raise SpecError(f"kit line names no device: {b!r}")
+        lm = re.search(r"L ≥ ([0-9.]+) µm", m.group(3))
+        kits.append(KitSpec(short, KIT_FOLDERS[short], float(m.group(2)), devs,
+                            float(lm.group(1)) if lm else None))
 
     # Binding rows and their conditions.
     i = _find(lines, r"^Binding rows\.")
@@ -206,8 +241,50 @@ def parse(path: str | os.PathLike | None = None) -> Spec:
     if len({r.key for r in rows}) != len(rows):
         raise SpecError("two binding rows share a key")
 
-    # Items to build: milestone bullets (nested benches flattened), faults, next release.
+    items, stretch = _items(lines, kits, rows)
+    return Spec(p, kits, corners, temps, rows, items, stretch)
+
+
+def _kit_block_of(section: str, text: str, kits: list[KitSpec]) -> list[tuple[str, str]]:
+    """The (kit, block) pairs an item of a milestone, fault or next-release list is built for.
+
+    Milestone 1 names SKY130 and Milestone 2 "the same topology on SG13G2": a bench, the sizing,
+    the independent check and the hand-over are the comparator's on each kit; the Magic layout is
+    SKY130's and the KLayout layout SG13G2's. The column and its faults are built on both kits
+    (the specification names a capacitor of each); one datasheet covers both kits."""
+    every = [k.kit for k in kits]
+    block = "comparator"
+    if section == "Milestone 3" or section == "Faults" or section == "Next release":
+        for name, rx, _ in BLOCKS[1:]:
+            if re.search(rx.replace("^- ", ""), text):
+                block = name
+        if re.search(r"\b(?:SAR bit order|Verilog)\b", text):
+            block = "sar_logic"
+        elif re.search(r"\b(?:columns? tiled|multiply-accumulate)\b", text):
+            block = "column"
+    if section == "Milestone 1" and "Magic" in text:
+        return [("sky130A", block)]
+    if section == "Milestone 2":
+        if "both kits" in text:
+            return [(ALL, block)]
+        return [("ihp-sg13g2", block)]
+    return [(k, block) for k in every]
+
+
+def _items(lines: list[str], kits: list[KitSpec], rows: list[Row]) -> tuple[list[Item], list[Item]]:
+    """Every item to build, per kit and block, and the stretch rows."""
+    every = [k.kit for k in kits]
     items: list[Item] = []
+    stretch: list[Item] = []
+
+    def add(section, text, pairs):
+        for kit, block in pairs:
+            items.append(Item(section, text, kit, block))
+
+    for name, rx, _ in BLOCKS:
+        _find(lines, rx)  # each block is still named by the specification
+
+    # Milestone bullets (nested benches flattened), faults, next release.
     for pat, sec in ((r"^Milestone 1:", "Milestone 1"), (r"^Milestone 2:", "Milestone 2"),
                      (r"^Milestone 3:", "Milestone 3"), (r"^Faults, ", "Faults"),
                      (r"^Next release:", "Next release")):
@@ -218,11 +295,41 @@ def parse(path: str | os.PathLike | None = None) -> Spec:
                 parent = b.rstrip(":")
                 if b.endswith(":"):
                     continue  # a heading bullet ("Benches:"): its children are the items
-                items.append(Item(sec, b))
+                text = b
             else:
-                items.append(Item(sec, f"{parent}: {b}"))
+                text = f"{parent}: {b}"
+            add(sec, text, _kit_block_of(sec, text, kits))
+            if sec == "Milestone 3" and text.startswith("Stretch rows:"):
+                for part in re.split(r",\s*and\s+", text.split(":", 1)[1].strip().rstrip(".")):
+                    for k in every:
+                        stretch.append(Item("Stretch row", part.strip(), k, "column"))
+    if not stretch:
+        raise SpecError("Milestone 3: the stretch rows were not found")
 
-    # The CI paragraph's own faults and damaged copies.
+    # Each kit's devices (and minimum L) for the central block.
+    for k in kits:
+        rule = f"{k.short} at {k.supply:g} V: only {' and '.join(k.devices)}"
+        if k.min_l_um is not None:
+            rule += f", with L ≥ {k.min_l_um:g} µm"
+        items.append(Item("Kit rule", rule, k.kit, "comparator"))
+
+    # The binding rows' own conditions (a number in the row's text other than its limit).
+    for r in rows:
+        m = ROW_RE.match(r.text)
+        for cond in re.findall(r"\b(?:at|onto|from)\b[^,≤≥]*?[0-9][^,≤≥]*", m.group("text") + m.group("rest")):
+            for k in every:
+                items.append(Item("Row condition", f"{r.key}: {cond.strip()}", k, "comparator"))
+
+    # Each block has a CACE datasheet that drives its benches, and the runner path.
+    j = _find(lines, r"^Each block has a CACE datasheet that drives its xschem benches\.")
+    if "the report says which path ran" not in lines[j]:
+        raise SpecError(f"unparsed datasheet paragraph: {lines[j]!r}")
+    for name, _, _ in BLOCKS:
+        add("Datasheet", "a CACE datasheet that drives its xschem benches", [(k, name) for k in every])
+        add("Datasheet", "the same benches under plain ngspice from a Python runner where CACE fails, "
+            "and the report says which path ran", [(k, name) for k in every])
+
+    # The CI paragraph.
     j = _find(lines, r"^CI must run this check")
     para = lines[j]
     fm = re.search(r"CI also plants faults \(([^)]*)\)", para)
@@ -230,11 +337,43 @@ def parse(path: str | os.PathLike | None = None) -> Spec:
     mm = re.search(r"memories also pass (a transistor-level [^;.]*)", para)
     if not (fm and dm and mm):
         raise SpecError("CI paragraph: planted faults, damaged copies or memory pattern test not found")
+    layout_pairs = [(k, b) for k in every for b in LAYOUT_BLOCKS]
     for f in re.split(r",\s*", fm.group(1)):
-        items.append(Item("CI planted fault", f.strip()))
+        add("CI planted fault", f.strip(), layout_pairs)
     for f in re.split(r",?\s*and\s+|,\s*", dm.group(1)):
         if f.strip():
-            items.append(Item("CI damaged copy", f.strip()))
-    items.append(Item("CI memory test", mm.group(1).strip()))
-
-    return Spec(p, kits, corners, temps, rows, items)
+            add("CI damaged copy", f.strip(), layout_pairs)
+    add("CI memory test", mm.group(1).strip(), [(k, "column") for k in every])
+    # The paragraph's other demands, each found by its phrase (a changed text raises).
+    demands = [
+        (r"ngspice runs the short form of every test bench", "the short form of every test bench runs in CI",
+         [(k, b) for k in every for b, _, _ in BLOCKS]),
+        (r"at typical and at least two extreme corners", "each measured figure held against the "
+         "specification's table at typical and at least two extreme corners", [(k, "comparator") for k in every]),
+        (r"a short fixed-seed Monte Carlo where matching matters", "a short fixed-seed Monte Carlo where "
+         "matching matters", [(k, b) for k in every for b in ("comparator", "column")]),
+        (r"The central block is laid out whole", "the central block laid out whole",
+         [(k, "comparator") for k in every]),
+        (r"each layout has zero errors on the kit's full DRC deck", "zero errors on the kit's full DRC deck",
+         layout_pairs),
+        (r"matches its schematic in LVS with pins and device sizes", "matches its schematic in LVS with pins and "
+         "device sizes (no property errors, no black box of own cells)", layout_pairs),
+        (r"meets its figures after parasitic extraction", "meets its figures after parasitic extraction",
+         layout_pairs),
+        (r"Each reported figure and Liberty entry type is compared with an independent simulation",
+         "every reported figure compared with an independent simulation", [(k, b) for k in every for b, _, _ in BLOCKS]),
+        (r"a test compares SDC, derates, limits and corner-RC pairs with the spec's values",
+         "the datasheet's limits, corners, temperatures, supplies and loads compared with the specification's",
+         [(k, b) for k in every for b, _, _ in BLOCKS]),
+        (r"A row that analysis and three recorded attempts show out of reach",
+         "a row out of reach stays printed as unmet with the best figure of three recorded attempts", [(ALL, ALL)]),
+        (r"ends within 60 minutes", "CI ends within 60 minutes", [(ALL, ALL)]),
+    ]
+    for rx, text, pairs in demands:
+        if not re.search(rx, para):
+            raise SpecError(f"CI paragraph no longer says {rx!r}")
+        add("CI", text, pairs)
+    idents = [i.ident for i in items]
+    if len(set(idents)) != len(idents):
+        raise SpecError("two items of the specification share an identity")
+    return items, stretch

@@ -1,12 +1,17 @@
 """The one list of unmet figures.
 
-Generated from the specification (every binding row at every kit, corner, temperature and view;
-every item of the milestones, faults and CI paragraph), the results of this run's sign-off
-(build/signoff/<kit>/results.json), the ledger of what was once met (records/met.yaml) and the
-record of what is built (records/coverage.yaml, whose claims are held against the test report).
+Generated from the specification: every binding row at every kit, corner, temperature and view,
+and every item of the milestones, faults, datasheets, kit rules, row conditions and CI paragraph,
+per kit and per block (ufcimlatch.spec). It reads the sign-off results of this tree
+(BUILD/signoff/<kit>/results.json, refused when made at another commit, tree state or
+specification), the ledger of what was once met (records/met.yaml), the record of which items are
+built (records/coverage.yaml) and the JUnit report of this run's tests (BUILD/test-report.xml),
+in which each test names the items it proves (pytest marker `proves`).
 
-It fails (exit 1) when something once met is now missed or was not measured, when a coverage
-claim is not borne out by a passing test, or when any input cannot be read.
+It fails (exit 1) when something once met is now missed or not measured; when a row or check
+passes that the ledger lacks (the line to add is printed); when a coverage claim is not borne out
+by passing tests that prove it; when any test was skipped; when a step could not run; or when any
+input cannot be read. Stretch rows are printed, measured or not, and gate nothing.
 """
 from __future__ import annotations
 
@@ -17,27 +22,28 @@ from pathlib import Path
 
 import yaml
 
-from . import REPO, CheckError
-from .spec import LAYOUT_ROWS, Spec, parse
+from . import REPO, CheckError, provenance
+from .spec import LAYOUT_ROWS, UNITS, Spec, parse
 
 VIEWS = ("schematic", "extracted")
-SIGNOFF_CHECKS = ("drc", "lvs")
 LEDGER = REPO / "records" / "met.yaml"
 COVERAGE = REPO / "records" / "coverage.yaml"
-RESULTS_GLOB = "build/signoff/*/results.json"
-JUNIT = REPO / "build" / "test-report.xml"
+BUILD = REPO / "build"
+RESULTS_GLOB = "signoff/*/results.json"
+JUNIT_NAME = "test-report.xml"
+DEFAULT_BLOCK = "comparator"
 
 
 @dataclass
 class Entry:
-    kind: str  # row, check, item
+    kind: str  # row, item, stretch
     key: tuple
-    status: str  # met, missed, not measured, not built, partial, built
+    status: str  # missed, not measured, not built, partial, measured
     detail: str = ""
 
     def line(self) -> str:
         k = " ".join("-" if x is None else (f"{x:g}" if isinstance(x, float) else str(x)) for x in self.key)
-        return f"{self.kind:5} {k:60} {self.status}{': ' + self.detail if self.detail else ''}"
+        return f"{self.kind:7} {k:60} {self.status}{': ' + self.detail if self.detail else ''}"
 
 
 def row_conditions(spec: Spec):
@@ -54,11 +60,22 @@ def row_conditions(spec: Spec):
 
 
 def _key(r: dict) -> tuple:
-    t = r.get("temp")
-    return (r["row"], r["kit"], r.get("corner"), None if t is None else float(t), r["view"])
+    try:
+        t = r.get("temp")
+        return (r["row"], r["kit"], r.get("corner"), None if t is None else float(t), r["view"])
+    except (KeyError, TypeError, ValueError) as e:
+        raise CheckError(f"unparsed row record {r}: {e}") from e
 
 
-def load_results(paths: list[Path]) -> list[dict]:
+def _check_key(c: dict, block: str | None = None) -> tuple:
+    try:
+        return (c["check"], c["kit"], c.get("block") or block or DEFAULT_BLOCK)
+    except (KeyError, TypeError) as e:
+        raise CheckError(f"unparsed check record {c}: {e}") from e
+
+
+def load_results(paths: list[Path], spec: Spec, now: dict | None = None) -> list[dict]:
+    """Read results files; each must have been made at this commit, tree state and specification."""
     out = []
     for p in paths:
         try:
@@ -67,6 +84,8 @@ def load_results(paths: list[Path]) -> list[dict]:
                 R[k]
         except (OSError, json.JSONDecodeError, KeyError, TypeError) as e:
             raise CheckError(f"results file {p} cannot be read: {e}") from e
+        now = now or provenance.stamp(spec.path)
+        provenance.check(R.get("provenance"), spec.path, f"results file {p}", now)
         out.append(R)
     return out
 
@@ -81,128 +100,199 @@ def load_yaml(path: Path, what: str):
     return data
 
 
-def junit_outcomes(path: Path) -> dict[str, str] | None:
-    """Outcome per test id (file::name) from a pytest JUnit XML report, or None when absent."""
+@dataclass
+class TestReport:
+    outcomes: dict[str, str]  # test id -> passed / failed / skipped
+    proves: dict[str, list[str]]  # item ident -> test ids that declare they prove it
+    skipped: dict[str, str]  # test id -> reason
+
+
+def junit_report(path: Path) -> TestReport:
+    """Outcomes and `proves` properties per test id (file::name) from a pytest JUnit XML report."""
     if not Path(path).is_file():
-        return None
+        raise CheckError(f"no test report at {path}: run the tests first (make test)")
     try:
         root = ET.parse(path).getroot()
     except ET.ParseError as e:
         raise CheckError(f"test report {path} is not valid XML: {e}") from e
-    res = {}
+    rep = TestReport({}, {}, {})
     for tc in root.iter("testcase"):
         cls = tc.get("classname", "")
         name = tc.get("name", "")
         mod = cls.replace(".", "/") + ".py" if cls else ""
         tid = f"{mod}::{name}"
         kinds = {c.tag for c in tc}
-        res[tid] = ("failed" if kinds & {"failure", "error"} else "skipped" if "skipped" in kinds else "passed")
-    return res
+        outcome = "failed" if kinds & {"failure", "error"} else "skipped" if "skipped" in kinds else "passed"
+        rep.outcomes[tid] = outcome
+        if outcome == "skipped":
+            sk = tc.find("skipped")
+            rep.skipped[tid] = (sk.get("message") or "") if sk is not None else ""
+        for prop in tc.iter("property"):
+            if prop.get("name") == "proves":
+                rep.proves.setdefault(prop.get("value", ""), []).append(tid)
+    if not rep.outcomes:
+        raise CheckError(f"test report {path} holds no test")
+    return rep
+
+
+def _worst(spec: Spec, recs: list[dict]) -> dict:
+    """The worst of several records of one row condition: greatest for '≤', least for '≥'."""
+    op = spec.row(recs[0]["row"]).op
+    for r in recs:
+        if not isinstance(r.get("value"), (int, float)) or r["value"] != r["value"]:
+            raise CheckError(f"row record without a value: {r}")
+    pick = max if op == "<=" else min
+    w = dict(pick(recs, key=lambda r: r["value"]))
+    w["passed"] = all(bool(r.get("passed")) for r in recs)
+    return w
+
+
+def _figure(spec: Spec, r: dict) -> str:
+    """A record's value in its row's unit, with the limit (records hold SI values, or the row's unit)."""
+    row = spec.row(r["row"])
+    unit = r.get("unit")
+    if unit not in UNITS:
+        raise CheckError(f"row record in unknown unit {unit!r}: {r}")
+    si = r["value"] * UNITS[unit]
+    return f"{si / UNITS[row.unit]:.4g} {row.unit} against {r.get('limit')}"
 
 
 def build_list(spec: Spec, results: list[dict], ledger: dict, coverage: dict,
-               outcomes: dict[str, str] | None) -> tuple[list[Entry], list[str]]:
-    """(entries not met or not built, faults that fail CI)."""
+               tests: TestReport) -> tuple[list[Entry], list[str], list[Entry]]:
+    """(entries not met or not built, faults that fail CI, stretch rows as measured or not)."""
     unmet: list[Entry] = []
     faults: list[str] = []
-    measured: dict[tuple, dict] = {}
+
+    # Rows: every record of a condition counts; the worst figure stands, and one miss is a miss.
+    recs: dict[tuple, list[dict]] = {}
     for R in results:
         for r in R["rows"]:
-            k = _key(r)
-            if k in measured:  # two runs of the same condition: the worse one stands
-                if measured[k]["passed"] and not r["passed"]:
-                    measured[k] = r
-            else:
-                measured[k] = r
-    checks: dict[tuple, dict] = {}
-    for R in results:
-        for c in R["checks"]:
-            checks[(c["check"], c["kit"])] = c
+            recs.setdefault(_key(r), []).append(r)
     known = {k for _, k in row_conditions(spec)}
-
+    for k in recs:
+        if k not in known:
+            raise CheckError(f"a result names a condition the specification does not bind: {k}")
+    measured = {k: _worst(spec, v) for k, v in recs.items()}
     for row, key in row_conditions(spec):
         r = measured.get(key)
         if r is None:
             unmet.append(Entry("row", key, "not measured"))
         elif not r["passed"]:
-            unmet.append(Entry("row", key, "missed", f"{r['value']:.4g} {r['unit']} against {r['limit']}"))
-    for k in measured:
-        if k not in known:
-            raise CheckError(f"a result names a condition the specification does not bind: {k}")
-    for kit in spec.kits:
-        for name in SIGNOFF_CHECKS:
-            c = checks.get((name, kit.kit))
-            if c is None:
-                unmet.append(Entry("check", (name, kit.kit, "comparator"), "not run"))
-            elif not c["passed"]:
-                unmet.append(Entry("check", (name, kit.kit, "comparator"), "failed", c["detail"]))
+            unmet.append(Entry("row", key, "missed", _figure(spec, r)))
 
-    # Ledger: once met, always met.
+    # Checks: a failure in any results file stands, whatever the order of the files.
+    checks: dict[tuple, dict] = {}
+    for R in results:
+        for c in R["checks"]:
+            k = _check_key(c, R.get("block"))
+            if k not in checks or (checks[k]["passed"] and not c["passed"]):
+                checks[k] = c
+
+    # Ledger: once met, always met; and everything met now is in it.
+    led_rows = set()
     for r in ledger.get("rows") or []:
         k = _key(r)
         if k not in known:
             raise CheckError(f"ledger row {r} is not a condition of the specification")
+        led_rows.add(k)
         m = measured.get(k)
         if m is None:
             faults.append(f"once met, now not measured: row {k}")
         elif not m["passed"]:
-            faults.append(f"once met, now missed: row {k}: {m['value']:.4g} {m['unit']} against {m['limit']}")
+            faults.append(f"once met, now missed: row {k}: {_figure(spec, m)}")
+    led_checks = set()
     for c in ledger.get("checks") or []:
-        got = checks.get((c["check"], c["kit"]))
+        k = _check_key(c)
+        led_checks.add(k)
+        got = checks.get(k)
         if got is None:
-            faults.append(f"once passed, now not run: check {c['check']} on {c['kit']}")
+            faults.append(f"once passed, now not run: check {k[0]} on {k[1]} {k[2]}")
         elif not got["passed"]:
-            faults.append(f"once passed, now failing: check {c['check']} on {c['kit']}: {got['detail']}")
+            faults.append(f"once passed, now failing: check {k[0]} on {k[1]} {k[2]}: {got.get('detail')}")
+    for k, m in measured.items():
+        if m["passed"] and k not in led_rows:
+            faults.append("met now but not in the ledger records/met.yaml; add under rows: "
+                          f"- {{row: {k[0]}, kit: {k[1]}"
+                          + (f", corner: {k[2]}, temp: {k[3]:g}" if k[2] is not None else "")
+                          + f", view: {k[4]}}}")
+    for k, c in checks.items():
+        if c["passed"] and k not in led_checks:
+            faults.append("passed now but not in the ledger records/met.yaml; add under checks: "
+                          f"- {{check: {k[0]}, kit: {k[1]}, block: {k[2]}}}")
 
-    # Items of the specification.
+    # Items: the coverage record's claims, borne out by the tests that declare they prove them.
     idents = {i.ident for i in spec.items}
-    cov = {e["item"]: e for e in coverage.get("items") or []}
-    for ident in cov:
+    cov: dict[str, dict] = {}
+    for e in coverage.get("items") or []:
+        if not isinstance(e, dict) or "item" not in e:
+            raise CheckError(f"unparsed coverage entry {e!r}")
+        if e["item"] not in idents:
+            raise CheckError(f"coverage record names an item the specification does not have: {e['item']!r}")
+        if e["item"] in cov:
+            raise CheckError(f"coverage record names {e['item']!r} twice")
+        if e.get("status") not in ("built", "partial"):
+            raise CheckError(f"coverage status {e.get('status')!r} of {e['item']!r} is neither built nor partial")
+        cov[e["item"]] = e
+    for ident, tids in tests.proves.items():
         if ident not in idents:
-            raise CheckError(f"coverage record names an item the specification does not have: {ident!r}")
+            raise CheckError(f"tests {tids} declare they prove {ident!r}, which is not an item of the specification")
+        if ident not in cov:
+            faults.append(f"tests {tids} prove {ident!r}, which records/coverage.yaml does not list")
     for item in spec.items:
         e = cov.get(item.ident)
         if e is None:
             unmet.append(Entry("item", (item.ident,), "not built"))
             continue
-        status = e.get("status")
-        if status not in ("built", "partial"):
-            raise CheckError(f"coverage status {status!r} of {item.ident!r} is neither built nor partial")
-        for tid in e.get("tests") or []:
-            if outcomes is None:
-                faults.append(f"no test report ({JUNIT}) to bear out: {item.ident}")
-                break
-            got = outcomes.get(tid)
-            if got != "passed":
-                faults.append(f"{item.ident}: its test {tid} {got or 'did not run'}")
-        if status == "built" and not e.get("tests"):
-            raise CheckError(f"coverage claims {item.ident!r} built without naming a test")
-        if status == "partial":
-            unmet.append(Entry("item", (item.ident,), "partial", e.get("note", "")))
+        tids = tests.proves.get(item.ident, [])
+        if e["status"] == "built" and not tids:
+            faults.append(f"{item.ident}: claimed built, but no test in the report declares it proves it")
+        for tid in tids:
+            if tests.outcomes.get(tid) != "passed":
+                faults.append(f"{item.ident}: its test {tid} {tests.outcomes.get(tid) or 'did not run'}")
+        if e["status"] == "partial":
+            unmet.append(Entry("item", (item.ident,), "partial", " ".join(str(e.get("note", "")).split())))
+
+    # Nothing may be skipped.
+    for tid, why in tests.skipped.items():
+        faults.append(f"test {tid} was skipped ({why}): nothing may be skipped")
     for R in results:
         for err in R["errors"]:
             faults.append(f"{R['kit']}: step {err['step']} could not run: {err['error']}")
-    return unmet, faults
+
+    # Stretch rows: measured and printed; they gate nothing.
+    got_stretch = {s.get("item"): s for R in results for s in R.get("stretch") or []}
+    stretch = []
+    for s in spec.stretch:
+        m = got_stretch.get(s.ident)
+        stretch.append(Entry("stretch", (s.ident,), "measured" if m else "not measured",
+                             m.get("detail", "") if m else ""))
+    return unmet, faults, stretch
 
 
 def main(result_paths: list[Path] | None = None, ledger: Path = LEDGER, coverage: Path = COVERAGE,
-         junit: Path = JUNIT, spec_path: Path | None = None) -> int:
+         junit: Path | None = None, spec_path: Path | None = None, build: Path | None = None) -> int:
+    build = Path(build) if build is not None else BUILD
+    junit = Path(junit) if junit is not None else build / JUNIT_NAME
     try:
         spec = parse(spec_path)
         if result_paths is None:
-            result_paths = sorted(REPO.glob(RESULTS_GLOB))
-        results = load_results(result_paths)
-        unmet, faults = build_list(spec, results, load_yaml(ledger, "ledger"),
-                                   load_yaml(coverage, "coverage record"), junit_outcomes(junit))
+            result_paths = sorted(build.glob(RESULTS_GLOB))
+        results = load_results(result_paths, spec)
+        unmet, faults, stretch = build_list(spec, results, load_yaml(ledger, "ledger"),
+                                            load_yaml(coverage, "coverage record"), junit_report(junit))
     except CheckError as e:
         print(f"UNMET LIST: cannot be built: {e}")
         return 1
-    print(f"UNMET LIST (specification {spec.path}; results: {', '.join(map(str, result_paths)) or 'none'})")
+    print(f"UNMET LIST (specification {spec.path}; results: {', '.join(map(str, result_paths)) or 'none'}; "
+          f"tests: {junit})")
     for e in unmet:
         print("  " + e.line())
     n_rows = sum(1 for e in unmet if e.kind == "row")
     print(f"UNMET LIST: {len(unmet)} entries ({n_rows} binding-row conditions); "
           f"release {'blocked' if unmet else 'allowed'}")
+    print("STRETCH ROWS (measured and printed; they gate nothing):")
+    for e in stretch:
+        print("  " + e.line())
     if faults:
         print("UNMET LIST FAULTS (fail CI):")
         for f in faults:

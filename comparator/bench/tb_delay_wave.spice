@@ -1,4 +1,5 @@
-* Independent delay bench for the comparator (hand-written; not netlisted from xschem).
+* Independent delay bench for the comparator, written separately from the datasheet's bench
+* (comparator/xschem/tb_delay.sch) and not netlisted from xschem.
 * It writes waveforms with wrdata; Python (ufcimlatch.delaycheck) finds the 50 % crossings
 * with numpy, so neither the bench nor the measurement is shared with the CACE datasheet bench.
 * Placeholders (a word between two at-signs) are filled by ufcimlatch.delaycheck.
@@ -19,7 +20,7 @@ CLN outn 0 @cload@
 .control
 set wr_singlescale
 set wr_vecnames
-tran 2p 8n
+tran 2p @tstop@
 wrdata @out@ v(clk) v(outp) v(outn)
 quit
 .endc

@@ -422,13 +422,20 @@ foreach n {M9 M10} {
         mcon $x $yb h
     }
 }
-set VLAT_BOX [list [expr {[ringl M9] - 0.085}] [expr {[ringb M9] - $W1/2}] \
-                   [expr {[ringr M9] + 0.085}] [expr {[ringb M9] + $W1/2}]]
+# The cell's left edge is the outer edge of the vss spine (drawn below).  A router reaches
+# the vlat pin there: a met2 strip (0.26 um, the via1 pad height) from that edge over the
+# vss spine to a via1 on the M9 rail piece, kept left of the sn met2 line of M9.
+set XEDGE [expr {[ringl M9] - $SPINE - $W1/2}]
+set xvl [expr {[ringl M9] + 0.09}]
+via1 $xvl [ringb M9] h
+rect m2 $XEDGE [expr {[ringb M9] - 0.13}] [expr {$xvl + 0.16}] [expr {[ringb M9] + 0.13}]
+set VLAT_BOX [list $XEDGE [expr {[ringb M9] - 0.13}] [expr {$xvl + 0.16}] [expr {[ringb M9] + 0.13}]]
 
 # rstn: top gate pads of M7..M10 up to a met2 track on the P1 top ring line
-# (met2, as the latch gate columns cross it in met1)
+# (met2, as the latch gate columns cross it in met1), out to the cell's left edge (over
+# the vss spine) where a router reaches the pin
 foreach n {M9 M7 M8 M10} { gatestub $n $yT4; via1 [gx $n 0] $yT4 h }
-set xr1 [expr {[ringl M9] - 0.085}]
+set xr1 $XEDGE
 set xr2 [expr {[gx M10 0] + 0.16}]
 rect m2 $xr1 [expr {$yT4 - $W1/2}] $xr2 [expr {$yT4 + $W1/2}]
 set RSTN_BOX [list $xr1 [expr {$yT4 - $W1/2}] $xr2 [expr {$yT4 + $W1/2}]]
@@ -476,8 +483,16 @@ foreach {n x} [list M13 [ringl M13] M11 [ringr M11]] {
     rect m1 [expr {$x - $W1/2}] [expr {$y1 - 0.2}] [expr {$x + $W1/2}] [expr {$y2 + 0.2}]
     for {set y $y1} {$y <= $y2} {set y [expr {$y + 0.4}]} { mcon $x $y v }
 }
-set VDD_BOX [list [expr {[ringl M13] - $W1/2}] [expr {[ringb M13] + 0.1}] \
-                  [expr {[ringl M13] + $W1/2}] [expr {[ringt M13] - 0.1}]]
+# The vdd pin is a met2 pad over the M13 rail, joined to it by via1s: met2 elsewhere
+# becomes an obstruction in the LEF, so a pin on this met1 rail could not be reached; on
+# the pad a router lands a via2 from met3, which the layout does not use.  The pad keeps
+# 0.18 um of met2 spacing to the outn via on M13.
+set xvd [ringl M13]
+set yv1 [expr {[ringb M13] + 0.5}]
+set yv2 [expr {[ringt M13] - 0.5}]
+foreach y [list $yv1 [expr {($yv1 + $yv2) / 2.0}] $yv2] { via1 $xvd $y v }
+set VDD_BOX [list [expr {$xvd - 0.40}] [expr {$yv1 - 0.16}] [expr {$xvd + 0.16}] [expr {$yv2 + 0.16}]]
+rect m2 {*}$VDD_BOX
 
 # vss for N4: met1 with mcons on the left ring side of M14, met1 spine down
 # the left edge to the N1 rail
@@ -529,8 +544,8 @@ mkport clk  m2 $CLK_BOX  3 input  signal
 mkport rstn m2 $RSTN_BOX 4 input  signal
 mkport outp m2 $OUTP_BOX 5 output signal
 mkport outn m2 $OUTN_BOX 6 output signal
-mkport vdd  m1 $VDD_BOX  7 inout  power
-mkport vlat m1 $VLAT_BOX 8 inout  power
+mkport vdd  m2 $VDD_BOX  7 inout  power
+mkport vlat m2 $VLAT_BOX 8 inout  power
 mkport vss  m1 $VSS_BOX  9 inout  ground
 
 # --- write -------------------------------------------------------------------

@@ -7,8 +7,9 @@
 # Reads $UFC_OUT/comparator.mag (and its device cells), checks a flattened
 # copy with style drc(full) and writes $UFC_OUT/comparator.drc.rpt:
 #   ufcimlatch magic drc report
-#   cell comparator
-#   style drc(full)
+#   cell comparator               (the flattened copy, as Magic names it)
+#   subcells 0
+#   style drc(full)               (as Magic reports it loaded)
 #   rule <count> <rule text>      (one line per distinct rule, may be none)
 #   total <N>                     (drc list count total)
 #   end
@@ -27,11 +28,15 @@ if {![file exists [file join $OUT comparator.mag]]} {
 
 load comparator
 select top cell
-flatten comparator_drcflat
-load comparator_drcflat
+# Check a flattened copy under the block's name `comparator` (the hierarchical cell is
+# renamed comparator_hier in memory only; nothing is saved), as extract.tcl does.  The
+# report states the name and the subcell count (0) of the cell that was checked.
+cellname rename comparator comparator_hier
+flatten comparator
+load comparator
 select top cell
 
-set total [ufc_drc_report [file join $OUT comparator.drc.rpt] comparator]
+set total [ufc_drc_report [file join $OUT comparator.drc.rpt]]
 set rpt [file join $OUT comparator.drc.rpt]
 puts "drc.tcl: total $total, report $rpt"
 quit -noprompt

@@ -9,8 +9,9 @@
 # in the format of drc.tcl.  This checks the contact cuts as written to GDS,
 # which the .mag-based check does not see:
 #   ufcimlatch magic drc report
-#   cell comparator
-#   style drc(full)
+#   cell comparator               (the flattened copy, as Magic names it)
+#   subcells 0
+#   style drc(full)               (as Magic reports it loaded)
 #   rule <count> <rule text>      (one line per distinct rule, may be none)
 #   total <N>                     (drc list count total)
 #   end
@@ -32,11 +33,15 @@ cd [file join $OUT gdsdrc]
 gds read [file join $OUT comparator.gds]
 load comparator
 select top cell
-flatten comparator_gdsflat
-load comparator_gdsflat
+# Check a flattened copy under the block's name `comparator` (the hierarchical cell is
+# renamed comparator_hier in memory only; nothing is saved), as extract.tcl does.  The
+# report states the name and the subcell count (0) of the cell that was checked.
+cellname rename comparator comparator_hier
+flatten comparator
+load comparator
 select top cell
 
-set total [ufc_drc_report [file join $OUT comparator.gds.drc.rpt] comparator]
+set total [ufc_drc_report [file join $OUT comparator.gds.drc.rpt]]
 set rpt [file join $OUT comparator.gds.drc.rpt]
 puts "drc_gds.tcl: total $total, report $rpt"
 quit -noprompt

@@ -1,16 +1,22 @@
-# drc_report.tcl -- shared by drc.tcl and drc_gds.tcl: full DRC of the loaded (flattened) cell
-# and its report in the format that ufcimlatch.reports.parse_drc reads:
+# drc_report.tcl -- shared by drc.tcl and drc_gds.tcl: full DRC of the cell loaded in the
+# window (the flattened copy) and its report in the format that ufcimlatch.reports.parse_drc
+# reads.  Every value is read back from Magic, none is taken from the caller:
 #   ufcimlatch magic drc report
-#   cell comparator
-#   style drc(full)
+#   cell <name>                   (cellname list window: the cell that was checked)
+#   subcells <N>                  (llength of cellname list children: 0 for a flat copy)
+#   style <style>                 (drc list style: the DRC style Magic has loaded)
 #   rule <count> <rule text>      (one line per distinct rule, may be none)
 #   total <N>                     (drc list count total)
 #   end
 # A count that is not an integer is written as "total undecided: ...", which the parser
-# rejects: an undecided check is never reported as zero.
+# rejects: an undecided check is never reported as zero.  A style name Magic does not know
+# leaves the previous style loaded (drc(fast) at start-up) and the report says so.
 
-proc ufc_drc_report {rpt cell} {
+proc ufc_drc_report {rpt} {
     drc style drc(full)
+    set style [drc list style]
+    set cell [cellname list window]
+    set subcells [llength [cellname list children $cell]]
     drc on
     drc check
     drc catchup
@@ -27,7 +33,8 @@ proc ufc_drc_report {rpt cell} {
     set fh [open $rpt w]
     puts $fh "ufcimlatch magic drc report"
     puts $fh "cell $cell"
-    puts $fh "style drc(full)"
+    puts $fh "subcells $subcells"
+    puts $fh "style $style"
     foreach text [lsort [dict keys $rules]] {
         puts $fh "rule [dict get $rules $text] $text"
     }

@@ -1,0 +1,43 @@
+# Pin access: another pin's met2 shape (c) over b's open area blocks it as an obstruction would; a as in access_ok.lef.
+VERSION 5.7 ;
+  DIVIDERCHAR "/" ;
+  BUSBITCHARS "[]" ;
+MACRO comparator
+  CLASS BLOCK ;
+  FOREIGN comparator ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 10.000 BY 10.000 ;
+  PIN a
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met2 ;
+        RECT 1.000 0.000 1.140 2.000 ;
+    END
+  END a
+  PIN b
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER met1 ;
+        RECT 4.000 4.000 5.000 4.260 ;
+    END
+  END b
+  PIN c
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met2 ;
+        RECT 4.100 3.800 4.240 10.000 ;
+    END
+  END c
+  OBS
+      LAYER met1 ;
+        RECT 0.500 5.000 9.500 9.500 ;
+        RECT 5.280 3.000 9.500 4.900 ;
+      LAYER met2 ;
+        RECT 1.420 0.500 3.500 9.500 ;
+        RECT 4.460 3.000 9.500 9.500 ;
+  END
+END comparator
+END LIBRARY

@@ -65,7 +65,12 @@ It raises `BenchError` on a missing file, row or value. Exit codes other than 0 
 The xschem symbol path includes `comparator/xschem` (the templates folder). So CACE's bench netlist also
 contains the schematic's `.subckt comparator` after the header `.include`. ngspice warns
 "redefinition of .subckt comparator, ignored" and keeps the first one, the included `DUT_path`.
-This was checked by including an input-swapped DUT: the swapped behaviour came out.
+Run on 2026-12-17 at commit 39b468b: in a copy of the sign-off's CACE bench netlist
+`parameters/t_delay/run_0/tb_delay.spice` (vid = +5 mV), the `.include` was pointed at a copy of
+`comparator/netlist/comparator.spice` with `inp inn` swapped in its `.subckt` line (with
+`bench/spiceinit` as `.spiceinit`), then `ngspice -b tb_delay.spice`. ngspice printed the warning above, and
+the data line was `0.005 1 0 1.2 1.49056E-05`: no decision on outp, sign_ok 0, and outn at
+1.2 V. The included, swapped DUT was the one simulated.
 
 ## Runner path (no CACE)
 
@@ -82,7 +87,9 @@ This was checked by including an input-swapped DUT: the swapped behaviour came o
 4. It reads `tb_delay_<N>.data` with CACE's column rules.
 
 `corner=` / `temperature=` (`--corner`, `--temperature`) replace the datasheet's values of those conditions.
-For example, `python -m ufcimlatch.bench runner -j 4 --corner ss --temperature 85` gave 1.60559 ns for both signs, with sign_ok 1.
+For example, `python -m ufcimlatch.bench runner -j 2 --corner ss --temperature 85 --workdir /tmp/ss85`, run on
+2026-12-17 at commit 39b468b (with uncommitted changes of `ufcimlatch/bench.py`; the schematic, bench and
+datasheet as committed), gave 1.60559 ns for both signs, with sign_ok 1.
 
 Both paths return a `BenchResult`. Its `values` are records `{param, conditions, value, unit}`:
 values are in the spec's unit (t_delay in ns), conditions in SI as substituted.
@@ -116,7 +123,7 @@ sign-off's own figures, with their commit, are in the top-level README.
 
 `cace comparator/cace/comparator.yaml -j 4` run directly took 10.8 s and exited 0. One ngspice run of this bench takes about 7 s on one thread.
 
-The schematic comes out 18 % slower than `comparator_ref.spice` (a hand-written device table without junction areas, since removed) (1.40997 ns against 1.19441 ns),
+The schematic comes out 18 % slower than `comparator_ref.spice` (a device table written separately from the schematic, without junction areas, since removed) (1.40997 ns against 1.19441 ns),
 although the device list is the same: same names, nets, L, W, nf and m.
 The difference comes from the source/drain parameters that the kit symbols write
 (`ad as pd ps` from `0.29 µm × W/nf`, and `nrd nrs = 0.29/W`); `comparator_ref.spice` has none.
@@ -125,3 +132,18 @@ Three runs of the same deck (tran 2p) show this:
 - the reference with the kit's expressions added gives 1.41002 ns, the same as the schematic;
 - the reference with `ad=as=pd=ps=0` gives 1.19441 ns, the same as the reference;
 - the schematic with `ad=as=pd=ps=0` but the kit's `nrd/nrs` gives 1.21277 ns (+1.5 %).
+
+## Independent delay bench: `comparator/bench/tb_delay_wave.spice`
+
+An independent bench, written separately from the datasheet's (`comparator/xschem/tb_delay.sch`):
+one clock edge at 2 ns, `tran 2p 8n`, waveforms of clk, outp and outn written with `wrdata`, and
+the 50 % crossings found in Python (`ufcimlatch.delaycheck`). A waveform file that is missing,
+empty, garbled or stops before 8 ns raises `CheckError`; it never gives a figure.
+
+The sign-off (`ufcimlatch.signoff`, check "delay independent <view>") runs it for each view
+(schematic, extracted), each corner and temperature at which the datasheet runs `t_delay`, and
+each sign of vid, with vdd from the specification's kit line, |vid| from the delay row ("at 5 mV
+input"), and vcm, t_dR and cload from the datasheet's default conditions; each of these points is
+compared with the datasheet bench's figure at the same point (tolerance 5 %). The planted bench
+faults in `tests/faults/sky130_comparator_bench_*.patch` (twice the delay, the clock's falling
+edge, the other output for vid < 0) must each fail that comparison (`tests/test_signoff.py`).

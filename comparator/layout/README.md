@@ -2,9 +2,9 @@
 
 Magic layout of cell `comparator` (StrongARM-type clocked latch comparator, first-cut
 sizing) and its sign-off scripts. The LVS reference is `comparator/netlist/comparator.spice`,
-exported from the xschem schematic. `comparator_ref.spice`, named below, was a hand-written
-device table without junction areas that stood in before the schematic existed; it has
-since been removed.
+exported from the xschem schematic. (Before the schematic existed, a netlist typed up from
+the device table, without junction areas, stood in as `comparator_ref.spice`; it has been
+removed.)
 Pin order of every view: `inp inn clk rstn outp outn vdd vlat vss`.
 
 All scripts read the output folder from `UFC_OUT` and write only there (use a folder
@@ -30,10 +30,15 @@ adds to copies of both netlists the positional wrapper
 `.subckt comparator_wrap P1 .. P9` / `X1 P1 .. P9 comparator` and runs
 `netgen -batch lvs "<lay> comparator_wrap" "<sch> comparator_wrap" $PDK_ROOT/sky130A/libs.tech/netgen/sky130A_setup.tcl comparator.lvs.rpt -json`.
 
-DRC report format (`drc.tcl`, `drc_gds.tcl`): `ufcimlatch magic drc report`, `cell comparator`,
-`style drc(full)`, one `rule <count> <rule text>` line per rule from `drc listall why`
-(count = error areas listed for that rule), `total <N>` from `drc list count total` on a
-flattened copy, `end`.
+DRC report format (`drc.tcl`, `drc_gds.tcl`, both through `drc_report.tcl`):
+`ufcimlatch magic drc report`; `cell <name>` (`cellname list window`: the cell checked, a
+flattened copy that takes the name `comparator` while the hierarchical cell is renamed
+`comparator_hier` in memory); `subcells <N>` (`cellname list children`: 0 for the flat copy);
+`style <style>` (`drc list style`: the style Magic has loaded after `drc style drc(full)`; a
+style name Magic does not know leaves `drc(fast)` loaded); one `rule <count> <rule text>`
+line per rule from `drc listall why` (count = error areas listed for that rule);
+`total <N>` from `drc list count total`; `end`. `reports.parse_drc(path, "comparator")`
+fails on any cell but `comparator`, any subcell count but 0 and any style but `drc(full)`.
 
 ## What `comparator.tcl` draws
 
@@ -52,9 +57,23 @@ flattened copy, `end`.
   them to the drain lines (latn = M3/M5/M7 drains, latp = M4/M6/M8 drains).
 * Ports: labels with `port make 1..9` on parent metal in the pin order; inp, inn, clk
   (met2, bottom edge), outp, outn (met2, top edge), rstn (met2 track on the P1 top ring
-  line, to the left edge), vdd (met1 on the left ring side of M13, class inout, use power),
-  vlat (met1 rail on the bottom ring of M9, power), vss (met1 rail on the bottom ring of
-  M0, ground). Internal nets tail, sn, sp, latn, latp carry plain labels.
+  line, out to the cell's left edge over the vss spine), vdd (a 0.56 x 2.98 um met2 pad
+  over the met1 rail on the left ring side of M13, three via1s down; class inout, use
+  power), vlat (a 0.26 um met2 strip from the cell's left edge to a via1 on the met1 rail
+  of the bottom ring of M9, power), vss (met1 rail on the bottom ring of M0, ground).
+  Internal nets tail, sn, sp, latn, latp carry plain labels.
+* Pin access: `lef write -hide` turns all metal but the pins into obstructions, each
+  layer's obstruction spanning that layer's extent, so a pin on met1 under the met2
+  extent cannot be reached. `reports.lef_pin_access` judges each pin of the LEF: reachable
+  when a shape on a routing layer reaches the macro boundary over at least the layer's
+  minimum width, or holds the footprint of the kit's default via up to the layer above
+  (met1: 0.32 x 0.26 um, met2: 0.33 x 0.37 um) clear of that layer's obstructions and other
+  pins grown by its minimum spacing (met2 0.14 um, met3 0.30 um); the numbers are in
+  `LEF_ROUTING` in `ufcimlatch/reports.py`. In the LEF of commit 39b468b vdd and vlat (met1
+  rails under the met2 obstruction) and rstn (met2, 0.53 um short of the left edge, 0.23 um
+  tall) failed it; now inp, inn, clk, outp, outn, rstn and vlat reach the boundary on met2,
+  vdd is open to met3 (which the layout does not use) and vss is open to met2 beside the
+  clk pin, below the met2 obstruction.
 * Where two tap rings overlap only one keeps its contact row (table `RINGOPT`): with
   both, the GDS contact cuts of the two cells did not line up and `drc_gds.tcl` reported
   `total 6` (`licon.2`, on the N2/N3 line) while the `.mag`-based `drc.tcl` reported 0.
@@ -62,90 +81,59 @@ flattened copy, `end`.
   only: rerun drc, drc_gds, extract and LVS after a change.
 
 `extract.tcl` extracts a flattened copy (renamed `comparator` in memory). Extracting the
-hierarchy and flattening in `ext2spice` gave sn 4.06 um2 of drain area against sp
-2.32 um2 (a net shared by several device cells counted twice) and flipped the decision of
-the delay bench below; the flat extraction gives 2.32 um2 on both. Devices come out as
-`X.. d g s b sky130_fd_pr__nfet_01v8_lvt ad=.. pd=.. as=.. ps=.. w=1 l=0.35` (W, L in um,
-one instance per finger), as in the reference netlist; the pex netlist adds 73 capacitors
-(area, perimeter, coupling; `ext2spice cthresh 0`), substrate node = vss.
+hierarchy and flattening in `ext2spice` was seen (in the run at 1e12d92) to count the drain
+area of a net shared by several device cells twice, on sn and not on sp. Devices come out
+as `X.. d g s b sky130_fd_pr__nfet_01v8_lvt ad=.. pd=.. as=.. ps=.. w=1 l=0.35` (W, L in um,
+one instance per finger), as in the reference netlist; the pex netlist holds capacitors
+for area, perimeter and coupling (`ext2spice cthresh 0`), substrate node = vss.
 
-## Measured (this table, 2026-12-17)
+## Measured (2026-12-17)
 
-Run on the working tree that was then committed as 1e12d92. The sign-off's own figures, with
-their commit, are in the top-level README.
+Run on the working tree of commit 39b468b with the issue-5 changes to `comparator/layout`
+(pin shapes, DRC report), from the repository root, with `O` an empty folder:
 
-Commands: the five Magic commands of the table above with `UFC_OUT=build/layout`, then
-`lvs(build/layout/comparator.lvs.spice, comparator/netlist/comparator_ref.spice, build/layout)`
-(and the same with `comparator/netlist/comparator.spice`). The sign-off
-(`python -m ufcimlatch signoff --kit sky130A`) runs these steps against `comparator.spice`.
+    python3 -c 'import sys; from ufcimlatch import layout_flow as L, reports as R; o = sys.argv[1]
+    L.draw(o); print([R.parse_drc(f(o), "comparator") for f in (L.drc, L.drc_gds)])
+    s, p = L.extract(o); r = L.lvs(s, "comparator/netlist/comparator.spice", o + "/lvs")
+    print(R.parse_netgen(r, r.with_suffix(".json"), "comparator_wrap", cell="comparator"))
+    f = L.lef(o); print(R.parse_lef_size(f, "comparator"), R.lef_pin_access(f, "comparator"))' $O
 
-* Bounding box 11.560 um x 23.540 um = 272.12 um2 (LEF `SIZE 11.560 BY 23.540`).
-* DRC (`drc.tcl`): `total 0`. DRC of the GDS read back (`drc_gds.tcl`): `total 0`.
-* LVS against `comparator_ref.spice`: `Final result: Circuits match uniquely.`; no
-  property-error lines; the wrapper's pins P1..P9 match (`Cell pin lists are equivalent.`).
-  Against `comparator/netlist/comparator.spice` (xschem netlist): same final line.
-  With netgen 1.5.321 a property error shows as `Netlists match uniquely with property
-  errors.` and `The following cells had property errors:` (seen with one W changed from 2
-  to 2.2 in a copy of the layout netlist); a copy with inp and inn swapped in the `.subckt` line
-  gave `Final result: Top level cell failed pin matching.`
-* Run times on this machine: draw 0.95 s, drc 1.22 s, drc_gds 1.38 s, extract 0.56 s,
-  lef 0.51 s, lvs (Python wrapper + netgen) 0.23 s.
+* Bounding box 11.560 um x 23.540 um = 272.12 um2 (LEF `SIZE 11.560 BY 23.540`), the same
+  as before the pin change (rstn and vlat end at the vss spine's outer edge).
+* DRC (`drc.tcl`) and DRC of the GDS read back (`drc_gds.tcl`): `cell comparator`,
+  `subcells 0`, `style drc(full)`, `total 0` each.
+* LVS against `comparator/netlist/comparator.spice`: `Final result: Circuits match
+  uniquely.`, 15 devices and 14 nets on each side, no reasons from `parse_netgen`.
+* `lef_pin_access`: no unreachable pin. The committed `comparator.lef` is the one this run
+  wrote.
+* The pex netlist holds 73 capacitors.
+* KLayout's sky130A deck on the GDS, `klayout -b -r $PDK_ROOT/sky130A/libs.tech/klayout/drc/sky130A_mr.drc
+  -rd input=$O/comparator.gds -rd top_cell=comparator -rd report=r.xml -rd feol=1 -rd beol=1
+  -rd offgrid=1 -rd thr=1`: no markers in `r.xml` (nor for the layout of 39b468b).
 
-### Delay check (extracted against schematic)
-
-Deck (ngspice 45, `.spiceinit` beside it: `set ngbehavior=hsa`, `set ng_nomodcheck`,
-`set num_threads=1`), run as `ngspice -b tb.spice` with `DUT` replaced by the netlist:
-
-    .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-    .include DUT
-    .temp 27
-    VDD vdd 0 1.2
-    VLAT vlat 0 1.2
-    VSS vss 0 0
-    VINP inp 0 0.6025
-    VINN inn 0 0.5975
-    VCLK clk 0 PULSE(0 1.2 1n 20p 20p 5n 10n)
-    VRST rstn 0 PULSE(0 1.2 1.1n 20p 20p 5n 10n)
-    XDUT inp inn clk rstn outp outn vdd vlat vss comparator
-    C1 outp 0 10f
-    C2 outn 0 10f
-    .tran 1p 6n
-    .control
-    run
-    meas tran tclk when v(clk)=0.6 rise=1
-    meas tran toutp when v(outp)=0.6 rise=1
-    let delay = toutp - tclk
-    print delay
-    .endc
-    .end
-
-clk 50 % to outp 50 % (outp ends at 1.2 V, outn at 0 V in every run):
-
-| DUT netlist | delay | vs. reference |
-|-------------|-------|---------------|
-| `comparator/netlist/comparator_ref.spice` (no ad/as/pd/ps: no junction C) | 1.206 ns | - |
-| `comparator/netlist/comparator.spice` (xschem, ad/as/pd/ps from W) | 1.422 ns | +18 % |
-| `build/layout/comparator.lvs.spice` (layout junction areas, no wiring C) | 1.461 ns | +21 % |
-| `build/layout/comparator.pex.spice` (layout junctions + wiring C) | 1.861 ns | +54 % |
-
-With the inputs swapped (outn measured) the pex netlist gives 1.875 ns and the
-reference 1.206 ns. Against the xschem netlist, which carries junction areas, the pex
-delay is 31 % longer; against `comparator_ref.spice` 54 %. Per-net totals in the pex
-netlist (sum of the capacitor values on the net): latn 3.95 fF, latp 3.94 fF (of which
-latn-latp 0.84 fF), sn 2.52 fF, sp 2.50 fF, tail 2.11 fF. Dropping, in a copy of the pex
-netlist, every capacitor on latn/latp gave 1.609 ns; on sn/sp/tail, 1.722 ns.
+The sign-off's own figures (delay of the extracted netlist among them), with their commit,
+are in the top-level README.
 
 ## Planted faults (`tests/faults/`)
 
-Applied with `patch -p1` to a copy of the repository (`cp -r`, then the flow into the
-copy's `build/layout`):
+Each is applied by `tests/test_faults.py` with `patch -p1` to a copy of `comparator/` and
+run through `layout_flow` and `reports`; an unpatched copy goes the same way and passes.
+Results of `python3 -m pytest tests/test_faults.py` on the tree named above:
 
-* `sky130_comparator_spacing_cut.patch`: latn met2 line moved 0.045 um towards a latp via
-  (0.12 um met2 spacing). Result: `rule 8 Metal2 spacing < 0.14um (met2.2)`, `total 2`;
-  LVS still `Circuits match uniquely.`
-* `sky130_comparator_crosscoupled_gate_open.patch`: the met1 line from the M3 gate pad
-  stops 0.175 um short of the latp via. Result: DRC `total 0`; LVS
-  `Final result: Netlists do not match.` (15 nets against 14).
+* `sky130_comparator_spacing_cut.patch`: latn met2 line moved 0.045 um towards a latp via,
+  leaving 0.12 um of met2 spacing (KLayout space check on the GDS of a patched copy).
+  DRC: `rule 8 Metal2 spacing < 0.14um (met2.2)`, `total 2`.
+* `sky130_comparator_crosscoupled_gate_open.patch`: the met1 line from the M3 gate pad ends
+  0.335 um below track B, 0.175 um short of the latp via's met1 pad. LVS
+  `Final result: Netlists do not match.` (15 nets against 14): latp has one nfet gate in
+  the layout against two in the schematic, and M3's gate is a net of its own.
+* `sky130_comparator_no_devices.patch`: no device cell placed; the extracted netlist is
+  `.subckt comparator` with the 9 ports and no devices. netgen logs `Circuit comparator
+  contains no devices.` and reports `Final result: Circuits match uniquely.`;
+  `parse_netgen(..., cell="comparator")` fails it as a black box.
+* `sky130_comparator_drc_style_mistyped.patch`: `drc style drc(ful)` in `drc_report.tcl`.
+  Magic prints that it knows no such style and keeps `drc(fast)`; the report says
+  `style drc(fast)` and `parse_drc` fails on it.
 
 ## Not done yet
 

@@ -98,15 +98,22 @@ values are in the spec's unit (t_delay in ns), conditions in SI as substituted.
 
 The DUT is a fresh export of `comparator.sch` (view `schematic`). The alternative is `dut_netlist=` / `--dut FILE`,
 a `.subckt comparator` with the same pins (view `extracted`). A pin order other than the one above raises, unless
-`reorder_pins=True` / `--reorder-pins` is given. The substituted netlists of the two paths were
-compared: they are the same except for absolute paths in comments and in the `.include` line.
+`reorder_pins=True` / `--reorder-pins` is given. The two paths' figures are held together by
+`tests/test_bench_paths.py::test_runner_path_forced_agrees_with_cace` (within 0.2 %, on every CI run).
+
+A bench that needs a random seed takes it from an ordinary datasheet condition `seed` (`typical: N`):
+the runner fills CACE's `random` placeholder from it and refuses a template that uses `random`
+without one; the CACE path refuses any template that uses `random`, because CACE 2.13 fills it
+from the wall clock. No bench uses a seed yet.
 
 ## Committed netlist
 
 `comparator/netlist/comparator.spice` is the xschem export of `comparator.sch` (`.subckt` form, as CACE
 exports it). It has `** sch_path: xschem/comparator.sch` in place of the absolute path. Regenerate it with:
 
-    python -m ufcimlatch.bench export
+    python -m ufcimlatch.bench export --kit sky130A
+
+(`--kit` names the kit's xschemrc; `PDK` in the environment is not read.)
 
 ## Figures measured (tt, 27 °C, vdd = vlat = 1.2 V, vcm 0.6 V, t_dR 100 ps, cload 10 fF)
 

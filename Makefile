@@ -4,11 +4,15 @@ KIT ?= sky130A
 OUT ?= build
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: datasheet sim signoff layout drc lvs pex lef netlist test unmet clean
+.PHONY: characterise datasheet sim signoff layout drc lvs pex lef netlist test unmet clean
 
-# Main job: characterise the comparator and print its datasheet table.
-datasheet sim:
-	$(PY) -m ufcimlatch characterise --kit $(KIT) --out $(OUT)/characterise/$(KIT)
+# Main job: characterise the comparator: every datasheet bench at every condition on the schematic
+# and on the extracted netlist, the independent checks; prints the datasheet table and writes the
+# datasheet (Markdown and the curves' PNGs) into DOC (default: the run folder's doc/;
+# DOC=comparator/doc updates the committed datasheet).
+DOC ?=
+characterise datasheet sim:
+	$(PY) -m ufcimlatch characterise --kit $(KIT) --out $(OUT)/characterise/$(KIT) $(if $(DOC),--doc $(DOC))
 
 # Everything a block passes: benches, layout, DRC, LVS, extraction, extracted re-run, LEF, area.
 signoff:

@@ -93,7 +93,7 @@ def test_ctrl_c_exits_130_and_removes_the_runs_outputs(tmp_path):
     try:
         deadline = time.monotonic() + 300
         # wait until a bench netlist is written: the simulations are starting
-        while not list(out.glob("runner/runner_*/sims/*/tb_delay.spice")):
+        while not list(out.glob("bench_schematic/runner/runner_*/sims/*/tb_*.spice")):
             assert p.poll() is None, f"the run ended before it was interrupted: {p.communicate()}"
             assert time.monotonic() < deadline, "no bench netlist appeared"
             time.sleep(0.05)

@@ -27,59 +27,114 @@ def _limit_si(name):
     raise AssertionError(f"datasheet has no {name}")
 
 
-@pytest.mark.proves("sky130A/comparator: CI: the datasheet's limits, corners, temperatures, supplies and loads compared with the specification's")
-def test_delay_limit_is_the_specifications():
-    row = SPEC.row("delay")
-    assert row.op == "<="
-    assert _limit_si("t_delay") == {"maximum": pytest.approx(row.limit_si, rel=1e-12)}
+# The binding rows the datasheet measures (by result name), and the parameter that measures each.
+ROW_RESULTS = ("delay", "energy", "kickback")
+
+
+def _row_param(key):
+    hits = [(n, p) for n, p in _ds()["parameters"].items() if key in (p.get("spec") or {})]
+    assert len(hits) == 1, f"{key}: measured by {len(hits)} parameters"
+    return hits[0]
+
+
+def _si(value, unit):
+    return float(value) * {"V": 1.0, "mV": 1e-3, "ps": 1e-12, "fF": 1e-15, "pF": 1e-12, "MHz": 1e6}[unit]
+
+
+def _condition_values(param, name):
+    """SI values a parameter runs condition `name` at (its enumerate, else the default typical)."""
+    ds = _ds()
+    d = ds["default_conditions"][name]
+    c = (param.get("conditions") or {}).get(name)
+    if c is None:
+        return [d["typical"] if name == "corner" else _si(d["typical"], d.get("unit", "V"))] \
+            if name != "temperature" else [float(d["typical"])]
+    if name == "corner":
+        return list(c["enumerate"])
+    if name == "temperature":
+        return [float(t) for t in c["enumerate"]]
+    return [_si(v, c.get("unit", d.get("unit"))) for v in c["enumerate"]]
 
 
 @pytest.mark.proves("sky130A/comparator: CI: the datasheet's limits, corners, temperatures, supplies and loads compared with the specification's")
-def test_area_limit_is_the_specifications():
-    row = SPEC.row("area")
-    assert row.op == "<=" and _limit_si("area") == {"maximum": row.value}
+@pytest.mark.parametrize("key", ROW_RESULTS + ("area",))
+def test_each_rows_limit_is_the_specifications(key):
+    row = SPEC.row(key)
+    want = "maximum" if row.op == "<=" else "minimum"
+    assert _limit_si(key) == {want: pytest.approx(row.limit_si, rel=1e-12)}
 
 
 def test_limits_reader_agrees():
     lim = bench.read_limits(DS)
-    assert lim["t_delay"]["max"] * UNITS["ns"] == pytest.approx(SPEC.row("delay").limit_si)
+    for key in ROW_RESULTS:
+        row = SPEC.row(key)
+        _, p = _row_param(key)
+        side = "max" if row.op == "<=" else "min"
+        assert lim[key][side] * UNITS[p["spec"][key]["unit"]] == pytest.approx(row.limit_si)
     assert lim["area"]["max"] == SPEC.row("area").value
 
 
 @pytest.mark.proves("sky130A/comparator: CI: the datasheet's limits, corners, temperatures, supplies and loads compared with the specification's")
-def test_kit_and_supply_are_the_specifications():
-    ds = _ds()
-    kit = SPEC.kit(ds["PDK"])
-    vdds = set()
-    for p in ds["parameters"].values():
-        c = p.get("conditions") or {}
-        if "vdd" in c:
-            vdds |= set(c["vdd"]["enumerate"])
-    vdds.add(ds["default_conditions"]["vdd"]["typical"])
-    assert vdds == {kit.supply}
+@pytest.mark.parametrize("key", ROW_RESULTS)
+def test_each_row_runs_at_every_corner_and_temperature_of_the_specification(key):
+    _, p = _row_param(key)
+    assert sorted(_condition_values(p, "corner")) == sorted(SPEC.corners)
+    assert sorted(_condition_values(p, "temperature")) == sorted(SPEC.temperatures)
 
 
 @pytest.mark.proves("sky130A/comparator: CI: the datasheet's limits, corners, temperatures, supplies and loads compared with the specification's")
-def test_corners_and_temperatures_are_the_specifications():
-    ds = _ds()
-    for name, p in ds["parameters"].items():
-        c = p.get("conditions") or {}
-        if "corner" in c:
-            assert set(c["corner"]["enumerate"]) <= set(SPEC.corners), name
-        if "temperature" in c:
-            assert {float(t) for t in c["temperature"]["enumerate"]} <= set(SPEC.temperatures), name
-    assert ds["default_conditions"]["corner"]["typical"] in SPEC.corners
-    assert float(ds["default_conditions"]["temperature"]["typical"]) in SPEC.temperatures
+@pytest.mark.parametrize("key", ROW_RESULTS)
+def test_each_row_runs_at_the_kits_supply_on_vdd_and_vlat(key):
+    kit = SPEC.kit(_ds()["PDK"])
+    _, p = _row_param(key)
+    for s in ("vdd", "vlat"):
+        assert _condition_values(p, s) == [pytest.approx(kit.supply)], s
+
+
+@pytest.mark.parametrize("key", ROW_RESULTS)
+def test_each_row_runs_at_the_ends_and_middle_of_the_stated_input_range(key):
+    d = _ds()["default_conditions"]["vcm"]
+    want = [_si(d[k], d["unit"]) for k in ("minimum", "typical", "maximum")]
+    assert want[0] < want[1] < want[2]
+    _, p = _row_param(key)
+    assert sorted(_condition_values(p, "vcm")) == pytest.approx(want)
 
 
 @pytest.mark.proves("sky130A/comparator: CI: the datasheet's limits, corners, temperatures, supplies and loads compared with the specification's")
 @pytest.mark.proves('sky130A/comparator: Row condition: delay: at 5 mV input')
-def test_delay_input_is_the_rows_input_both_signs():
-    m = re.search(r"at ([0-9.]+) (mV) input", SPEC.row("delay").text)
-    want = float(m.group(1)) * UNITS[m.group(2)]
-    vid = _ds()["parameters"]["t_delay"]["conditions"]["vid"]
-    got = [float(v) * UNITS[vid["unit"]] for v in vid["enumerate"]]
-    assert sorted(got) == pytest.approx([-want, want])
+@pytest.mark.proves('sky130A/comparator: Row condition: energy: at 50 MHz')
+@pytest.mark.proves('sky130A/comparator: Row condition: kickback: onto a 1 pF input node')
+@pytest.mark.parametrize("key", ROW_RESULTS)
+def test_each_rows_own_conditions_are_the_specifications(key):
+    """|vid| of "at 5 mV input", fclk of "at 50 MHz" and cin of "onto a 1 pF input node", read
+    from the rows' text, are what the datasheet runs every row at (both signs of vid come from
+    each run: the benches alternate the sign from one decision to the next)."""
+    conds = dict(c for r in SPEC.rows for c in r.conditions)
+    assert set(conds) == {"vid", "fclk", "cin"}
+    _, p = _row_param(key)
+    for name, want in conds.items():
+        assert _condition_values(p, name) == [pytest.approx(want)], (key, name)
+
+
+def test_supply_curves_are_the_kits_supply_and_ten_percent_either_side():
+    kit = SPEC.kit(_ds()["PDK"])
+    for name in ("supply_typ", "supply_slow"):
+        p = _ds()["parameters"][name]
+        for s in ("vdd", "vlat"):
+            assert sorted(_condition_values(p, s)) == pytest.approx([kit.supply * 0.9, kit.supply, kit.supply * 1.1])
+
+
+def test_the_curves_of_the_issue_are_there():
+    ps = _ds()["parameters"]
+    od = sorted(_condition_values(ps["overdrive_typ"], "vid"))
+    assert od == pytest.approx(sorted(set(od) | {1e-4, 5e-4, 1e-3, 5e-3, 20e-3, 100e-3}))
+    assert sorted(_condition_values(ps["tdr_typ"], "t_dR")) == pytest.approx(
+        sorted(set(_condition_values(ps["tdr_typ"], "t_dR")) | {0, 50e-12, 100e-12, 200e-12, 400e-12}))
+    for base in ("overdrive", "supply", "tdr"):
+        assert _condition_values(ps[f"{base}_typ"], "corner") == ["tt"]
+        assert _condition_values(ps[f"{base}_typ"], "temperature") == [27.0]
+        assert _condition_values(ps[f"{base}_slow"], "corner") == ["ss"]
+        assert _condition_values(ps[f"{base}_slow"], "temperature") == [-40.0]
 
 
 def _copy_block(tmp_path):
@@ -105,7 +160,7 @@ def test_bad_datasheet_is_a_clear_error(tmp_path, damage):
         elif damage == "pin_unknown":
             ds["pins"]["vbias"] = dict(ds["pins"]["vlat"])
         elif damage == "limit_text":
-            ds["parameters"]["t_delay"]["spec"]["t_delay"]["maximum"]["value"] = "three"
+            ds["parameters"]["delay"]["spec"]["delay"]["maximum"]["value"] = "three"
         elif damage == "symbol_pin_missing":
             sym = blk / "xschem" / "comparator.sym"
             sym.write_text("\n".join(l for l in sym.read_text().splitlines() if "{name=vlat " not in l) + "\n")
@@ -134,8 +189,8 @@ def _line_of(text, needle, start=0):
 
 def test_cut_short_list_names_file_and_line(tmp_path):
     text = DS.read_text()
-    full = "variables: [null, t_delay, null, null, null]"
-    ds_path = _damaged(tmp_path, text.replace(full, "variables: [null, t_delay,", 1))
+    full = "variables: [vid, delay, sign, dv_out, vwrong, vright]"
+    ds_path = _damaged(tmp_path, text.replace(full, "variables: [vid, delay,", 1))
     opened = _line_of(text, full)
     with pytest.raises(bench.BenchError) as e:
         bench.read_limits(ds_path)
@@ -148,28 +203,28 @@ def test_cut_short_list_names_file_and_line(tmp_path):
 
 def test_file_cut_inside_a_list_names_file_and_line(tmp_path):
     text = DS.read_text()
-    at = text.index("enumerate: [5, -5]", text.index("sign_ok:"))
-    ds_path = _damaged(tmp_path, text[:at] + "enumerate: [5,")
+    at = text.index("enumerate: [-40, 27, 85]", text.index("      sign:"))
+    ds_path = _damaged(tmp_path, text[:at] + "enumerate: [-40,")
     with pytest.raises(bench.BenchError) as e:
         bench.read_limits(ds_path)
     msg = str(e.value)
-    assert f"{ds_path}:{_line_of(text, 'enumerate: [5, -5]', at)}:" in msg
+    assert f"{ds_path}:{_line_of(text, 'enumerate: [-40, 27, 85]', at)}:" in msg
     assert "found '<stream end>'" in msg and "CACE's reader (cace_read_yaml) stops there too" in msg
 
 
 @pytest.mark.parametrize("damage,reason", [
     ("no_description", 'Field "description" is missing in datasheet.'),
-    ("no_tool", "No tool listed in t_delay."),
-    ("variables_text", "Refusing to automatically convert string at 't_delay.Ngspice.Simulation.variables' to list"),
+    ("no_tool", "No tool listed in delay."),
+    ("variables_text", "Refusing to automatically convert string at 'delay.Ngspice.Simulation.variables' to list"),
 ])
 def test_datasheet_cace_refuses_gives_caces_reason(tmp_path, damage, reason):
     ds = _ds()
     if damage == "no_description":
         del ds["description"]
     elif damage == "no_tool":
-        del ds["parameters"]["t_delay"]["tool"]
+        del ds["parameters"]["delay"]["tool"]
     else:
-        ds["parameters"]["t_delay"]["tool"]["ngspice"]["variables"] = "t_delay"
+        ds["parameters"]["delay"]["tool"]["ngspice"]["variables"] = "delay"
     ds_path = _damaged(tmp_path, yaml.safe_dump(ds, allow_unicode=True))
     with pytest.raises(bench.BenchError) as e:
         bench.read_limits(ds_path)
@@ -197,8 +252,9 @@ def test_bench_cli_malformed_datasheet_no_traceback(tmp_path):
     import subprocess
     import sys
     text = DS.read_text()
-    ds_path = _damaged(tmp_path, text.replace("variables: [null, t_delay, null, null, null]",
-                                              "variables: [null, t_delay,", 1))
+    full = "variables: [vid, delay, sign, dv_out, vwrong, vright]"
+    assert full in text
+    ds_path = _damaged(tmp_path, text.replace(full, "variables: [vid, delay,", 1))
     p = subprocess.run([sys.executable, "-m", "ufcimlatch.bench", "runner", "--datasheet", str(ds_path),
                         "--workdir", str(tmp_path / "run")], capture_output=True, text=True, timeout=300)
     assert p.returncode == 1

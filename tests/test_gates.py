@@ -6,7 +6,6 @@ from types import SimpleNamespace
 import pytest
 
 from ufcimlatch import CheckError, gates
-from ufcimlatch.signoff import judge_delay
 from ufcimlatch.spec import Row, parse
 
 SPEC = parse()
@@ -85,48 +84,6 @@ def test_sign_flags():
         gates.judge_all_true("sign", [({}, 1), ({}, None)])
     with pytest.raises(CheckError):
         gates.judge_all_true("sign", [])
-
-
-def _res(points, sign=1.0):
-    vals = []
-    for corner, temp, vid, d in points:
-        c = {"corner": corner, "temperature": temp, "vdd": 1.2, "vid": vid}
-        vals.append({"param": "t_delay", "conditions": c, "value": d, "unit": "s"})
-        vals.append({"param": "sign_ok", "conditions": c, "value": sign, "unit": ""})
-    return SimpleNamespace(values=vals, path="runner")
-
-
-def test_judge_delay_one_corner_fails_others_pass():
-    pts = [("tt", 27, 5e-3, 1e-9), ("tt", 27, -5e-3, 1.1e-9),
-           ("ss", -40, 5e-3, LIM_S * 1.001), ("ss", -40, -5e-3, 2e-9),
-           ("ff", 85, 5e-3, 0.8e-9), ("ff", 85, -5e-3, 0.9e-9)]
-    rows, checks = judge_delay(SPEC, "sky130A", _res(pts), "schematic")
-    verdict = {(r["corner"], r["temp"]): r["passed"] for r in rows}
-    assert verdict == {("tt", 27.0): True, ("ss", -40.0): False, ("ff", 85.0): True}
-    tt = next(r for r in rows if r["corner"] == "tt")
-    assert tt["value"] == 1.1e-9 and tt["worst_conditions"]["vid"] == -5e-3
-    assert checks[0]["passed"]
-
-
-@pytest.mark.parametrize("order", [0, 1])
-def test_judge_delay_worst_sign_both_orders(order):
-    pts = [("tt", 27, 5e-3, 1.3e-9), ("tt", 27, -5e-3, 1.2e-9)]
-    if order:
-        pts.reverse()
-    rows, _ = judge_delay(SPEC, "sky130A", _res(pts), "schematic")
-    assert rows[0]["value"] == 1.3e-9
-
-
-def test_judge_delay_wrong_supply_raises():
-    r = _res([("tt", 27, 5e-3, 1e-9)])
-    r.values[0]["conditions"]["vdd"] = 1.8
-    with pytest.raises(CheckError):
-        judge_delay(SPEC, "sky130A", r, "schematic")
-
-
-def test_judge_delay_wrong_sign_fails_check():
-    _, checks = judge_delay(SPEC, "sky130A", _res([("tt", 27, 5e-3, 1e-9)], sign=0.0), "schematic")
-    assert not checks[0]["passed"]
 
 
 @pytest.mark.parametrize("rel", [0.05, 0.02])

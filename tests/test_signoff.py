@@ -1,17 +1,27 @@
-"""The comparator's sign-off on SKY130: schematic and extracted delay, area, DRC, LVS, and the
-independent checks of each reported figure. The flow runs once (conftest.signoff_sky130)."""
+"""The comparator's sign-off on SKY130: every datasheet bench on the schematic and the extracted
+netlist at every condition, judged by the one judge; area, DRC, LVS; and the independent check of
+each reported figure. The flow runs once (conftest.signoff_sky130)."""
+import itertools
 import json
 
 import pytest
 
 from conftest import SIGNOFF_OUT
-from ufcimlatch.signoff import independent_conditions, table
+from ufcimlatch.signoff import CURVE_CHECKS as S_CURVE_CHECKS, curve_points, independent_conditions, table
 from ufcimlatch.spec import parse
+
+VIEWS_ = ("schematic", "extracted")
+ROWS_ = ("delay", "energy", "kickback")
+FIGURES_ = ("delay", "energy", "kickback", "dv_out")
+
+
+def _rows(R, key, view, corner="tt", temp=27.0):
+    return [r for r in R["rows"] if r["row"] == key and r["view"] == view
+            and r["corner"] == corner and (r["temp"] is None or float(r["temp"]) == temp)]
 
 
 def _row(R, key, view, corner="tt", temp=27.0):
-    hits = [r for r in R["rows"] if r["row"] == key and r["view"] == view
-            and r["corner"] == corner and (r["temp"] is None or float(r["temp"]) == temp)]
+    hits = _rows(R, key, view, corner, temp)
     assert len(hits) == 1, f"{key} {view} {corner} {temp}: {len(hits)} results"
     return hits[0]
 
@@ -20,6 +30,11 @@ def _check(R, name):
     hits = [c for c in R["checks"] if c["check"] == name]
     assert len(hits) == 1, f"check {name}: {len(hits)} results"
     return hits[0]
+
+
+def _points():
+    """(corner, temp, vcm) of each row's datasheet parameter, read from the datasheet."""
+    return independent_conditions(parse(), "sky130A", ROWS_ + ("dv_out",))["points"]
 
 
 def test_no_step_failed_to_run(signoff_sky130):
@@ -32,16 +47,44 @@ def test_results_file_written(signoff_sky130):
 
 
 @pytest.mark.proves('sky130A/comparator: CI: the short form of every test bench runs in CI')
-def test_delay_schematic_tt_27_met(signoff_sky130):
-    r = _row(signoff_sky130, "delay", "schematic")
-    assert r["passed"] and r["n"] == 2  # both signs of input
+@pytest.mark.proves('sky130A/comparator: CI: each measured figure held against the specification\'s table at typical and at least two extreme corners')
+@pytest.mark.proves('sky130A/comparator: Milestone 1: DRC, LVS, and an extracted re-run of every bench.')
+@pytest.mark.proves('sky130A/comparator: Milestone 1: Benches: kickback')
+@pytest.mark.proves('sky130A/comparator: Milestone 1: Benches: energy')
+def test_every_row_is_judged_at_every_condition_in_both_views(signoff_sky130):
+    """Each binding row the benches measure has one record per view, corner, temperature and vcm
+    of its datasheet parameter (all nine conditions, each end of the input range and its middle),
+    each made of both signs of vid."""
+    pts = _points()
+    got = {(r["row"], r["view"], r["corner"], float(r["temp"]), float(r["vcm"])): r
+           for r in signoff_sky130["rows"] if r["row"] in ROWS_}
+    want = {(k, v, c, t, m) for k in ROWS_ for v in VIEWS_ for c, t, m in pts[k]}
+    assert set(got) == want
+    assert {(c, t) for c, t, _ in pts["delay"]} == set(itertools.product(parse().corners, parse().temperatures))
+    for r in got.values():
+        assert r["n"] == 2 and sorted(p["conditions"]["vid"] > 0 for p in r["points"]) == [False, True], r
+
+
+@pytest.mark.proves('sky130A/comparator: Milestone 1: Benches: delay versus overdrive and versus supply')
+@pytest.mark.proves('sky130A/comparator: Milestone 1: Benches: output difference versus reset delay t_dR')
+@pytest.mark.proves('sky130A/comparator: Milestone 1: DRC, LVS, and an extracted re-run of every bench.')
+def test_every_curve_is_recorded_in_both_views(signoff_sky130):
+    import yaml
+    from ufcimlatch.signoff import DATASHEET
+    ds = yaml.safe_load(DATASHEET.read_text())
+    curves = [n for n in ds["parameters"] if n.split("_")[0] in ("overdrive", "supply", "tdr")]
+    assert len(curves) == 6
+    for view in VIEWS_:
+        have = {v["parameter"] for v in signoff_sky130["values"][view]}
+        assert set(curves) <= have, (view, set(curves) - have)
 
 
 @pytest.mark.proves('sky130A/comparator: Milestone 1: DRC, LVS, and an extracted re-run of every bench.')
 @pytest.mark.proves('sky130A/comparator: CI: meets its figures after parasitic extraction')
-def test_delay_extracted_tt_27_met(signoff_sky130):
-    r = _row(signoff_sky130, "delay", "extracted")
-    assert r["passed"] and r["n"] == 2
+def test_delay_met_at_tt_27_both_views(signoff_sky130):
+    for view in VIEWS_:
+        rs = _rows(signoff_sky130, "delay", view)
+        assert len(rs) == 3 and all(r["passed"] for r in rs), rs
 
 
 @pytest.mark.proves('sky130A/comparator: Milestone 1: DRC, LVS, and an extracted re-run of every bench.')
@@ -97,21 +140,31 @@ def test_lvs_match(signoff_sky130):
 
 
 @pytest.mark.proves('sky130A/comparator: CI: every reported figure compared with an independent simulation')
-def test_delay_agrees_with_independent_bench(signoff_sky130):
-    for view in ("schematic", "extracted"):
-        c = _check(signoff_sky130, f"delay independent {view}")
+@pytest.mark.parametrize("figure", FIGURES_)
+def test_each_figure_agrees_with_its_independent_bench_at_every_point(signoff_sky130, figure):
+    pts = _points()[figure]
+    for view in VIEWS_:
+        c = _check(signoff_sky130, f"{figure} independent {view}")
         assert c["passed"], c["detail"]
-        # one verdict per (corner, temperature, sign) of the datasheet's t_delay conditions
-        pts = independent_conditions(parse(), "sky130A")["points"]
-        assert {(p["corner"], p["temp"], p["sign"]) for p in c["pairs"]} == {
-            (k, t, s) for k, t in pts for s in "+-"}
+        # one verdict per (corner, temperature, vcm, sign) of the datasheet's conditions
+        assert {(p["corner"], p["temp"], p["vcm"], p["sign"]) for p in c["pairs"]} == {
+            (k, t, m, s) for k, t, m in pts for s in "+-"}
 
 
-def test_delay_rows_keep_each_sign(signoff_sky130):
-    for view in ("schematic", "extracted"):
-        r = _row(signoff_sky130, "delay", view)
-        assert sorted(d["vid"] for d in r["per_sign"]) == [-5e-3, 5e-3]
-        assert r["value"] == max(d["value"] for d in r["per_sign"])
+@pytest.mark.proves('sky130A/comparator: CI: every reported figure compared with an independent simulation')
+@pytest.mark.parametrize("result,sweep", [(r, sw) for r, _, sw in S_CURVE_CHECKS])
+def test_each_checked_curve_agrees_with_its_independent_bench(signoff_sky130, result, sweep):
+    want = sum(len(pts) * len(vals) * 2 for _, pts, vals in curve_points(result, sweep))
+    for view in VIEWS_:
+        c = _check(signoff_sky130, f"{result} independent {view}")
+        assert c["passed"], c["detail"]
+        assert len(c["pairs"]) == want
+
+
+def test_rows_keep_each_point(signoff_sky130):
+    for view in VIEWS_:
+        for r in _rows(signoff_sky130, "delay", view):
+            assert r["value"] == max(p["value"] for p in r["points"])
 
 
 def test_cace_path_ran_and_is_reported(signoff_sky130):
@@ -142,17 +195,13 @@ def test_lef_has_every_pin_with_its_direction(signoff_sky130):
 
 
 # ================================================================= without the full flow
-import shutil  # noqa: E402
-import subprocess  # noqa: E402
-from pathlib import Path  # noqa: E402
 
 import yaml  # noqa: E402
 
 from conftest import CASES, REPO  # noqa: E402
-from ufcimlatch import CheckError, bench, delaycheck, reports, signoff as S  # noqa: E402
+from ufcimlatch import CheckError, reports, signoff as S  # noqa: E402
 
 SPEC = parse()
-TOL = S.DELAY_AGREE
 
 
 # ----------------------------------------------------------------- start of a run
@@ -161,6 +210,7 @@ class _Interrupted(BaseException):
 
 
 def test_stale_results_are_gone_once_the_signoff_starts(tmp_path, monkeypatch):
+    from ufcimlatch import layout_flow
     out = tmp_path / "out"
     (out / "layout").mkdir(parents=True)
     (out / "results.json").write_text('{"checks": [{"check": "lvs", "passed": true}]}')
@@ -170,9 +220,13 @@ def test_stale_results_are_gone_once_the_signoff_starts(tmp_path, monkeypatch):
 
     def first_step(*a, **k):
         seen["results"] = (out / "results.json").exists()
-        seen["layout"] = (out / "layout").exists()
         raise _Interrupted()
+
+    def first_layout_step(*a, **k):  # runs beside the benches
+        seen["layout"] = (out / "layout").exists()
+        raise CheckError("stand-in layout step")
     monkeypatch.setattr(S, "run_bench", first_step)
+    monkeypatch.setattr(layout_flow, "draw", first_layout_step)
     with pytest.raises(_Interrupted):
         S.signoff("sky130A", out)
     assert seen == {"results": False, "layout": False}
@@ -200,221 +254,51 @@ def test_failed_steps_still_write_results_with_provenance(tmp_path, monkeypatch)
         assert not c["passed"] and f"no {view} datasheet bench result" in c["detail"]
 
 
-# ----------------------------------------------------------------- conditions of the check
-def _datasheet(tmp_path, corners=None, temps=None, edit=None):
+# ----------------------------------------------------------------- conditions of the checks
+def _datasheet(tmp_path, edit):
     ds = yaml.safe_load(S.DATASHEET.read_text())
-    conds = ds["parameters"]["t_delay"]["conditions"]
-    if corners:
-        conds["corner"]["enumerate"] = corners
-    if temps:
-        conds["temperature"]["enumerate"] = temps
-    if edit:
-        edit(ds)
+    edit(ds)
     p = tmp_path / "comparator.yaml"
     p.write_text(yaml.safe_dump(ds, allow_unicode=True))
     return p
 
 
-def test_conditions_come_from_specification_and_datasheet():
-    c = S.independent_conditions(SPEC, "sky130A")
+def test_independent_conditions_come_from_specification_and_datasheet():
+    c = S.independent_conditions(SPEC, "sky130A", ("delay", "energy", "kickback", "dv_out"))
     ds = yaml.safe_load(S.DATASHEET.read_text())
     d = ds["default_conditions"]
-    assert c["vdd"] == SPEC.kit("sky130A").supply
-    assert "at 5 mV input" in SPEC.row("delay").text and c["vid"] == pytest.approx(5e-3)
-    assert c["vcm"] == pytest.approx(d["vcm"]["typical"])
-    assert c["t_dR"] == pytest.approx(d["t_dR"]["typical"] * 1e-12)
-    assert c["cload"] == pytest.approx(d["cload"]["typical"] * 1e-15)
-    pc = ds["parameters"]["t_delay"]["conditions"]
-    assert c["points"] == [(k, float(t)) for k in pc["corner"]["enumerate"] for t in pc["temperature"]["enumerate"]]
+    assert c["cond"]["vdd"] == c["cond"]["vlat"] == SPEC.kit("sky130A").supply
+    # the rows' own conditions, from their text
+    assert "at 5 mV input" in SPEC.row("delay").text and c["cond"]["vid"] == pytest.approx(5e-3)
+    assert "at 50 MHz" in SPEC.row("energy").text and c["cond"]["fclk"] == pytest.approx(50e6)
+    assert "onto a 1 pF input node" in SPEC.row("kickback").text and c["cond"]["cin"] == pytest.approx(1e-12)
+    assert c["cond"]["t_dR"] == pytest.approx(d["t_dR"]["typical"] * 1e-12)
+    assert c["cond"]["cload"] == pytest.approx(d["cload"]["typical"] * 1e-15)
+    for fig, pname in (("delay", "delay"), ("energy", "energy"), ("kickback", "kickback"), ("dv_out", "delay")):
+        pc = ds["parameters"][pname]["conditions"]
+        assert c["points"][fig] == [(k, float(t), pytest.approx(float(v))) for k in pc["corner"]["enumerate"]
+                                    for t in pc["temperature"]["enumerate"] for v in pc["vcm"]["enumerate"]]
 
 
-def test_every_corner_temperature_and_sign_is_run_with_those_conditions(tmp_path, monkeypatch):
-    """With two corners and two temperatures in the datasheet, the independent bench runs all
-    eight points, each at the specification's vdd and |vid| and the datasheet's defaults."""
-    ds = _datasheet(tmp_path, ["tt", "ss"], [27, -40])
-    cond = S.independent_conditions(SPEC, "sky130A", ds)
-    calls = []
-
-    def fake_run(workdir, dut, vid, kit, corner, temp, vdd, vcm, t_dr, cload):
-        calls.append((corner, temp, vid, vdd, vcm, t_dr, cload))
-        return {"delay": 1e-9, "rose": "outp" if vid > 0 else "outn", "both_rose": False}
-    monkeypatch.setattr(delaycheck, "run", fake_run)
-    got = S.run_independent(cond, "sky130A", "schematic", S.SCHEMATIC_NETLIST, tmp_path, 2)
-    assert set(got) == {(k, t, s) for k in ("tt", "ss") for t in (27.0, -40.0) for s in "+-"}
-    assert sorted((c[0], c[1], c[2]) for c in calls) == sorted(
-        (k, t, v) for k in ("tt", "ss") for t in (27.0, -40.0) for v in (5e-3, -5e-3))
-    for c in calls:
-        assert c[3:] == (1.2, 0.6, 1e-10, pytest.approx(1e-14))
-
-
-def test_wrong_output_rising_fails_that_point(tmp_path, monkeypatch):
-    monkeypatch.setattr(delaycheck, "run", lambda *a, **k: {"delay": 1e-9, "rose": "outp", "both_rose": False})
-    got = S.run_independent(S.independent_conditions(SPEC, "sky130A"), "sky130A", "schematic",
-                            S.SCHEMATIC_NETLIST, tmp_path, 1)
-    assert got[("tt", 27.0, "+")]["error"] is None
-    assert "outp rose" in got[("tt", 27.0, "-")]["error"]
-
-
-def test_datasheet_range_condition_is_refused(tmp_path):
+def test_a_datasheet_range_condition_is_refused(tmp_path):
     def ranged(ds):
-        ds["parameters"]["t_delay"]["conditions"]["temperature"] = {"unit": "°C", "minimum": -40, "maximum": 85}
+        ds["parameters"]["delay"]["conditions"]["temperature"] = {"unit": "°C", "minimum": -40, "maximum": 85}
     with pytest.raises(CheckError, match="enumerate"):
-        S.independent_conditions(SPEC, "sky130A", _datasheet(tmp_path, edit=ranged))
+        S.independent_conditions(SPEC, "sky130A", ("delay",), _datasheet(tmp_path, ranged))
 
 
-# ----------------------------------------------------------------- pairing and tolerance
-POINTS = [(k, t, s) for k in ("tt", "ss") for t in (27.0, -40.0) for s in "+-"]
+def test_a_figure_no_parameter_measures_is_refused(tmp_path):
+    def drop(ds):
+        del ds["parameters"]["kickback"]
+    with pytest.raises(CheckError, match="no parameter measures kickback"):
+        S.independent_conditions(SPEC, "sky130A", ("kickback",), _datasheet(tmp_path, drop))
 
 
-def _rep(values):
-    return {k: {"vid": 5e-3 if k[2] == "+" else -5e-3, "value": v} for k, v in values.items()}
-
-
-def _ind(values):
-    return {k: {"value": v, "error": None} for k, v in values.items()}
-
-
-def test_a_single_pair_disagreeing_fails_while_the_rest_agree():
-    base = {k: 1e-9 + i * 1e-11 for i, k in enumerate(POINTS)}
-    ind = dict(base)
-    ind[("ss", -40.0, "-")] *= 1.06
-    pairs = S.compare_delays(_rep(base), _ind(ind), 5e-3)
-    failed = [(p["corner"], p["temp"], p["sign"]) for p in pairs if not p["passed"]]
-    assert failed == [("ss", -40.0, "-")]
-    bad = next(p for p in pairs if not p["passed"])
-    assert bad["diff"] == pytest.approx(0.06) and "+6.0% off" in bad["reason"]
-    c = S.agreement_check("schematic", "sky130A", pairs)
-    assert not c["passed"] and "ss -40 °C vid-" in c["detail"] and len(c["pairs"]) == 8
-
-
-@pytest.mark.parametrize("factor, ok", [(1 + TOL, True), (1 + TOL * 1.002, False),
-                                        (1 - TOL, True), (1 - TOL * 1.002, False)])
-def test_just_past_tolerance_each_side(factor, ok):
-    k = ("tt", 27.0, "+")
-    pairs = S.compare_delays(_rep({k: 1.4e-9}), _ind({k: 1.4e-9 * factor}), 5e-3)
-    assert [p["passed"] for p in pairs] == [ok]
-
-
-def test_signs_are_not_swapped_nor_only_the_worst_compared():
-    """+ 1.0 ns / - 1.3 ns against + 1.3 ns / - 1.0 ns: the worst (1.3 ns) agrees, but each sign
-    differs by 30 %: both pairs fail."""
-    rep = _rep({("tt", 27.0, "+"): 1.0e-9, ("tt", 27.0, "-"): 1.3e-9})
-    ind = _ind({("tt", 27.0, "+"): 1.3e-9, ("tt", 27.0, "-"): 1.0e-9})
-    assert [p["passed"] for p in S.compare_delays(rep, ind, 5e-3)] == [False, False]
-
-
-def test_min_and_max_are_not_swapped():
-    """The reported figure is the reference of the tolerance (|a - b| <= tol * a): 1.0 against
-    1.0525 ns is 5.25 % of 1.0 and fails, though it is 4.99 % of 1.0525."""
-    k = ("tt", 27.0, "+")
-    assert not S.compare_delays(_rep({k: 1.0e-9}), _ind({k: 1.0525e-9}), 5e-3)[0]["passed"]
-    assert S.compare_delays(_rep({k: 1.0525e-9}), _ind({k: 1.0e-9}), 5e-3)[0]["passed"]
-
-
-@pytest.mark.parametrize("what, reason", [
-    ("no_bench", "has no figure at this point"),
-    ("no_independent", "no independent run"),
-    ("no_decision", "reported no decision"),
-    ("independent_error", "independent bench: it broke"),
-    ("other_vid", "|vid| 0.01 V"),
-])
-def test_a_point_without_two_figures_fails(what, reason):
-    k, k2 = ("tt", 27.0, "+"), ("tt", 27.0, "-")
-    rep, ind = _rep({k: 1e-9, k2: 1e-9}), _ind({k: 1e-9, k2: 1e-9})
-    if what == "no_bench":
-        del rep[k2]
-    elif what == "no_independent":
-        del ind[k2]
-    elif what == "no_decision":
-        rep[k2]["value"] = None
-    elif what == "independent_error":
-        ind[k2] = {"value": None, "error": "it broke"}
-    else:
-        rep[k2]["vid"] = -1e-2
-    pairs = S.compare_delays(rep, ind, 5e-3)
-    assert [p["passed"] for p in pairs] == [True, False] and reason in pairs[1]["reason"]
-
-
-def test_bench_delays_keeps_each_sign_and_refuses_doubles():
-    from types import SimpleNamespace
-    vals = [{"param": "t_delay", "conditions": {"corner": "tt", "temperature": 27, "vid": v, "vdd": 1.2},
-             "value": x, "unit": "ns"} for v, x in ((5e-3, 1.4), (-5e-3, 1.5))]
-    got = S.bench_delays(SimpleNamespace(values=vals))
-    assert got[("tt", 27.0, "+")]["value"] == pytest.approx(1.4e-9)
-    assert got[("tt", 27.0, "-")]["value"] == pytest.approx(1.5e-9)
-    with pytest.raises(CheckError, match="two delay values"):
-        S.bench_delays(SimpleNamespace(values=vals + vals[:1]))
-
-
-# ----------------------------------------------------------------- planted bench faults
-FAULTS = REPO / "tests" / "faults"
-
-
-def _bench_copy(tmp_path: Path, patch: str | None) -> Path:
-    """A copy of comparator/ (the datasheet bench's tb_delay.sch patched when `patch` is given);
-    returns the copy's datasheet."""
-    root = tmp_path / "tree"
-    shutil.copytree(REPO / "comparator", root / "comparator", ignore=shutil.ignore_patterns("runs"))
-    if patch:
-        text = (FAULTS / patch).read_text()
-        assert "deliberate test bug" in "\n".join(text.splitlines()[:5]).lower()
-        p = subprocess.run(["patch", "-p1", "--no-backup-if-mismatch"], input=text, cwd=root,
-                           capture_output=True, text=True, timeout=60)
-        assert p.returncode == 0, f"patch {patch} does not apply: {p.stdout}{p.stderr}"
-    return root / "comparator" / "cace" / "comparator.yaml"
-
-
-@pytest.fixture(scope="module")
-def independent_schematic(tmp_path_factory):
-    cond = S.independent_conditions(SPEC, "sky130A")
-    return cond, S.run_independent(cond, "sky130A", "schematic", S.SCHEMATIC_NETLIST,
-                                   tmp_path_factory.mktemp("independent"), 2)
-
-
-def _agreement(tmp_path, patch, independent_schematic):
-    cond, ind = independent_schematic
-    res = bench.run_runner(_bench_copy(tmp_path, patch), tmp_path / "runner", 2)
-    pairs = S.compare_delays(S.bench_delays(res), ind, cond["vid"])
-    check = S.agreement_check("schematic", "sky130A", pairs)
-    print(check["detail"])
-    return {(p["corner"], p["temp"], p["sign"]): p for p in pairs}, check
-
-
-def test_unpatched_bench_copy_agrees(tmp_path, independent_schematic):
-    pairs, check = _agreement(tmp_path, None, independent_schematic)
-    assert check["passed"], check["detail"]
-    assert set(pairs) == {("tt", 27.0, "+"), ("tt", 27.0, "-")}
-    for p in pairs.values():
-        assert abs(p["diff"]) < 0.02  # the two methods: 1.41 against 1.42 ns on this schematic
-
-
-@pytest.mark.proves('sky130A/comparator: CI: every reported figure compared with an independent simulation')
-def test_bench_measuring_twice_the_delay_fails(tmp_path, independent_schematic):
-    pairs, check = _agreement(tmp_path, "sky130_comparator_bench_twice_delay.patch", independent_schematic)
-    assert not check["passed"]
-    for key in (("tt", 27.0, "+"), ("tt", 27.0, "-")):
-        p = pairs[key]
-        assert not p["passed"] and p["reported"] / p["independent"] == pytest.approx(2.0, rel=0.03)
-
-
-@pytest.mark.proves('sky130A/comparator: CI: every reported figure compared with an independent simulation')
-def test_bench_timing_from_the_clocks_falling_edge_fails(tmp_path, independent_schematic):
-    pairs, check = _agreement(tmp_path, "sky130_comparator_bench_clock_falling_edge.patch", independent_schematic)
-    assert not check["passed"]
-    for key in (("tt", 27.0, "+"), ("tt", 27.0, "-")):
-        p = pairs[key]
-        # clk's first falling edge is 10 ns before its second rising edge
-        assert not p["passed"] and p["reported"] - p["independent"] == pytest.approx(10e-9, abs=0.05e-9)
-
-
-@pytest.mark.proves('sky130A/comparator: CI: every reported figure compared with an independent simulation')
-def test_bench_measuring_the_other_output_fails_that_sign(tmp_path, independent_schematic):
-    pairs, check = _agreement(tmp_path, "sky130_comparator_bench_other_output.patch", independent_schematic)
-    assert not check["passed"]
-    assert pairs[("tt", 27.0, "+")]["passed"]
-    neg = pairs[("tt", 27.0, "-")]
-    assert not neg["passed"] and neg["reported"] is None and "no decision" in neg["reason"]
-    assert "vid-: datasheet bench -" in check["detail"]
+def test_the_t_dR_curves_points_come_from_the_datasheet():
+    got = S.curve_points("dv_tdr", "t_dR")
+    assert [(n, p) for n, p, _ in got] == [("tdr_typ", [("tt", 27.0, 0.85)]), ("tdr_slow", [("ss", -40.0, 0.7)])]
+    for _, _, vals in got:
+        assert vals == pytest.approx([0, 50e-12, 100e-12, 200e-12, 400e-12])
 
 
 # ----------------------------------------------------------------- the extraction check

@@ -24,7 +24,8 @@ EXIT_INTERRUPTED = 130  # 128 + SIGINT, as a shell reports a job ended by Ctrl-C
 def parser() -> argparse.ArgumentParser:
     ap = argparse.ArgumentParser(prog="python -m ufcimlatch")
     sub = ap.add_subparsers(dest="cmd", required=True)
-    c = sub.add_parser("characterise", help="run the block's datasheet benches and print its table")
+    c = sub.add_parser("characterise", help="every datasheet bench on the schematic and the extracted "
+                       "netlist, the independent checks; prints the datasheet table, writes the datasheet")
     s = sub.add_parser("signoff", help="benches, layout, DRC, LVS, extraction, extracted re-run")
     for p in (c, s):
         p.add_argument("--kit", required=True, help="process kit folder under $PDK_ROOT (sky130A)")
@@ -33,6 +34,9 @@ def parser() -> argparse.ArgumentParser:
                        help="cace: CACE, with the runner as fallback; runner: force the runner")
         p.add_argument("--jobs", type=positive_int, default=None,
                        help="parallel simulations, at least 1 (default: cores, at most 8)")
+    c.add_argument("--doc", type=Path, default=None,
+                   help="folder for the written datasheet (datasheet.md and the curves' PNGs); "
+                   "default OUT/doc")
     st = sub.add_parser("step", help="one flow step: layout, drc, lvs, pex, lef, netlist")
     st.add_argument("name", choices=("layout", "drc", "lvs", "pex", "lef", "netlist"))
     st.add_argument("--kit", required=True)
@@ -134,18 +138,17 @@ def main(argv: list[str] | None = None) -> int:
         prepare_out(out)
         if a.cmd == "step":
             return step(a.name, out, a.kit)
+        from .signoff import DATASHEET, passed, signoff, table
+        R = signoff(a.kit, out, a.path, a.jobs,
+                    command="python -m ufcimlatch " + " ".join(argv if argv is not None else sys.argv[1:]))
         if a.cmd == "characterise":
-            from .signoff import commit, judge_delay, passed, run_bench, table
-            res = run_bench(out, a.path, a.jobs)
-            rows, checks = judge_delay(spec, a.kit, res, "schematic")
-            R = {"kit": a.kit, "block": BLOCK, "commit": commit(), "spec": str(spec.path),
-                 "rows": rows, "checks": checks, "errors": [],
-                 "bench_path": {"schematic": res.path, "fallback_reason": res.fallback_reason}}
+            from . import datasheet_doc
+            print(datasheet_doc.table(R, spec))
+            doc = (a.doc or out / "doc").resolve()
+            for p in datasheet_doc.write(R, DATASHEET, doc):
+                print(f"wrote {p}")
+        else:
             print(table(R))
-            return 0 if passed(R) else 1
-        from .signoff import passed, signoff, table
-        R = signoff(a.kit, out, a.path, a.jobs)
-        print(table(R))
         for e in R["errors"]:
             print(f"error in {e['step']}: {e['error']}")
         print(f"results: {out / 'results.json'}")

@@ -6,8 +6,11 @@ Results go to OUT/results.json, which `python -m ufcimlatch unmet` reads. The si
 that file and the folders of an earlier run in OUT before its first step, so an interrupted run
 leaves no results behind; the results carry their provenance (ufcimlatch.provenance.stamp).
 
-Checks written (names as in results.json): "sign <view>", "drc", "drc gds", "lvs", "extraction",
-"area independent", "delay independent <view>" (view: schematic, extracted).
+Rows and datasheet limits are judged by the one judge (ufcimlatch.judge) on every bench of the
+datasheet, schematic and extracted. Checks written (names as in results.json): "<result> <view>"
+for each datasheet result with a limit that is not a row (the decisions' sign), "drc", "drc gds",
+"lvs", "extraction", "area independent", "lef pins", and "<figure> independent <view>" for each
+figure with an independent check (ufcimlatch.independent; view: schematic, extracted).
 """
 from __future__ import annotations
 
@@ -24,18 +27,13 @@ from pathlib import Path
 
 import yaml
 
-from . import REPO, CheckError, gates, kits, provenance, reports
+from . import REPO, CheckError, gates, judge, kits, provenance, reports
 from .spec import UNITS, Spec, parse
 
 BLOCK = "comparator"
 BLOCK_DIR = REPO / BLOCK
 DATASHEET = BLOCK_DIR / "cace" / "comparator.yaml"
 SCHEMATIC_NETLIST = BLOCK_DIR / "netlist" / "comparator.spice"
-DELAY_PARAM = "t_delay"
-SIGN_PARAM = "sign_ok"
-# Agreement of a reported figure with its independent check: tight enough to catch a factor
-# of 2, a swapped edge (the other output's delay) or min for max.
-DELAY_AGREE = 0.05
 AREA_AGREE = 0.02
 # The extraction check: internal nets that must carry parasitic capacitance, and the agreement
 # of the total W per model with the schematic (netgen's W/L tolerance in the kit's setup, 1 %).
@@ -58,219 +56,161 @@ def commit() -> str:
         return "unknown"
 
 
-def run_bench(workdir: Path, path: str = "cace", jobs: int | None = None, dut_netlist: Path | None = None):
-    """Run the datasheet's benches. path='cace' tries CACE and falls back to the runner (the
+def run_bench(workdir: Path, path: str = "cace", jobs: int | None = None, dut_netlist: Path | None = None,
+              params: list[str] | None = None, conditions: dict | None = None):
+    """Run the datasheet's benches (all, or the parameters `params`, with `conditions` replacing
+    enumerations; see ufcimlatch.bench). path='cace' tries CACE and falls back to the runner (the
     result says which path ran and why); path='runner' forces the runner."""
     from . import bench
     jobs = jobs or jobs_default()
     fallback_reason = None
     if path == "cace" and dut_netlist is None:
         try:
-            res = bench.run_cace(DATASHEET, workdir / "cace", jobs)
+            res = bench.run_cace(DATASHEET, workdir / "cace", jobs, params=params, conditions=conditions)
             res.fallback_reason = None
             return res
         except bench.BenchError as e:
             fallback_reason = f"CACE failed: {e}"
     elif path not in ("cace", "runner"):
         raise CheckError(f"unknown bench path {path!r} (cace or runner)")
-    res = bench.run_runner(DATASHEET, workdir / "runner", jobs, dut_netlist=dut_netlist)
+    res = bench.run_runner(DATASHEET, workdir / "runner", jobs, dut_netlist=dut_netlist, params=params,
+                           conditions=conditions)
     res.fallback_reason = fallback_reason
     return res
 
 
-def _values(res, param: str) -> list[dict]:
-    vals = [v for v in res.values if v["param"] == param]
-    if not vals:
-        raise CheckError(f"bench result has no values of {param}")
-    return vals
+def judge_bench(spec: Spec, kit: str, res, view: str) -> tuple[list[dict], list[dict]]:
+    """Row and check records of one view's bench run, by the one judge (ufcimlatch.judge)."""
+    if not res.values:
+        raise CheckError(f"the {view} bench run has no values")
+    return judge.judge_records(spec, kit, res.values, res.limits, view, res.path)
 
 
-def judge_delay(spec: Spec, kit: str, res, view: str) -> tuple[list[dict], list[dict]]:
-    """Row records for the delay row (one per corner and temperature) and the sign check.
-
-    A row carries the worst value of its corner and temperature (`value`) and, in `per_sign`, each
-    measurement with its vid ({"vid", "value"}, SI), so that each sign can be checked on its own."""
-    row = spec.row("delay")
-    supply = spec.kit(kit).supply
-    groups: dict[tuple, list[gates.Measurement]] = defaultdict(list)
-    for v in _values(res, DELAY_PARAM):
-        c = v["conditions"]
-        for key in ("corner", "temperature", "vdd"):
-            if key not in c:
-                raise CheckError(f"delay value without condition {key}: {c}")
-        if abs(float(c["vdd"]) - supply) > 1e-9:
-            raise CheckError(f"delay measured at vdd {c['vdd']} V, not the specification's {supply} V")
-        unit = v.get("unit") or "s"
-        if unit not in UNITS:
-            raise CheckError(f"delay value in unknown unit {unit!r}")
-        si = None if v["value"] is None else v["value"] * UNITS[unit]
-        groups[(str(c["corner"]), float(c["temperature"]))].append(gates.Measurement(si, c))
-    rows = []
-    for (corner, temp), ms in sorted(groups.items()):
-        vd = gates.judge(row, ms)
-        per_sign = sorted(({"vid": float(m.conditions["vid"]) if "vid" in m.conditions else None,
-                            "value": m.value} for m in ms), key=lambda d: -(d["vid"] or 0))
-        rows.append({"row": "delay", "kit": kit, "corner": corner, "temp": temp, "view": view,
-                     "value": vd.worst, "unit": "s", "passed": vd.passed, "limit": vd.limit,
-                     "worst_conditions": vd.worst_conditions, "n": len(ms), "path": res.path,
-                     "per_sign": per_sign})
-    flags = [(v["conditions"], v["value"]) for v in _values(res, SIGN_PARAM)]
-    ok = gates.judge_all_true("sign", flags)
-    checks = [{"check": f"sign {view}", "kit": kit, "passed": ok,
-               "detail": f"{len(flags)} decisions, {'all' if ok else 'not all'} of the right sign"}]
-    return rows, checks
-
-
-# ---------------------------------------------------------------- independent delay check
+# ---------------------------------------------------------------- independent checks
 _COND_UNITS = {None: 1.0, "": 1.0, "V": 1.0, "mV": 1e-3, "s": 1.0, "ns": 1e-9, "ps": 1e-12,
-               "F": 1.0, "pF": 1e-12, "fF": 1e-15, "°C": 1.0, "C": 1.0}
+               "F": 1.0, "pF": 1e-12, "fF": 1e-15, "°C": 1.0, "C": 1.0, "Hz": 1.0, "kHz": 1e3,
+               "MHz": 1e6, "GHz": 1e9}
+# The conditions an independent deck is given (SI), besides the points it runs at.
+INDEPENDENT_CONDITIONS = ("vid", "t_dR", "cload", "fclk", "cin")
 
 
-def _sign(vid: float) -> str:
-    return "+" if vid > 0 else "-"
+# Curves with an independent check: (the curve's result, the figure whose deck measures it, the
+# condition the curve sweeps). The output difference against t_dR is held against the dv_out deck,
+# the delay against overdrive against the delay deck. The delay against supply sweeps two
+# conditions at once (vdd × vlat), which the independent decks do not: it has no such check.
+CURVE_CHECKS = (("dv_tdr", "dv_out", "t_dR"), ("delay_od", "delay", "vid"))
 
 
-def independent_conditions(spec: Spec, kit: str, datasheet: Path = DATASHEET) -> dict:
-    """Conditions of the independent delay check, none taken from the result it checks: vdd is
-    the kit's supply in the specification, |vid| the delay row's "at <n> mV input"; vcm, t_dR and
-    cload are the datasheet's defaults; the (corner, temperature) points are those the datasheet
-    runs t_delay at."""
-    row = spec.row("delay")
-    m = re.search(r"\bat ([0-9]+(?:\.[0-9]+)?)\s*(mV|V) input\b", row.text)
-    if not m:
-        raise CheckError(f"the delay row gives no input amplitude ('at <n> mV input'): {row.text!r}")
-    vid = float(m.group(1)) * UNITS[m.group(2)]
+def curve_points(result: str, sweep: str, datasheet: Path = DATASHEET) -> list[tuple[str, list, list]]:
+    """(parameter, [(corner, temp, vcm)], swept values in SI) of each datasheet parameter that
+    measures `result` while sweeping `sweep` (enumerate only)."""
+    try:
+        ds = yaml.safe_load(Path(datasheet).read_text(encoding="utf-8"))
+        defaults, params = ds["default_conditions"], ds["parameters"]
+    except (OSError, yaml.YAMLError, KeyError, TypeError, AttributeError) as e:
+        raise CheckError(f"datasheet {datasheet}: cannot read its conditions: {e}") from e
+    found = []
+    for pname, p in params.items():
+        tool = p.get("tool") if isinstance(p, dict) else None
+        ng = tool.get("ngspice") if isinstance(tool, dict) else None
+        if not isinstance(ng, dict) or result not in (ng.get("variables") or []):
+            continue
+        conds = p.get("conditions") or {}
+
+        def values(name):
+            c = conds.get(name)
+            d = defaults.get(name) or {}
+            if c is None:
+                if "typical" not in d:
+                    raise CheckError(f"datasheet {datasheet}: no default (typical) of condition {name}")
+                vals, unit = [d["typical"]], d.get("unit")
+            else:
+                if "enumerate" not in c:
+                    raise CheckError(f"datasheet {datasheet}: condition {name} of {pname} is not an enumerate list")
+                vals, unit = list(c["enumerate"]), c.get("unit", d.get("unit"))
+            if name == "corner":
+                return [str(v) for v in vals]
+            if unit not in _COND_UNITS:
+                raise CheckError(f"datasheet {datasheet}: condition {name} in unknown unit {unit!r}")
+            return [float(v) * _COND_UNITS[unit] for v in vals]
+        pts = [(c, t, v) for c in values("corner") for t in values("temperature") for v in values("vcm")]
+        found.append((pname, pts, values(sweep)))
+    if not found:
+        raise CheckError(f"datasheet {datasheet}: no parameter measures {result}")
+    return found
+
+
+def independent_conditions(spec: Spec, kit: str, figures: tuple[str, ...],
+                           datasheet: Path = DATASHEET) -> dict:
+    """Conditions of the independent checks, none taken from the results they check: vdd and vlat
+    are the kit's supply in the specification; |vid|, fclk and cin are the rows' own conditions
+    where a row sets them (spec.ROW_CONDITIONS), else the datasheet's defaults, as t_dR and cload
+    are. The points of a figure are the (corner, temperature, vcm) the datasheet runs the
+    parameter that measures it at: {"cond": {...}, "points": {figure: [(corner, temp, vcm), ...]}}."""
     try:
         ds = yaml.safe_load(Path(datasheet).read_text(encoding="utf-8"))
         defaults = ds["default_conditions"]
-        pconds = ds["parameters"][DELAY_PARAM].get("conditions") or {}
+        params = ds["parameters"]
     except (OSError, yaml.YAMLError, KeyError, TypeError, AttributeError) as e:
-        raise CheckError(f"datasheet {datasheet}: cannot read the conditions of {DELAY_PARAM}: {e}") from e
+        raise CheckError(f"datasheet {datasheet}: cannot read its conditions: {e}") from e
 
     def scale(name, unit):
         if unit not in _COND_UNITS:
             raise CheckError(f"datasheet {datasheet}: condition {name} in unknown unit {unit!r}")
         return _COND_UNITS[unit]
 
-    def default(name):
+    def typical(name):
         d = defaults.get(name)
         if not isinstance(d, dict) or "typical" not in d:
             raise CheckError(f"datasheet {datasheet}: no default (typical) of condition {name}")
-        return d["typical"], d.get("unit")
+        try:
+            return float(d["typical"]) * scale(name, d.get("unit"))
+        except (TypeError, ValueError) as e:
+            raise CheckError(f"datasheet {datasheet}: default of {name} is not a number: {d['typical']!r}") from e
 
-    def points(name):
-        c = pconds.get(name)
+    supply = spec.kit(kit).supply
+    cond = {"vdd": supply, "vlat": supply}
+    from_rows = {n: v for r in spec.rows for n, v in r.conditions}
+    for name in INDEPENDENT_CONDITIONS:
+        cond[name] = from_rows[name] if name in from_rows else typical(name)
+
+    def param_of(figure):
+        for pname, p in params.items():
+            tool = p.get("tool") if isinstance(p, dict) else None
+            ng = tool.get("ngspice") if isinstance(tool, dict) else None
+            if isinstance(ng, dict) and figure in (ng.get("variables") or []) and figure in (p.get("spec") or {}):
+                return pname, p
+        for pname, p in params.items():  # a figure without a limit of its own (dv_out)
+            tool = p.get("tool") if isinstance(p, dict) else None
+            ng = tool.get("ngspice") if isinstance(tool, dict) else None
+            if isinstance(ng, dict) and figure in (ng.get("variables") or []):
+                return pname, p
+        raise CheckError(f"datasheet {datasheet}: no parameter measures {figure}")
+
+    def points(pname, p, name):
+        c = (p.get("conditions") or {}).get(name)
         if c is None:
-            v, unit = default(name)
-            vals = [v]
+            d = defaults.get(name) or {}
+            if "typical" not in d:
+                raise CheckError(f"datasheet {datasheet}: no default (typical) of condition {name}")
+            vals, unit = [d["typical"]], d.get("unit")
         else:
             if set(c) - {"unit", "enumerate", "display", "description"} or "enumerate" not in c:
-                raise CheckError(f"datasheet {datasheet}: condition {name} of {DELAY_PARAM} is not an "
+                raise CheckError(f"datasheet {datasheet}: condition {name} of {pname} is not an "
                                  f"enumerate list ({c}): the independent check reads enumerate only")
             vals, unit = list(c["enumerate"]), c.get("unit", (defaults.get(name) or {}).get("unit"))
         if not vals:
-            raise CheckError(f"datasheet {datasheet}: condition {name} of {DELAY_PARAM} has no value")
+            raise CheckError(f"datasheet {datasheet}: condition {name} of {pname} has no value")
         if name == "corner":
             return [str(v) for v in vals]
         return [float(v) * scale(name, unit) for v in vals]
 
-    def typical(name):
-        v, unit = default(name)
-        try:
-            return float(v) * scale(name, unit)
-        except (TypeError, ValueError) as e:
-            raise CheckError(f"datasheet {datasheet}: default of {name} is not a number: {v!r}") from e
-
-    return {"vdd": spec.kit(kit).supply, "vid": vid, "vcm": typical("vcm"), "t_dR": typical("t_dR"),
-            "cload": typical("cload"),
-            "points": [(c, t) for c in points("corner") for t in points("temperature")]}
-
-
-def bench_delays(res) -> dict[tuple, dict]:
-    """The datasheet bench's delay per (corner, temperature, sign of vid): {"vid", "value"} (SI;
-    value None where the bench reported no decision). Two values for one key raise."""
-    out: dict[tuple, dict] = {}
-    for v in _values(res, DELAY_PARAM):
-        c = v["conditions"]
-        try:
-            vid = float(c["vid"])
-            key = (str(c["corner"]), float(c["temperature"]), _sign(vid))
-        except (KeyError, TypeError, ValueError) as e:
-            raise CheckError(f"delay value without a usable condition {e}: {c}") from e
-        unit = v.get("unit") or "s"
-        if unit not in UNITS:
-            raise CheckError(f"delay value in unknown unit {unit!r}")
-        if key in out:
-            raise CheckError(f"two delay values at {key}")
-        out[key] = {"vid": vid, "value": None if v["value"] is None else v["value"] * UNITS[unit]}
-    return out
-
-
-def run_independent(cond: dict, kit: str, view: str, dut: Path, workdir: Path,
-                    jobs: int | None = None) -> dict[tuple, dict]:
-    """The independent bench at every (corner, temperature) of `cond` and each sign of vid:
-    {(corner, temp, sign): {"value": delay or None, "error": reason or None}}."""
-    from . import delaycheck
-    tasks = [(c, t, s) for c, t in cond["points"] for s in ("+", "-")]
-
-    def one(key):
-        corner, temp, sgn = key
-        vid = cond["vid"] if sgn == "+" else -cond["vid"]
-        try:
-            d = delaycheck.run(Path(workdir) / f"{view}_{corner}_{temp:g}_{'p' if sgn == '+' else 'n'}",
-                               dut, vid, kit, corner, temp, cond["vdd"], cond["vcm"], cond["t_dR"],
-                               cond["cload"])
-        except CheckError as e:
-            return {"value": None, "error": str(e)}
-        want = "outp" if vid > 0 else "outn"
-        if d["rose"] != want or d["both_rose"]:
-            return {"value": None, "error": f"for vid {vid:g} V {d['rose']} rose (both: {d['both_rose']})"}
-        return {"value": d["delay"], "error": None}
-    with ThreadPoolExecutor(max_workers=max(1, min(2, jobs or jobs_default()))) as ex:
-        return dict(zip(tasks, ex.map(one, tasks)))
-
-
-def compare_delays(reported: dict[tuple, dict], independent: dict[tuple, dict], vid: float,
-                   tol: float = DELAY_AGREE) -> list[dict]:
-    """One verdict per (corner, temperature, sign): the datasheet bench's figure against the
-    independent bench's at the same point. A point either side lacks, a bench figure at another
-    |vid| than the specification's, or a point without a figure fails."""
-    pairs = []
-    for key in sorted(set(reported) | set(independent)):
-        corner, temp, sgn = key
-        rep, ind = reported.get(key), independent.get(key)
-        p = {"corner": corner, "temp": temp, "sign": sgn, "reported": rep and rep["value"],
-             "independent": ind and ind["value"], "diff": None, "passed": False, "reason": ""}
-        if rep is None:
-            p["reason"] = "the datasheet bench has no figure at this point"
-        elif ind is None:
-            p["reason"] = "no independent run at this point (not among the datasheet's t_delay conditions)"
-        elif ind["error"]:
-            p["reason"] = f"independent bench: {ind['error']}"
-        elif rep["value"] is None:
-            p["reason"] = "the datasheet bench reported no decision"
-        elif abs(abs(rep["vid"]) - vid) > 1e-9 * vid:
-            p["reason"] = f"the datasheet bench ran at |vid| {abs(rep['vid']):g} V, the specification's is {vid:g} V"
-        else:
-            p["diff"] = (ind["value"] - rep["value"]) / rep["value"]
-            p["passed"] = gates.agree(rep["value"], ind["value"], tol)
-            p["reason"] = ("agree" if p["passed"] else
-                           f"the independent figure is {p['diff']:+.1%} off the datasheet bench's, past ±{tol:.0%}")
-        pairs.append(p)
-    if not pairs:
-        raise CheckError("no delay figure to compare with the independent bench")
-    return pairs
-
-
-def agreement_check(view: str, kit: str, pairs: list[dict], tol: float = DELAY_AGREE) -> dict:
-    """One check entry per view, listing each pair's verdict; it fails when any pair fails."""
-    def ns(v):
-        return "-" if v is None else f"{v * 1e9:.4f} ns"
-    parts = [f"{p['corner']} {p['temp']:g} °C vid{p['sign']}: datasheet bench {ns(p['reported'])}, "
-             f"independent {ns(p['independent'])}: {'pass' if p['passed'] else 'FAIL'} ({p['reason']})"
-             for p in pairs]
-    return {"check": f"delay independent {view}", "kit": kit, "passed": all(p["passed"] for p in pairs),
-            "detail": f"tolerance {tol:.0%}; " + "; ".join(parts), "pairs": pairs}
+    pts = {}
+    for fig in figures:
+        pname, p = param_of(fig)
+        pts[fig] = [(c, t, v) for c in points(pname, p, "corner") for t in points(pname, p, "temperature")
+                    for v in points(pname, p, "vcm")]
+    return {"cond": cond, "points": pts}
 
 
 # ---------------------------------------------------------------- extraction check
@@ -313,21 +253,44 @@ def clear_outputs(out: Path) -> None:
             p.unlink()
 
 
-def signoff(kit: str, out: Path, path: str = "cace", jobs: int | None = None) -> dict:
+def _wait(ex: ThreadPoolExecutor, futures: list) -> None:
+    """Wait for the steps running beside each other. On Ctrl-C (or any exit) stop every tool the
+    steps started, start no queued one, and wait for the workers before the exit goes on."""
+    from .bench import tools
+    try:
+        for f in futures:
+            f.result()
+    except BaseException:
+        tools.abort_tools()
+        ex.shutdown(wait=True, cancel_futures=True)
+        tools.reset_abort()
+        raise
+
+
+def signoff(kit: str, out: Path, path: str = "cace", jobs: int | None = None,
+            command: str | None = None) -> dict:
+    """Every bench of the datasheet on the schematic and on the extracted netlist, judged by the
+    one judge; layout, DRC, LVS, extraction, LEF and area; the independent check of each figure.
+    The layout flow runs beside the schematic benches; the independent checks beside the
+    extracted benches. Returns the results dict (also written to OUT/results.json)."""
     out = Path(out).resolve()
     # Before anything else: an earlier run's results must not survive an interrupted one.
     clear_outputs(out)
     spec = parse()
     kits.get(kit, BLOCK)
     out.mkdir(parents=True, exist_ok=True)
+    jobs = jobs or jobs_default()
     R = {"kit": kit, "block": BLOCK, "commit": commit(), "spec": str(spec.path),
-         "rows": [], "checks": [], "errors": [], "times": {}}
+         "rows": [], "checks": [], "errors": [], "times": {}, "values": {}, "bench_path": {},
+         "jobs": jobs, "cores": os.cpu_count(),
+         "command": command or f"python -m ufcimlatch signoff --kit {kit} --out {out} --path {path}"}
     try:
         R["provenance"] = provenance.stamp(spec.path)
     except CheckError as e:  # results that cannot say where they came from never pass
         R["provenance"] = None
         R["errors"].append({"step": "provenance", "error": str(e), "trace": ""})
     benches: dict[str, object] = {}
+    t_start = time.monotonic()
 
     def step(name, fn):
         t0 = time.monotonic()
@@ -340,23 +303,31 @@ def signoff(kit: str, out: Path, path: str = "cace", jobs: int | None = None) ->
         finally:
             R["times"][name] = round(time.monotonic() - t0, 1)
 
-    # Schematic benches.
-    sch = step("bench schematic", lambda: run_bench(out / "bench_schematic", path, jobs))
-    if sch is not None:
-        benches["schematic"] = sch
-        R["bench_path"] = {"schematic": sch.path, "fallback_reason": sch.fallback_reason}
+    def bench_view(view, run):
+        res = step(f"bench {view}", run)
+        if res is None:
+            return
+        benches[view] = res
+        R["bench_path"][view] = res.path
+        if view == "schematic":
+            R["bench_path"]["fallback_reason"] = res.fallback_reason
+        R["values"][view] = res.values
 
         def j():
-            rows, checks = judge_delay(spec, kit, sch, "schematic")
-            R["rows"] += rows
-            R["checks"] += checks
-        step("judge schematic", j)
+            rows, checks = judge_bench(spec, kit, res, view)
+            R["rows"].extend(rows)
+            R["checks"].extend(checks)
+        step(f"judge {view}", j)
 
-    # Layout, DRC, extraction, LVS, LEF.
+    # Layout, DRC, extraction, LVS, LEF and area: beside the schematic benches.
     from . import layout_flow
     lay = out / "layout"
-    gds = step("layout", lambda: layout_flow.draw(lay))
-    if gds is not None:
+
+    def layout():
+        gds = step("layout", lambda: layout_flow.draw(lay))
+        if gds is None:
+            return None
+
         def drc(name, run, what):
             rep = reports.parse_drc(run(lay), BLOCK)
             R["checks"].append({"check": name, "kit": kit, "passed": rep.clean,
@@ -367,6 +338,7 @@ def signoff(kit: str, out: Path, path: str = "cace", jobs: int | None = None) ->
         if ext is not None:
             lvs_spice, pex_spice = ext
             R["lvs_netlist"] = str(lvs_spice)
+            R["pex_netlist"] = str(pex_spice)
 
             def lvs():
                 rpt = layout_flow.lvs(lvs_spice, SCHEMATIC_NETLIST, lay / "lvs")
@@ -376,25 +348,14 @@ def signoff(kit: str, out: Path, path: str = "cace", jobs: int | None = None) ->
             step("lvs", lvs)
             step("extraction", lambda: R["checks"].append(extraction_check(pex_spice, kit)))
 
-            pex = step("bench extracted", lambda: run_bench(out / "bench_extracted", "runner", jobs, pex_spice))
-            if pex is not None:
-                benches["extracted"] = pex
-                R.setdefault("bench_path", {})["extracted"] = pex.path
-
-                def j2():
-                    rows, checks = judge_delay(spec, kit, pex, "extracted")
-                    R["rows"] += rows
-                    R["checks"] += checks
-                step("judge extracted", j2)
-            R["pex_netlist"] = str(pex_spice)
-
         def area():
             lef = layout_flow.lef(lay)
             w, h = reports.parse_lef_size(lef, BLOCK)
             row = spec.row("area")
             a = w * h
-            R["rows"].append({"row": "area", "kit": kit, "corner": None, "temp": None, "view": "layout",
-                              "value": a, "unit": "µm²", "passed": row.holds(a), "limit": f"≤ {row.value:g} µm²",
+            R["rows"].append({"row": "area", "kit": kit, "corner": None, "temp": None, "vcm": None,
+                              "view": "layout", "value": a, "unit": "µm²", "passed": row.holds(a),
+                              "limit": f"≤ {row.value:g} µm²", "margin": judge.margin(row, a),
                               "worst_conditions": {"w": w, "h": h}, "n": 1, "path": "lef"})
             gw, gh = reports.gds_bbox_um(gds, BLOCK)
             ok = gates.agree(a, gw * gh, AREA_AGREE)
@@ -406,41 +367,92 @@ def signoff(kit: str, out: Path, path: str = "cace", jobs: int | None = None) ->
                                 "; ".join(f"{p}: {why}" for p, why in sorted(bad.items()))})
         step("lef and area", area)
 
-    # Independent delay check: another bench, another measuring method, conditions from the
-    # specification and the datasheet; each view, corner, temperature and sign on its own.
-    def independent(view):
-        cond = independent_conditions(spec, kit)
+    with ThreadPoolExecutor(max_workers=2) as ex:
+        _wait(ex, [ex.submit(bench_view, "schematic", lambda: run_bench(out / "bench_schematic", path, jobs)),
+                   ex.submit(layout)])
+
+    # The extracted benches beside the independent checks of the schematic; then the extracted ones.
+    from . import independent
+
+    def independent_check(view, figure, n_jobs):
         if view not in benches:
             raise CheckError(f"no {view} datasheet bench result to compare")
         net = SCHEMATIC_NETLIST if view == "schematic" else Path(R.get("pex_netlist") or "")
         if not net.is_file():
             raise CheckError(f"no {view} netlist for the independent bench ({net})")
-        ind = run_independent(cond, kit, view, net, out / "independent", jobs)
-        R["checks"].append(agreement_check(view, kit, compare_delays(bench_delays(benches[view]), ind,
-                                                                     cond["vid"])))
-    for view in VIEWS:
-        step(f"delay independent {view}", lambda v=view: independent(v))
+        ic = independent_conditions(spec, kit, (figure,))
+        ind = independent.run(figure, view, net, kit, ic["points"][figure], ic["cond"],
+                              out / "independent" / view / figure, n_jobs)
+        # all the view's records: compare() takes the figure's own, and for kickback also the two
+        # inputs' peaks, of which the figure must be the greater
+        recs = benches[view].values
+        R["checks"].append(independent.agreement_check(figure, view, kit, independent.compare(figure, recs, ind)))
+        for result, sweep, pts, values in curve_sweeps(figure):
+            ind = independent.run(figure, view, net, kit, pts, {**ic["cond"], sweep: values},
+                                  out / "independent" / view / result, n_jobs)
+            c = independent.agreement_check(figure, view, kit,
+                                            independent.compare(figure, recs, ind, param=result))
+            c["check"] = f"{result} independent {view}"
+            R["checks"].append(c)
 
+    def curve_sweeps(figure):
+        """The datasheet's curves of an independently checked figure: (result, swept condition,
+        points, swept values) for each curve parameter CURVE_CHECKS names."""
+        out_ = []
+        for result, fig, sweep in CURVE_CHECKS:
+            if fig != figure:
+                continue
+            # the curve's parameters that sweep the same values run together: one check per result
+            groups: dict[tuple, list] = {}
+            for _pname, pts, values in curve_points(result, sweep):
+                groups.setdefault(tuple(values), []).extend(pts)
+            if len(groups) != 1:
+                raise CheckError(f"the parameters of {result} sweep {sweep} over different values: {list(groups)}")
+            (values, pts), = groups.items()
+            out_.append((result, sweep, pts, list(values)))
+        return out_
+
+    ind_workers = max(1, jobs // 3)
+    with ThreadPoolExecutor(max_workers=1 + ind_workers) as ex:
+        futs = []
+        if R.get("pex_netlist"):
+            futs.append(ex.submit(bench_view, "extracted", lambda: run_bench(
+                out / "bench_extracted", "runner", max(1, jobs - ind_workers), Path(R["pex_netlist"]))))
+        else:
+            def no_netlist():
+                raise CheckError("no extracted netlist: the layout flow did not reach extraction")
+            step("bench extracted", no_netlist)
+        for fig in independent.FIGURES:
+            futs.append(ex.submit(step, f"{fig} independent schematic",
+                                  lambda f=fig: independent_check("schematic", f, 2)))
+        _wait(ex, futs)
+    with ThreadPoolExecutor(max_workers=max(1, jobs // 2)) as ex:
+        _wait(ex, [ex.submit(step, f"{fig} independent extracted",
+                             lambda f=fig: independent_check("extracted", f, 2)) for fig in independent.FIGURES])
+
+    R["times"]["total"] = round(time.monotonic() - t_start, 1)
     (out / "results.json").write_text(json.dumps(R, indent=1, default=str))
     return R
 
 
 def table(R: dict) -> str:
-    """The datasheet table of a results dict."""
+    """A short table of a results dict (the full datasheet table: ufcimlatch.datasheet_doc.table)."""
     lines = [f"ufcimlatch {R['block']} on {R['kit']} (commit {R['commit']}; specification {R['spec']})"]
     bp = R.get("bench_path", {})
     if bp:
         lines.append(f"bench path: schematic={bp.get('schematic')}, extracted={bp.get('extracted', '-')}"
                      + (f"; fallback because {bp['fallback_reason']}" if bp.get("fallback_reason") else ""))
-    lines.append(f"{'row':8} {'view':10} {'corner':6} {'temp':>6} {'value':>12} {'limit':>12}  verdict  path")
+    lines.append(f"{'row':8} {'view':10} {'corner':6} {'temp':>6} {'vcm':>5} {'value':>12} {'limit':>12} "
+                 f"{'margin':>7}  verdict  path")
+    scale = {"s": (1e9, "ns"), "J": (1e15, "fJ"), "V": (1e3, "mV")}
     for r in R["rows"]:
-        if r["unit"] == "s":
-            val = f"{r['value'] * 1e9:.4f} ns"
-        else:
-            val = f"{r['value']:.2f} {r['unit']}"
+        k, u = scale.get(r["unit"], (1.0, r["unit"]))
+        val = f"{r['value'] * k:.4g} {u}"
         temp = "-" if r["temp"] is None else f"{r['temp']:g}"
-        lines.append(f"{r['row']:8} {r['view']:10} {r['corner'] or '-':6} {temp:>6} {val:>12} "
-                     f"{r['limit']:>12}  {'met' if r['passed'] else 'MISSED':7}  {r['path']}")
+        vcm = "-" if r.get("vcm") is None else f"{r['vcm']:.2f}"
+        mg = "-" if r.get("margin") is None else f"{r['margin']:+.0%}"
+        lines.append(f"{r['row']:8} {r['view']:10} {r['corner'] or '-':6} {temp:>6} {vcm:>5} {val:>12} "
+                     f"{r['limit']:>12} {mg:>7}  {'met' if r['passed'] else 'MISSED':7}  {r['path']}")
     for c in R["checks"]:
         lines.append(f"check {c['check']}: {'pass' if c['passed'] else 'FAIL'}: {c['detail']}")
     for name, t in R.get("times", {}).items():

@@ -62,6 +62,21 @@ ROW_KEYS = [
 # Rows that do not depend on corner or temperature: judged once per kit, on the layout.
 LAYOUT_ROWS = {"area"}
 
+# A row's own conditions, read from its text: the phrase, the bench condition it sets (as the
+# datasheets name them) and the unit scale of the number. "at 5 mV input" sets |vid| = 5 mV;
+# "at 50 MHz" the clock frequency; "onto a 1 pF input node" the input node's capacitance.
+# A figure is judged against a row only where the bench ran at these values.
+ROW_CONDITIONS = [
+    (re.compile(r"\bat ([0-9]+(?:\.[0-9]+)?) (mV|V) input\b"), "vid", {"mV": 1e-3, "V": 1.0}),
+    (re.compile(r"\bat ([0-9]+(?:\.[0-9]+)?) (kHz|MHz|GHz)\b"), "fclk", {"kHz": 1e3, "MHz": 1e6, "GHz": 1e9}),
+    (re.compile(r"\bonto an? ([0-9]+(?:\.[0-9]+)?) (fF|pF|nF) input node\b"), "cin",
+     {"fF": 1e-15, "pF": 1e-12, "nF": 1e-9}),
+]
+
+# The SI unit of each row unit (records hold SI values).
+SI_UNIT = {"V": "V", "mV": "V", "µV": "V", "uV": "V", "s": "s", "ns": "s", "ps": "s",
+           "J": "J", "pJ": "J", "fJ": "J", "µm²": "µm²", "um2": "µm²", "um^2": "µm²", "LSB": "LSB"}
+
 
 @dataclass(frozen=True)
 class Row:
@@ -71,6 +86,12 @@ class Row:
     value: float  # in the unit below
     unit: str
     binding: bool
+    # The row's own bench conditions from its text ((name, SI value), see ROW_CONDITIONS).
+    conditions: tuple = ()
+
+    @property
+    def si_unit(self) -> str:
+        return SI_UNIT[self.unit]
 
     @property
     def limit_si(self) -> float:
@@ -236,8 +257,14 @@ def parse(path: str | os.PathLike | None = None) -> Spec:
         key = next((k for k, rx in ROW_KEYS if rx.search(rm.group("text"))), None)
         if key is None:
             key = re.sub(r"\W+", "_", rm.group("text")).strip("_").lower()
+        conds = []
+        for rx, name, scale in ROW_CONDITIONS:
+            for cm in rx.finditer(b):
+                conds.append((name, float(cm.group(1)) * scale[cm.group(2)]))
+        if len({n for n, _ in conds}) != len(conds):
+            raise SpecError(f"row {b!r} sets one condition twice")
         rows.append(Row(key, b, "<=" if rm.group("op") == "≤" else ">=",
-                        float(rm.group("value")), unit, True))
+                        float(rm.group("value")), unit, True, tuple(conds)))
     if len({r.key for r in rows}) != len(rows):
         raise SpecError("two binding rows share a key")
 

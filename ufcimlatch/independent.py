@@ -1,0 +1,596 @@
+"""Independent checks of the datasheet's figures (delay, energy, kickback, dv_out).
+
+Each figure has its own hand-written deck, comparator/bench/ind_<figure>.spice, written apart from
+the datasheet benches (comparator/xschem/tb_*.sch): not netlisted by xschem, its own clock/reset
+drivers (two inverters of kit lvt devices, L 0.35 um), its own timing, and its own measurement:
+the deck only writes waveforms with `wrdata`; the figures are computed here with numpy.
+
+One ngspice process runs every condition of one corner (the model library is loaded once, about
+10 s here): the deck's condition block is written once per (temperature, vcm[, swept value]), each
+time `alterparam ...; reset; option temp=...`. Each waveform file also carries the temperature,
+vcm, vid and t_dR the simulator applied (probe sources), and `read_wave` refuses a file whose
+probes are not the condition asked for, or that is missing, empty, garbled or truncated (a run
+that did not reach its stop time): such a file never gives a figure.
+
+API (called by ufcimlatch.signoff):
+  run(figure, view, dut_netlist, kit, points, cond, workdir, jobs)
+      -> {(corner, temp, vcm, sign[, swept value]): {"value", "error", "conditions", "sweep", "parts", "seconds"}}
+  compare(figure, reported_records, independent, tol=None, param=None) -> [pair, ...]
+  agreement_check(figure, view, kit, pairs, tol=None) -> check dict "<figure> independent <view>"
+"""
+from __future__ import annotations
+
+import math
+import os
+import re
+import shutil
+import threading
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import REPO, CheckError
+from .kits import get as get_kit
+
+BENCH_DIR = REPO / "comparator" / "bench"
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+MIN_POINTS = 100
+NGSPICE_TIMEOUT_S = 1800  # a guard against a hung ngspice, not a bound on work
+T1 = 2e-9  # centre of the first rising clock edge at the drivers' inputs (the decks' t1)
+TIN = 50e-12  # the ideal edges at the drivers' inputs (the decks' tin)
+FIGURES = ("delay", "energy", "kickback", "dv_out")
+# the conditions that a run needs (SI), as the datasheet names them (dv_out also reads t_dv, see T_DV)
+COND_NAMES = ("vdd", "vlat", "vid", "t_dR", "cload", "fclk", "cin")
+SWEEPABLE = ("vdd", "vlat", "vid", "t_dR")
+PROBES = ("v(c_temp)", "v(c_vcm)", "v(c_vid)", "v(c_tdr)")
+
+# Agreement tolerances, |reported - independent| <= tol * |reported| (see comparator/bench/README.md,
+# "Independent checks", for the measured spread they cover and the faults they catch).
+TOL = {"delay": 0.05, "energy": 0.05, "kickback": 0.05, "dv_out": 0.10}
+# An absolute floor under the relative tolerance, where a figure can be near zero: dv_out read
+# 500 ps after the clock when the latch has barely left its reset (t_dR 400 ps at ss, -40 °C:
+# about 1 mV, where the two decks were measured 0.19 mV apart on the extracted netlist). A factor
+# of 2 on the other points (tens to hundreds of mV) stays far past it.
+ABS_FLOOR = {"dv_out": 0.5e-3}
+UNITS = {"s": 1.0, "ms": 1e-3, "us": 1e-6, "µs": 1e-6, "ns": 1e-9, "ps": 1e-12, "fs": 1e-15,
+         "J": 1.0, "nJ": 1e-9, "pJ": 1e-12, "fJ": 1e-15, "aJ": 1e-18,
+         "V": 1.0, "mV": 1e-3, "uV": 1e-6, "µV": 1e-6}
+DISPLAY = {"delay": ("ns", 1e-9), "energy": ("fJ", 1e-15), "kickback": ("mV", 1e-3), "dv_out": ("mV", 1e-3)}
+NO_DECISION_S = 1.0  # the datasheet delay bench writes 1 s when the output never crossed
+# dv_out is read this long after the clk pin's 50 % crossing unless cond["t_dv"] says otherwise:
+# the time the datasheet states for its dv_out ("500 ps after the clk pin's 50 % crossing")
+T_DV = 500e-12
+
+
+@dataclass(frozen=True)
+class Deck:
+    file: str
+    columns: tuple[str, ...]  # wrdata vectors after time
+    periods: float  # stop time = T1 + periods * per
+    decisions: dict  # measured decision k -> sign
+
+
+DECKS = {
+    "delay": Deck("ind_delay.spice", PROBES + ("v(vdd)", "v(vlat)", "v(clk)", "v(rstn)", "v(outp)", "v(outn)"),
+                  2.5, {2: "-", 3: "+"}),
+    "dv_out": Deck("ind_dv_out.spice", PROBES + ("v(vdd)", "v(vlat)", "v(clk)", "v(x1.latp)", "v(x1.latn)"),
+                   2.5, {2: "-", 3: "+"}),
+    "energy": Deck("ind_energy.spice", PROBES + ("v(vdd)", "v(vlat)", "v(vdrv)", "v(clk)", "v(rstn)",
+                                                 "i(vdd_s)", "i(vlat_s)", "i(vdrv_s)", "i(vam_ck)", "i(vam_rs)"),
+                   5.875, {3: "+", 4: "-", 5: "+", 6: "-"}),
+    "kickback": Deck("ind_kickback.spice", PROBES + ("v(vdd)", "v(vlat)", "v(clk)", "v(inp)", "v(inn)"),
+                     2.75, {2: "-", 3: "+"}),
+}
+
+
+def _fig(figure: str) -> str:
+    if figure not in FIGURES:
+        raise CheckError(f"unknown figure {figure!r}: the independent checks are {', '.join(FIGURES)}")
+    return figure
+
+
+# ------------------------------------------------------------------------------- waveform files
+def read_wave(path: Path, columns: tuple[str, ...], tstop: float, what: str = "independent bench") -> np.ndarray:
+    """The columns time, *columns of a wrdata file (set wr_singlescale, wr_vecnames).
+
+    Raises CheckError, with the reason, when the file is missing, empty, garbled (a header other
+    than time and `columns`, a value that is not a number or not finite, a row of another width,
+    time not increasing) or truncated (fewer than MIN_POINTS rows, or a last time short of `tstop`).
+    """
+    path = Path(path)
+    want = ("time",) + tuple(columns)
+    if not path.is_file():
+        raise CheckError(f"{what}: waveform file {path} is missing")
+    text = path.read_text(encoding="utf-8", errors="replace")
+    lines = [ln for ln in text.splitlines() if ln.strip()]
+    if not lines:
+        raise CheckError(f"{what}: waveform file {path} is empty")
+    head = tuple(lines[0].split())
+    if head != want:
+        raise CheckError(f"{what}: waveform file {path} is garbled: header {head}, expected {want}")
+    rows = []
+    for n, ln in enumerate(lines[1:], start=2):
+        parts = ln.split()
+        if len(parts) != len(want):
+            raise CheckError(f"{what}: waveform file {path} is garbled or cut short: "
+                             f"line {n} has {len(parts)} values, expected {len(want)}")
+        try:
+            row = [float(x) for x in parts]
+        except ValueError as e:
+            raise CheckError(f"{what}: waveform file {path} is garbled: line {n}: {e}") from e
+        if not all(np.isfinite(row)):
+            raise CheckError(f"{what}: waveform file {path} is garbled: line {n} holds a value that is not finite")
+        rows.append(row)
+    if len(rows) < MIN_POINTS:
+        raise CheckError(f"{what}: waveform file {path} is truncated: {len(rows)} rows, "
+                         f"at least {MIN_POINTS} expected")
+    data = np.array(rows)
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise CheckError(f"{what}: waveform file {path} is garbled: time does not increase")
+    if data[-1, 0] < tstop * (1 - 1e-6):
+        raise CheckError(f"{what}: waveform file {path} is truncated: the run stopped at "
+                         f"{data[-1, 0]:.4g} s, before its stop time {tstop:.4g} s")
+    return data
+
+
+def crossing(t: np.ndarray, v: np.ndarray, level: float, rising: bool, after: float = 0.0,
+             before: float = math.inf) -> float:
+    """First time in (after, before] at which v crosses `level` in the given sense (linear
+    interpolation). Raises CheckError when there is none."""
+    s = v - level
+    sense = (s[:-1] < 0) & (s[1:] >= 0) if rising else (s[:-1] > 0) & (s[1:] <= 0)
+    idx = np.nonzero((t[1:] > after) & (t[1:] <= before) & sense)[0]
+    if idx.size == 0:
+        raise CheckError(f"no {'rising' if rising else 'falling'} crossing of {level:.4g} V "
+                         f"between {after:.4g} s and {before:.4g} s")
+    i = idx[0]
+    return float(t[i] + (level - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i]))
+
+
+def integral(t: np.ndarray, p: np.ndarray, a: float, b: float) -> float:
+    """Trapezoidal integral of p(t) from a to b (the end points interpolated)."""
+    if not (t[0] <= a < b <= t[-1]):
+        raise CheckError(f"integration window {a:.4g}..{b:.4g} s outside the waveform {t[0]:.4g}..{t[-1]:.4g} s")
+    m = (t > a) & (t < b)
+    tt = np.concatenate(([a], t[m], [b]))
+    pp = np.concatenate(([np.interp(a, t, p)], p[m], [np.interp(b, t, p)]))
+    return float(np.sum((pp[1:] + pp[:-1]) * np.diff(tt)) / 2)
+
+
+# ------------------------------------------------------------------------------- figures from waves
+def _cols(data: np.ndarray, columns: tuple[str, ...]) -> dict[str, np.ndarray]:
+    return {"time": data[:, 0], **{c: data[:, i + 1] for i, c in enumerate(columns)}}
+
+
+def _edge(k: int, per: float) -> float:
+    """Centre of the k-th rising edge at the drivers' inputs."""
+    return T1 + (k - 1) * per
+
+
+def measure(figure: str, w: dict[str, np.ndarray], c: dict) -> dict[str, dict]:
+    """The figure per sign from one condition's waveforms `w` (column name -> array), with the
+    condition `c` (SI: vdd, vlat, fclk, [t_dv]). Returns {sign: {"value", "error", "parts"}}."""
+    per = 1.0 / c["fclk"]
+    t = w["time"]
+    out: dict[str, dict] = {}
+    deck = DECKS[_fig(figure)]
+    if figure == "energy":
+        p = {"e_vdd": -w["v(vdd)"] * w["i(vdd_s)"], "e_vlat": -w["v(vlat)"] * w["i(vlat_s)"],
+             "e_clk": w["v(clk)"] * w["i(vam_ck)"], "e_rstn": w["v(rstn)"] * w["i(vam_rs)"],
+             "e_driver": -w["v(vdrv)"] * w["i(vdrv_s)"]}
+        cycles: dict[str, list[dict]] = {"+": [], "-": []}
+        for k, sgn in deck.decisions.items():
+            # one period from the middle of the reset phase before decision k (after the
+            # inputs switched), through its evaluation and the following reset
+            a = _edge(k, per) - per / 8
+            e = {n: integral(t, v, a, a + per) for n, v in p.items()}
+            e["energy"] = e["e_vdd"] + e["e_vlat"] + e["e_clk"] + e["e_rstn"]
+            cycles[sgn].append(e)
+        for sgn, es in cycles.items():
+            parts = {n: float(np.mean([e[n] for e in es])) for n in es[0]}
+            parts["cycles"] = [e["energy"] for e in es]
+            out[sgn] = {"value": parts["energy"], "error": None, "parts": parts}
+        return out
+    for k, sgn in deck.decisions.items():
+        tk = _edge(k, per)
+        try:
+            tclk = crossing(t, w["v(clk)"], c["vlat"] / 2, True, after=tk - per / 4)
+            if tclk > tk + per / 4:
+                raise CheckError(f"the clk pin crossed 50 % {tclk - tk:.4g} s after the edge of decision {k}")
+            tend = tk + per / 2  # the drivers' inputs fall here; the pins later
+            if figure == "delay":
+                right, wrong = ("v(outp)", "v(outn)") if sgn == "+" else ("v(outn)", "v(outp)")
+                try:
+                    tout = crossing(t, w[right], c["vdd"] / 2, True, after=tclk, before=tend)
+                except CheckError:
+                    raise CheckError(f"no decision: {right[2:-1]} did not cross vdd/2 after the clk pin "
+                                     f"in decision {k} (vid {sgn})") from None
+                m = (t >= tclk) & (t <= tend)
+                if np.max(w[wrong][m]) >= c["vdd"] / 2:
+                    raise CheckError(f"wrong decision: {wrong[2:-1]} crossed vdd/2 too in decision {k} (vid {sgn})")
+                out[sgn] = {"value": tout - tclk, "error": None, "parts": {"t_clk": tclk, "t_out": tout}}
+            elif figure == "dv_out":
+                if "t_dv" not in c:
+                    raise CheckError("dv_out needs the time t_dv after the clk pin's 50 % crossing")
+                at = tclk + c["t_dv"]
+                d = np.interp(at, t, w["v(x1.latp)"]) - np.interp(at, t, w["v(x1.latn)"])
+                out[sgn] = {"value": float(d if sgn == "+" else -d), "error": None,
+                            "parts": {"t_clk": tclk, "at": at}}
+            else:  # kickback
+                # the inputs float from per/8 before the rising edge to per/8 after the falling one
+                t0 = tk - TIN  # the drivers' inputs start to rise at tk - TIN/2: the pins are still low
+                t_close = tk + per / 2 + per / 8 - TIN
+                m = (t >= t0) & (t <= t_close)
+                parts = {}
+                for name in ("inp", "inn"):
+                    v = w[f"v({name})"]
+                    v0 = float(np.interp(t0, t, v))
+                    parts[f"kb_{name}"] = float(np.max(np.abs(v[m] - v0)))
+                    parts[f"res_{name}"] = float(abs(np.interp(tend, t, v) - v0))
+                parts["kb_residual"] = max(parts["res_inp"], parts["res_inn"])
+                out[sgn] = {"value": max(parts["kb_inp"], parts["kb_inn"]), "error": None, "parts": parts}
+        except CheckError as e:
+            out[sgn] = {"value": None, "error": str(e), "parts": {}}
+    return out
+
+
+# ------------------------------------------------------------------------------- running the decks
+def tstop(figure: str, fclk: float) -> float:
+    return T1 + DECKS[_fig(figure)].periods / fclk
+
+
+def _sweep(cond: dict) -> tuple[str | None, list]:
+    lists = [n for n in cond if isinstance(cond[n], (list, tuple))]
+    bad = [n for n in lists if n not in SWEEPABLE]
+    if bad or len(lists) > 1:
+        raise CheckError(f"independent run: at most one swept condition among {', '.join(SWEEPABLE)}, "
+                         f"got lists for {', '.join(lists)}")
+    if not lists:
+        return None, [None]
+    vals = [float(v) for v in cond[lists[0]]]
+    if not vals:
+        raise CheckError(f"independent run: condition {lists[0]} has no value")
+    return lists[0], vals
+
+
+def _num(x: float) -> str:
+    return f"{x:.12g}"
+
+
+def write_deck(figure: str, kit: str, corner: str, dut: Path, runs: list[dict], workdir: Path) -> Path:
+    """The deck of `figure` for one corner, its condition block written once per run (each run a
+    dict of SI values: temp, vcm, vid, vdd, vlat, tdr, cload, per, cin, wave, tstop)."""
+    k = get_kit(kit, "comparator")
+    src = (BENCH_DIR / DECKS[figure].file).read_text()
+    m = re.search(r"^\* >>> condition\n(.*?)^\* <<< condition\n", src, re.M | re.S)
+    if not m:
+        raise CheckError(f"{DECKS[figure].file}: no condition block")
+
+    def fill(text: str, run: dict) -> str:
+        for key, val in run.items():
+            text = text.replace(f"@{key}@", val if isinstance(val, str) else _num(val))
+        return text
+    body = "".join(fill(m.group(1), r) for r in runs)
+    deck = src[:m.start()] + body + src[m.end():]
+    deck = fill(deck, {"lib": str(k.root / "libs.tech" / "combined" / "sky130.lib.spice"), "corner": corner,
+                       "dut": str(Path(dut).resolve()),
+                       **{n: v for n, v in runs[0].items() if n not in ("wave", "temp", "tstop")}})
+    left = sorted(set(re.findall(r"@\w+@", deck)))
+    if left:
+        raise CheckError(f"{DECKS[figure].file}: unfilled placeholders {left}")
+    workdir.mkdir(parents=True, exist_ok=True)
+    path = workdir / "deck.spice"
+    path.write_text(deck)
+    (workdir / ".spiceinit").write_text(SPICEINIT)
+    return path
+
+
+def _ngspice(workdir: Path) -> tuple[str | None, float]:
+    """One ngspice process in its own process group, through the bench package's tool runner, so
+    that an interrupted run stops it (ufcimlatch.bench.tools.abort_tools)."""
+    from .bench import tools
+    t0 = time.monotonic()
+    if shutil.which("ngspice") is None:
+        return "ngspice is not installed", 0.0
+    try:
+        p = tools.run(["ngspice", "-b", "deck.spice"], workdir, {**os.environ, "OMP_NUM_THREADS": "1"},
+                      NGSPICE_TIMEOUT_S, "ngspice (independent bench)")
+    except CheckError as e:  # a time-out (a hung run), a start failure, or an interrupted run
+        return str(e), time.monotonic() - t0
+    (workdir / "ngspice.log").write_text(p.stdout + p.stderr)
+    if p.returncode != 0:
+        return f"ngspice failed (exit {p.returncode}); see {workdir}/ngspice.log", time.monotonic() - t0
+    return None, time.monotonic() - t0
+
+
+def _check_probes(w: dict, run: dict, path: Path) -> None:
+    want = {"v(c_temp)": (run["temp"], "temperature", 1e-6), "v(c_vcm)": (run["vcm"], "vcm", 1e-9),
+            "v(c_vid)": (run["vid"], "vid", 1e-12), "v(c_tdr)": (run["tdr"] * 1e9, "t_dR (ns)", 1e-6)}
+    for col, (val, name, tol) in want.items():
+        got = w[col]
+        if np.max(np.abs(got - val)) > tol + 1e-6 * abs(val):
+            raise CheckError(f"waveform file {path}: the run applied {name} {got[0]:.6g}, not {val:.6g}")
+
+
+TIMES: list[dict] = []  # every ngspice process run here: figure, view, corner, runs, seconds (appended)
+_TIMES_LOCK = threading.Lock()
+
+
+def run(figure: str, view: str, dut_netlist: Path, kit: str, points: list[tuple], cond: dict,
+        workdir: Path, jobs: int | None = None) -> dict[tuple, dict]:
+    """The independent figure at each point (corner, temp, vcm) and each sign of vid.
+
+    cond: SI values of vdd, vlat, vid (|vid|), t_dR, cload, fclk, cin (and, for dv_out, t_dv: the
+    time after the clk pin's 50 % crossing at which the latch difference is read; T_DV if absent). One of
+    vdd, vlat, vid, t_dR may be a list: it is then looped in the same process and each key gets
+    the swept value as a fifth element. One ngspice process per corner (split further by
+    temperature when there are fewer corners than `jobs`); at most `jobs` (<= 2) at once.
+
+    Returns {(corner, temp, vcm, sign[, value]): {"value": SI or None, "error": reason or None,
+    "conditions": the SI conditions of that point (vid signed), "sweep": swept name or None,
+    "parts": the figure's components, "seconds": the wall time of the ngspice process that ran it}}. A run or waveform that fails gives errors, never a figure.
+    Bad arguments (an unknown figure, a missing condition) raise CheckError.
+    """
+    _fig(figure)
+    get_kit(kit, "comparator")  # an unknown kit or a block not built on it raises here
+    missing = [n for n in COND_NAMES if n not in cond]
+    if missing:
+        raise CheckError(f"independent {figure}: conditions missing: {', '.join(missing)}")
+    if not points:
+        raise CheckError(f"independent {figure}: no point to run")
+    sweep, values = _sweep(cond)
+    fclk = float(cond["fclk"])
+    jobs = max(1, min(2, jobs or 1))
+    corners: dict[str, list] = {}
+    for corner, temp, vcm in points:
+        corners.setdefault(str(corner), []).append((float(temp), float(vcm)))
+    groups = [(c, pts) for c, pts in corners.items()]
+    if len(groups) < jobs:  # split by temperature to use the jobs
+        groups = [(c, [p for p in pts if p[0] == t]) for c, pts in corners.items()
+                  for t in dict.fromkeys(p[0] for p in pts)]
+    workdir = Path(workdir)
+
+    def one(i_group):
+        i, (corner, pts) = i_group
+        wd = workdir / f"{figure}_{view}_{corner}_{i}"
+        runs, keys = [], []
+        for temp, vcm in pts:
+            for val in values:
+                c = {n: (float(cond[n]) if n != sweep else val) for n in COND_NAMES}
+                if figure == "dv_out":
+                    c["t_dv"] = float(cond.get("t_dv", T_DV))
+                name = f"w_{len(runs)}.txt"
+                runs.append({"temp": temp, "vcm": vcm, "vid": abs(c["vid"]), "vdd": c["vdd"], "vlat": c["vlat"],
+                             "tdr": c["t_dR"], "cload": c["cload"], "per": 1.0 / fclk, "cin": c["cin"],
+                             "wave": name, "tstop": tstop(figure, fclk)})
+                keys.append((corner, temp, vcm, val, c))
+        res = {}
+        try:
+            write_deck(figure, kit, corner, dut_netlist, runs, wd)
+            for r in runs:
+                (wd / r["wave"]).unlink(missing_ok=True)
+            err, secs = _ngspice(wd)
+        except CheckError as e:
+            err, secs = str(e), 0.0
+        with _TIMES_LOCK:
+            TIMES.append({"figure": figure, "view": view, "corner": corner, "runs": len(runs),
+                          "seconds": round(secs, 1), "workdir": str(wd)})
+        for r, (corner_, temp, vcm, val, c) in zip(runs, keys):
+            try:
+                if err:
+                    raise CheckError(err)
+                path = wd / r["wave"]
+                w = _cols(read_wave(path, DECKS[figure].columns, r["tstop"], f"independent {figure} deck"),
+                          DECKS[figure].columns)
+                _check_probes(w, r, path)
+                per_sign = measure(figure, w, c)
+            except CheckError as e:
+                per_sign = {s: {"value": None, "error": str(e), "parts": {}} for s in "+-"}
+            for sgn, m in per_sign.items():
+                key = (corner_, temp, vcm, sgn) + ((val,) if sweep else ())
+                cc = {"corner": corner_, "temperature": temp, "vcm": vcm, **c,
+                      "vid": abs(c["vid"]) if sgn == "+" else -abs(c["vid"])}
+                res[key] = {**m, "conditions": cc, "sweep": sweep, "seconds": round(secs, 1)}
+        return res
+    out: dict[tuple, dict] = {}
+    with ThreadPoolExecutor(max_workers=jobs) as ex:
+        for r in ex.map(one, enumerate(groups)):
+            out.update(r)
+    return out
+
+
+# ------------------------------------------------------------------------------- comparison
+_MATCH = ("vdd", "vlat", "t_dR", "cload", "fclk", "cin")
+
+
+def _sign(v: float) -> str:
+    if v == 0:
+        raise CheckError("vid 0 has no sign")
+    return "+" if v > 0 else "-"
+
+
+GREATER_OF = {"kickback": ("kb_inp", "kb_inn")}  # a figure that the bench reports as the greater of two
+
+
+def compare(figure: str, reported_records: list[dict], independent: dict[tuple, dict],
+            tol: float | None = None, param: str | None = None) -> list[dict]:
+    """One verdict per point: the datasheet bench's record against the independent figure at the
+    same (corner, temperature, vcm, sign of vid[, swept value]), agreeing when
+    |reported - independent| <= tol * |reported| (the reported figure is the reference).
+
+    reported_records: the bench's records; those whose "param" is `param` (default: the figure's
+    name) are the figure, the others are ignored, except for kickback, whose records kb_inp and
+    kb_inn at the same point must be there and kickback must equal the greater of the two (the
+    two inputs' peaks differ by about 0.1 % on this comparator, below any simulation-to-simulation
+    tolerance, so only this check tells the greater from the lesser).
+
+    Fails, with the reason: a point either side lacks, two records at one point, a record whose
+    conditions (vdd, vlat, |vid|, t_dR, cload, fclk, cin) are not those of the independent run,
+    a reported None or no-decision value, an independent error, a kickback that is not the greater
+    of its bench's kb_inp and kb_inn."""
+    _fig(figure)
+    tol = TOL[figure] if tol is None else tol
+    param = param or figure
+    siblings: dict[tuple, dict] = {}
+    for r in reported_records:
+        if r.get("param") in GREATER_OF.get(figure, ()):
+            c = r.get("conditions") or {}
+            try:
+                k = (str(c["corner"]), float(c["temperature"]), float(c["vcm"]), _sign(float(c["vid"])))
+                siblings.setdefault(k, {}).setdefault(r["param"], []).append(
+                    None if r.get("value") is None else float(r["value"]) * UNITS[r.get("unit")])
+            except (KeyError, TypeError, ValueError, CheckError):
+                continue
+    reported_records = [r for r in reported_records if r.get("param") == param]
+    sweeps = {e.get("sweep") for e in independent.values()}
+    if len(sweeps) > 1:
+        raise CheckError(f"independent {figure} results mix sweeps {sweeps}")
+    sweep = sweeps.pop() if sweeps else None
+    rep: dict[tuple, dict] = {}
+    pairs: list[dict] = []
+
+    def pair(key, reported, ind, passed, why, diff=None):
+        p = {"corner": key[0], "temp": key[1], "vcm": key[2], "sign": key[3], "reported": reported,
+             "independent": ind, "passed": passed, "why": why, "diff": diff}
+        if sweep:
+            p[sweep] = key[4] if len(key) > 4 else None
+        return p
+
+    for r in reported_records:
+        c = r.get("conditions") or {}
+        try:
+            key = (str(c["corner"]), float(c["temperature"]), float(c["vcm"]), _sign(float(c["vid"])))
+            if sweep:
+                # a swept vid is its magnitude (the sign is the key's fourth element), as run() keys it
+                key += (abs(float(c[sweep])) if sweep == "vid" else float(c[sweep]),)
+        except (KeyError, TypeError, ValueError, CheckError) as e:
+            pairs.append({"corner": c.get("corner"), "temp": c.get("temperature"), "vcm": c.get("vcm"),
+                          "sign": None, "reported": r.get("value"), "independent": None, "passed": False,
+                          "why": f"a datasheet record without a usable condition ({e}): {c}", "diff": None})
+            continue
+        unit = r.get("unit")
+        value = r.get("value")
+        if value is not None:
+            if unit not in UNITS:
+                pairs.append(pair(key, value, None, False, f"a datasheet record in unknown unit {unit!r}"))
+                continue
+            value = float(value) * UNITS[unit]
+        key = _near(key, independent)
+        if key in rep:
+            rep[key]["dup"] = True
+            continue
+        rep[key] = {"value": value, "conditions": c, "param": r.get("param")}
+    for key in sorted(set(rep) | set(independent), key=lambda k: tuple(str(x) for x in k)):
+        r, ind = rep.get(key), independent.get(key)
+        rv = r and r["value"]
+        iv = ind and ind.get("value")
+        if r is None:
+            pairs.append(pair(key, None, iv, False, "the datasheet bench has no figure at this point"))
+        elif r.get("dup"):
+            pairs.append(pair(key, rv, iv, False, "two datasheet records at this point"))
+        elif ind is None:
+            pairs.append(pair(key, rv, None, False, "no independent run at this point"))
+        elif (figure == "delay" and rv is not None and rv >= NO_DECISION_S * (1 - 1e-9)
+              and str(ind.get("error") or "").startswith("no decision")):
+            # both benches saw the expected output stay low: they agree (a row judges such a point
+            # past its limit; a curve shows it as no decision)
+            pairs.append(pair(key, rv, None, True, "both benches: no decision (the expected output did not rise)"))
+        elif ind.get("error"):
+            pairs.append(pair(key, rv, None, False, f"independent {figure}: {ind['error']}"))
+        elif iv is None:
+            pairs.append(pair(key, rv, None, False, f"independent {figure}: no figure"))
+        elif rv is None:
+            pairs.append(pair(key, None, iv, False, "the datasheet bench reported no figure"))
+        elif figure == "delay" and rv >= NO_DECISION_S * (1 - 1e-9):
+            pairs.append(pair(key, rv, iv, False, f"the datasheet bench reported no decision ({rv:g} s)"))
+        else:
+            reasons, diff, ok = [], None, False
+            off = _other_conditions(r["conditions"], ind["conditions"], sweep)
+            if off:
+                reasons.append(off)
+            elif rv == 0:
+                reasons.append("the datasheet figure is 0: agreement undecided")
+            else:
+                diff = (iv - rv) / abs(rv)
+                floor = ABS_FLOOR.get(figure, 0.0)
+                ok = abs(iv - rv) <= max(tol * abs(rv) * (1 + 1e-12), floor)
+                if ok and abs(iv - rv) > tol * abs(rv) * (1 + 1e-12):
+                    reasons.append(f"agree within the floor of {floor / DISPLAY[figure][1]:g} "
+                                   f"{DISPLAY[figure][0]} ({diff:+.2%})")
+                elif ok:
+                    reasons.append(f"agree within ±{tol:.0%} ({diff:+.2%})")
+                elif (iv > 0) != (rv > 0):
+                    reasons.append(f"opposite signs: the datasheet bench's figure and the independent one, past ±{tol:.0%}")
+                else:
+                    reasons.append(f"the independent figure is {diff:+.1%} off the datasheet bench's, past ±{tol:.0%}")
+            greater = _not_greater(figure, key, rv, siblings)
+            if greater:
+                ok = False
+                reasons.append(greater)
+            pairs.append(pair(key, rv, iv, ok, "; ".join(reasons), diff))
+    if not pairs:
+        raise CheckError(f"no {figure} figure to compare with the independent deck")
+    return pairs
+
+
+def _not_greater(figure: str, key: tuple, value: float, siblings: dict) -> str:
+    names = GREATER_OF.get(figure)
+    if not names:
+        return ""
+    got = siblings.get(key[:4], {})
+    vals = [got.get(n) for n in names]
+    if any(v is None or len(v) != 1 or v[0] is None for v in vals):
+        return (f"the datasheet bench's {' and '.join(names)} at this point are missing or not one each: "
+                f"cannot tell that {figure} is the greater")
+    a, b = vals[0][0], vals[1][0]
+    if not math.isclose(value, max(a, b), rel_tol=1e-9, abs_tol=1e-15):
+        which = "the lesser" if math.isclose(value, min(a, b), rel_tol=1e-9, abs_tol=1e-15) else "neither"
+        return (f"the datasheet bench's {figure} {value:g} is {which} of its {names[0]} {a:g} and "
+                f"{names[1]} {b:g}, not the greater")
+    return ""
+
+
+def _near(key: tuple, independent: dict) -> tuple:
+    """The independent key equal to `key` within rounding of temperature, vcm and the swept value
+    (the datasheet's values pass through unit conversions), else `key` itself."""
+    for k in independent:
+        if len(k) == len(key) and k[0] == key[0] and k[3] == key[3] and all(
+                math.isclose(a, b, rel_tol=1e-9, abs_tol=1e-12) for a, b in zip(k[1:3] + k[4:], key[1:3] + key[4:])):
+            return k
+    return key
+
+
+def _other_conditions(rc: dict, ic: dict, sweep: str | None) -> str:
+    for n in _MATCH + ("vid",):
+        if n == sweep or n not in rc:
+            continue
+        a, b = float(rc[n]), float(ic[n])
+        if n == "vid":
+            a, b = abs(a), abs(b)
+        if not math.isclose(a, b, rel_tol=1e-9, abs_tol=1e-15):
+            return f"the datasheet bench ran at {n} {a:g}, the independent deck at {b:g}"
+    return ""
+
+
+def agreement_check(figure: str, view: str, kit: str, pairs: list[dict], tol: float | None = None) -> dict:
+    """One check per figure and view listing each pair's verdict; it fails when any pair fails
+    or when there is no pair."""
+    _fig(figure)
+    tol = TOL[figure] if tol is None else tol
+    unit, scale = DISPLAY[figure]
+
+    def f(v):
+        return "-" if v is None else f"{v / scale:.4g} {unit}"
+
+    def where(p):
+        extra = "".join(f" {k} {p[k]:g}" for k in SWEEPABLE if k in p and p[k] is not None)
+        return f"{p['corner']} {p['temp']:g} °C vcm {p['vcm']:g} V vid{p['sign']}{extra}"
+    parts = [f"{where(p) if p['sign'] else p['corner']}: datasheet bench {f(p['reported'])}, independent "
+             f"{f(p['independent'])}: {'pass' if p['passed'] else 'FAIL'} ({p['why']})" for p in pairs]
+    return {"check": f"{figure} independent {view}", "kit": kit, "block": "comparator",
+            "passed": bool(pairs) and all(p["passed"] for p in pairs),
+            "detail": (f"tolerance ±{tol:.0%}; " + "; ".join(parts)) if pairs else "no pair to compare",
+            "pairs": pairs}

@@ -20,11 +20,25 @@ Shared Python lives in the package `ufcimlatch/`; tests in `tests/`, with inputs
 
 ## Adding a bench or a row
 
-A bench is an xschem testbench under the block's `xschem/` and an entry in its datasheet; the sign-off
-reads every datasheet parameter the same way. A row's limit, sense and unit come from the specification's
-table through `ufcimlatch.spec`; `ufcimlatch.gates.judge` judges every row. Results record each figure
-with its conditions and the commit, tree state and specification they were made at
-(`ufcimlatch.provenance`); the unmet list refuses any other.
+A bench is an xschem testbench under the block's `xschem/` and an entry in its datasheet; no Python.
+The bench writes one line per measured decision into `CACE{filename}_CACE{N}.data`, its columns named
+by the entry's `variables` (a column named as a datasheet condition, such as `vid`, gives that line's
+value of the condition; every other named column is a result and needs a `spec` entry with its unit,
+with or without limits). Both paths (CACE, and the plain-ngspice runner in `ufcimlatch.bench`) read
+every parameter the same way.
+
+A result named as a binding row of the specification (`delay`, `energy`, `kickback`, ...) is that row's
+figure: the one judge (`ufcimlatch.judge`) holds it against the row's limit, sense and unit from the
+specification's table, grouped by corner, temperature and input common mode, and refuses a record made
+off the row's own conditions (the kit's supply, and what the row's text sets: `spec.ROW_CONDITIONS`).
+Any other result with a datasheet limit becomes a check; a result without one is a curve, recorded and
+written into the datasheet document (`ufcimlatch.datasheet_doc`). Results record each figure with its
+conditions and the commit, tree state and specification they were made at (`ufcimlatch.provenance`);
+the unmet list refuses any other.
+
+A figure the sign-off holds against an independent simulation has a hand-written deck in the block's
+`bench/` and its measurement in `ufcimlatch.independent`; planted bench faults in `tests/faults/` show
+that the comparison catches a factor of 2, the other edge, the other output or sign, and min for max.
 
 When a run first meets a row or passes a check, the unmet list fails and prints the line to add to
 `records/met.yaml`; from then on a miss fails CI. Entries are never removed.

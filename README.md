@@ -7,19 +7,25 @@ unchanged copy of the user's specification (the shared copy beside the checkout 
 it is there); every limit comes from it.
 
 Built so far (see the unmet list for everything else): the comparator on SKY130 in a first-cut
-sizing: xschem schematic and symbol, a CACE datasheet driving an xschem delay bench (with a plain
-ngspice runner as fallback), a Magic layout drawn from the kit's device generators, DRC on Magic's
-full deck, LVS with netgen, parasitic extraction and the delay bench re-run on the extracted
-netlist, LEF and area.
+sizing: xschem schematic and symbol; a CACE datasheet driving xschem benches of decision delay,
+energy per decision, kickback, and the curves of delay against overdrive and supply and of the
+output difference against the reset delay t_dR, each run at every corner and temperature of the
+specification and at both ends and the middle of the stated input common-mode range (0.70 to
+1.00 V), through CACE or, where CACE fails, a plain-ngspice runner; one judge for every row; a
+hand-written independent deck for each figure; a Magic layout drawn from the kit's device
+generators, DRC on Magic's full deck, LVS with netgen, parasitic extraction and every bench re-run
+on the extracted netlist; LEF and area; the written datasheet `comparator/doc/datasheet.md`.
 
 ## Set-up and the two commands
 
 Each command does all set-up on a fresh machine of this project's kind (Debian 13 with the EDA
 tools and process kits in `$PDK_ROOT`, as the `chip` machine has them; root for `apt-get`).
 
-Main job: characterise the comparator on SKY130 and print its datasheet table:
+Main job: characterise the comparator on SKY130 (every bench at every condition, schematic and
+extracted, with the independent checks), print its datasheet table and write the datasheet
+(`make characterise DOC=comparator/doc` rewrites the committed one):
 
-    bash .ci/setup && make datasheet
+    bash .ci/setup && make characterise
 
 Tests (the sign-off flow, every gate and planted fault, then the unmet list):
 
@@ -71,24 +77,39 @@ when a results file was made at another commit, tree state or specification.
 
 ## Measured so far (SKY130 comparator, first-cut sizing)
 
-From `.ci/run` on a clean clone of commit 6ae4865 with the shared folder beside it (its sign-off
-step is `python -m ufcimlatch signoff --kit sky130A` inside `make test`; no Monte Carlo, so no
-seed), tt, 27 °C, vdd = vlat = 1.2 V, input common mode 0.6 V, ±5 mV input, reset delay t_dR
-100 ps, 10 fF on each output, models from `libs.tech/combined/sky130.lib.spice`:
+From `make characterise DOC=comparator/doc` at commit 5e605df (clean tree, 8 cores, 8 jobs; no
+Monte Carlo, so no seed), vdd = vlat = 1.2 V, ±5 mV input (both signs in every run), reset delay
+t_dR 100 ps, 10 fF on each output, 50 MHz clock, clk and rstn through the benches' buffer of kit
+devices, models from `libs.tech/combined/sky130.lib.spice`, at tt, ss, ff × −40, 27, 85 °C and
+input common mode 0.70, 0.85 and 1.00 V. Worst figure over all of them (every condition, limit,
+margin and path: `comparator/doc/datasheet.md`):
 
-| row | view | figure (worst sign) | limit (specification) | path |
-|---|---|---|---|---|
-| decision delay at 5 mV input | schematic | 1.410 ns (both signs) | ≤ 3 ns | CACE |
-| decision delay at 5 mV input | extracted (parasitic C) | 1.865 ns (−5 mV; +5 mV 1.853 ns) | ≤ 3 ns | runner |
-| layout area | layout (LEF SIZE 11.56 × 23.54 µm) | 272.12 µm² | ≤ 800 µm² | LEF |
+| row (specification) | schematic (CACE) | extracted, parasitic C (runner) | limit |
+|---|---|---|---|
+| decision delay at 5 mV input | 1.037 ns (ss, −40 °C, 0.70 V) | 1.384 ns (ss, −40 °C, 0.70 V) | ≤ 3 ns |
+| energy per decision at 50 MHz | 163.1 fJ (ff, 85 °C, 1.00 V) | 192.4 fJ (ff, 85 °C, 1.00 V) | ≤ 250 fJ |
+| kickback onto a 1 pF input node | 14.73 mV (ff, 85 °C, 1.00 V) | **15.21 mV (ff, 85 °C, 1.00 V): missed** | ≤ 15 mV |
+| layout area | 272.12 µm² (LEF SIZE 11.56 × 23.54 µm) | | ≤ 800 µm² |
 
-Checks in the same run: Magic `drc(full)` (the style Magic reported) total 0 on the flattened cell
-and 0 on the GDS read back; netgen "Circuits match uniquely." with no property errors, the
-positional wrapper's pins matched and 15 devices compared on each side of the block's own cell;
-the extracted netlist holds the schematic's devices (nfet 7, 20 µm; pfet 8, 12 µm) and parasitic
-capacitance on every internal net (latn 3.95 fF, latp 3.95 fF, sn 2.53 fF, sp 2.50 fF, outp
-1.35 fF, outn 1.51 fF); every LEF pin reachable by a router; every decision's sign right. The
-independent bench (written separately from the datasheet's, crossings found with numpy) gave
-1.420 ns for each sign on the schematic and 1.865 / 1.877 ns (+ / −) on the extracted netlist,
-each sign within the 5 % agreement the sign-off requires. `.ci/run` took 329 s on 8 cores
-(364 tests). Nothing else of the specification is measured yet: `make unmet` lists it all.
+The kickback row misses on the extracted netlist at ff, 85 °C, vcm 1.00 V (every other condition is
+met, the next highest 14.64 mV at tt, 85 °C, 1.00 V); it stands on the unmet list with its figure.
+The circuit is not resized in this issue; the kickback window includes the reset edge after each
+decision (comparator/bench/README.md, "Kickback bench"). Energy excludes the benches' clock and
+reset buffers (reported beside, 190 to 330 fJ) and the input sources. CACE 2.13 does not scale fJ
+(it knows no joule), so its own Pass for the energy limit in its summary is meaningless; the
+project's judge reads the values and the specification's limit.
+
+Every figure agreed with its independent deck (delay and energy within 5 %, kickback 5 %, output
+difference 10 %) at every point and sign in both views; the delay-against-overdrive and the
+output-difference-against-t_dR curves too. DRC (`drc(full)`) 0 on the cell and on the GDS read
+back; netgen "Circuits match uniquely." with 15 devices compared on each side; every LEF pin
+reachable; every decision's sign right. The extracted netlist gives no right decision at −0.1 mV
+(and at −0.5 mV at tt, 27 °C) in both benches: a systematic offset of the layout under 1 mV, for the
+offset work of the next issue.
+
+What that run cost: 242 datasheet-bench simulations (121 per view; one ngspice process each, about
+10 s of each spent loading the model library on this machine) and 32 independent-deck processes,
+749 s for the sign-off, 12 min 35 s for `make characterise` in all, on 8 cores. CI (`make test`)
+runs the same sign-off in full, at all nine conditions and both views, plus the planted faults:
+`make test` took 20 min 42 s on 8 cores at the issue's working tree (commit 2cb85d2 plus its
+changes). On 2 cores the simulations alone would take about four times as long.

@@ -229,7 +229,9 @@ def test_stale_results_are_gone_once_the_signoff_starts(tmp_path, monkeypatch):
     monkeypatch.setattr(layout_flow, "draw", first_layout_step)
     with pytest.raises(_Interrupted):
         S.signoff("sky130A", out)
-    assert seen == {"results": False, "layout": False}
+    # the layout step runs beside the benches: the interrupt may cancel it before it starts; if it
+    # ran, the earlier run's layout folder was already gone
+    assert seen["results"] is False and seen.get("layout") in (None, False), seen
     assert not (out / "results.json").exists() and not (out / "layout").exists()
     assert (out / "notes.txt").exists()  # only what the sign-off writes is removed
 

@@ -2,6 +2,7 @@
 netlist at every condition, judged by the one judge; area, DRC, LVS; and the independent check of
 each reported figure. The flow runs once (conftest.signoff_sky130)."""
 import itertools
+import re
 import json
 
 import pytest
@@ -294,6 +295,17 @@ def test_a_figure_no_parameter_measures_is_refused(tmp_path):
         del ds["parameters"]["kickback"]
     with pytest.raises(CheckError, match="no parameter measures kickback"):
         S.independent_conditions(SPEC, "sky130A", ("kickback",), _datasheet(tmp_path, drop))
+
+
+@pytest.mark.parametrize("edit,why", [
+    (lambda ds: ds["parameters"]["delay"]["conditions"]["vcm"].update(unit="furlong"), "condition vcm"),
+    (lambda ds: ds["parameters"]["delay"]["conditions"]["vcm"].update(enumerate=[]), "has no value"),
+    (lambda ds: ds["parameters"]["delay"]["conditions"]["vcm"].update(enumerate=["high"]), "not a number"),
+    (lambda ds: ds["default_conditions"]["t_dR"].pop("typical"), "no default (typical) of condition t_dR"),
+])
+def test_a_garbled_condition_is_refused(tmp_path, edit, why):
+    with pytest.raises(CheckError, match=re.escape(why)):
+        S.independent_conditions(SPEC, "sky130A", ("delay",), _datasheet(tmp_path, edit))
 
 
 def test_the_t_dR_curves_points_come_from_the_datasheet():

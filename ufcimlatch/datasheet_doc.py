@@ -26,7 +26,7 @@ from pathlib import Path
 
 import yaml
 
-from . import REPO, CheckError, gates
+from . import REPO, CheckError, gates, judge
 from .spec import LAYOUT_ROWS, UNITS, Row, Spec
 
 DATASHEET = REPO / "comparator" / "cace" / "comparator.yaml"
@@ -73,16 +73,14 @@ def _sign(vid) -> str:
 
 # ---------------------------------------------------------------- rows
 def limit_text(row: Row) -> str:
-    return f"{'≤' if row.op == '<=' else '≥'} {row.value:g} {row.unit}"
+    return row.limit_text
 
 
 def margin(row: Row, value_si: float) -> tuple[float, float]:
-    """(margin in the row's unit, fraction of the limit): + inside the limit, − past it."""
-    lim = row.limit_si
-    d = lim - value_si if row.op == "<=" else value_si - lim
-    if lim == 0:
-        raise CheckError(f"row {row.key}: a zero limit has no relative margin")
-    return d / UNITS[row.unit], d / abs(lim)
+    """(margin in the row's unit, fraction of the limit): + inside the limit, − past it; the
+    fraction is the judge's (ufcimlatch.judge.margin)."""
+    frac = judge.margin(row, value_si)
+    return frac * abs(row.limit_si) / UNITS[row.unit], frac
 
 
 def _is_marker(dim: str, value_si: float) -> bool:

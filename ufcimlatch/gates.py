@@ -52,7 +52,7 @@ def judge(row: Row, ms: list[Measurement]) -> Verdict:
     w = worst(row, ms)
     failing = [m for m in ms if not row.holds(m.value)]
     return Verdict(row.key, not failing, w.value, w.conditions,
-                   f"{'≤' if row.op == '<=' else '≥'} {row.value:g} {row.unit}", failing)
+                   row.limit_text, failing)
 
 
 def judge_all_true(name: str, flags: list[tuple[dict, float]]) -> bool:

@@ -16,19 +16,17 @@ from __future__ import annotations
 
 import json
 import os
-import re
 import shutil
 import subprocess
 import time
 import traceback
 from concurrent.futures import ThreadPoolExecutor
-from collections import defaultdict
 from pathlib import Path
 
 import yaml
 
 from . import REPO, CheckError, gates, judge, kits, provenance, reports
-from .spec import UNITS, Spec, parse
+from .spec import Spec, parse
 
 BLOCK = "comparator"
 BLOCK_DIR = REPO / BLOCK
@@ -87,9 +85,6 @@ def judge_bench(spec: Spec, kit: str, res, view: str) -> tuple[list[dict], list[
 
 
 # ---------------------------------------------------------------- independent checks
-_COND_UNITS = {None: 1.0, "": 1.0, "V": 1.0, "mV": 1e-3, "s": 1.0, "ns": 1e-9, "ps": 1e-12,
-               "F": 1.0, "pF": 1e-12, "fF": 1e-15, "°C": 1.0, "C": 1.0, "Hz": 1.0, "kHz": 1e3,
-               "MHz": 1e6, "GHz": 1e9}
 # The conditions an independent deck is given (SI), besides the points it runs at.
 INDEPENDENT_CONDITIONS = ("vid", "t_dR", "cload", "fclk", "cin")
 
@@ -101,40 +96,65 @@ INDEPENDENT_CONDITIONS = ("vid", "t_dR", "cload", "fclk", "cin")
 CURVE_CHECKS = (("dv_tdr", "dv_out", "t_dR"), ("delay_od", "delay", "vid"))
 
 
+def _read_datasheet(datasheet: Path) -> tuple[dict, dict]:
+    """(default_conditions, parameters) of a datasheet, read here apart from the bench package."""
+    try:
+        ds = yaml.safe_load(Path(datasheet).read_text(encoding="utf-8"))
+        return ds["default_conditions"], ds["parameters"]
+    except (OSError, yaml.YAMLError, KeyError, TypeError, AttributeError) as e:
+        raise CheckError(f"datasheet {datasheet}: cannot read its conditions: {e}") from e
+
+
+def _measures(p, result: str, limited: bool = False) -> bool:
+    """Whether datasheet parameter `p` has an ngspice bench with the variable `result` (and, with
+    `limited`, a spec entry of it)."""
+    tool = p.get("tool") if isinstance(p, dict) else None
+    ng = tool.get("ngspice") if isinstance(tool, dict) else None
+    return (isinstance(ng, dict) and result in (ng.get("variables") or [])
+            and (not limited or result in (p.get("spec") or {})))
+
+
+def _values(datasheet: Path, defaults: dict, pname: str, p: dict, name: str) -> list:
+    """The values (SI; corner names as text) parameter `pname` runs condition `name` at: its
+    enumerate list, else the default's typical value. A range or an empty list is refused."""
+    c = (p.get("conditions") or {}).get(name)
+    d = defaults.get(name) or {}
+    if c is None:
+        if not isinstance(d, dict) or "typical" not in d:
+            raise CheckError(f"datasheet {datasheet}: no default (typical) of condition {name}")
+        vals, unit = [d["typical"]], d.get("unit")
+    else:
+        if set(c) - {"unit", "enumerate", "display", "description"} or "enumerate" not in c:
+            raise CheckError(f"datasheet {datasheet}: condition {name} of {pname} is not an "
+                             f"enumerate list ({c}): the independent check reads enumerate only")
+        vals, unit = list(c["enumerate"]), c.get("unit", d.get("unit"))
+    if not vals:
+        raise CheckError(f"datasheet {datasheet}: condition {name} of {pname} has no value")
+    if name == "corner":
+        return [str(v) for v in vals]
+    from .bench.datasheet import unit_factor  # the units the benches take, as CACE scales them
+    try:
+        scale = unit_factor(unit)
+    except CheckError as e:
+        raise CheckError(f"datasheet {datasheet}: condition {name}: {e}") from e
+    try:
+        return [float(v) * scale for v in vals]
+    except (TypeError, ValueError) as e:
+        raise CheckError(f"datasheet {datasheet}: condition {name} of {pname} is not a number: {vals}") from e
+
+
+def _points(datasheet: Path, defaults: dict, pname: str, p: dict) -> list[tuple]:
+    return [(c, t, v) for c in _values(datasheet, defaults, pname, p, "corner")
+            for t in _values(datasheet, defaults, pname, p, "temperature")
+            for v in _values(datasheet, defaults, pname, p, "vcm")]
+
+
 def curve_points(result: str, sweep: str, datasheet: Path = DATASHEET) -> list[tuple[str, list, list]]:
     """(parameter, [(corner, temp, vcm)], swept values in SI) of each datasheet parameter that
     measures `result` while sweeping `sweep` (enumerate only)."""
-    try:
-        ds = yaml.safe_load(Path(datasheet).read_text(encoding="utf-8"))
-        defaults, params = ds["default_conditions"], ds["parameters"]
-    except (OSError, yaml.YAMLError, KeyError, TypeError, AttributeError) as e:
-        raise CheckError(f"datasheet {datasheet}: cannot read its conditions: {e}") from e
-    found = []
-    for pname, p in params.items():
-        tool = p.get("tool") if isinstance(p, dict) else None
-        ng = tool.get("ngspice") if isinstance(tool, dict) else None
-        if not isinstance(ng, dict) or result not in (ng.get("variables") or []):
-            continue
-        conds = p.get("conditions") or {}
-
-        def values(name):
-            c = conds.get(name)
-            d = defaults.get(name) or {}
-            if c is None:
-                if "typical" not in d:
-                    raise CheckError(f"datasheet {datasheet}: no default (typical) of condition {name}")
-                vals, unit = [d["typical"]], d.get("unit")
-            else:
-                if "enumerate" not in c:
-                    raise CheckError(f"datasheet {datasheet}: condition {name} of {pname} is not an enumerate list")
-                vals, unit = list(c["enumerate"]), c.get("unit", d.get("unit"))
-            if name == "corner":
-                return [str(v) for v in vals]
-            if unit not in _COND_UNITS:
-                raise CheckError(f"datasheet {datasheet}: condition {name} in unknown unit {unit!r}")
-            return [float(v) * _COND_UNITS[unit] for v in vals]
-        pts = [(c, t, v) for c in values("corner") for t in values("temperature") for v in values("vcm")]
-        found.append((pname, pts, values(sweep)))
+    defaults, params = _read_datasheet(datasheet)
+    found = [(pname, _points(datasheet, defaults, pname, p), _values(datasheet, defaults, pname, p, sweep))
+             for pname, p in params.items() if _measures(p, result)]
     if not found:
         raise CheckError(f"datasheet {datasheet}: no parameter measures {result}")
     return found
@@ -146,70 +166,23 @@ def independent_conditions(spec: Spec, kit: str, figures: tuple[str, ...],
     are the kit's supply in the specification; |vid|, fclk and cin are the rows' own conditions
     where a row sets them (spec.ROW_CONDITIONS), else the datasheet's defaults, as t_dR and cload
     are. The points of a figure are the (corner, temperature, vcm) the datasheet runs the
-    parameter that measures it at: {"cond": {...}, "points": {figure: [(corner, temp, vcm), ...]}}."""
-    try:
-        ds = yaml.safe_load(Path(datasheet).read_text(encoding="utf-8"))
-        defaults = ds["default_conditions"]
-        params = ds["parameters"]
-    except (OSError, yaml.YAMLError, KeyError, TypeError, AttributeError) as e:
-        raise CheckError(f"datasheet {datasheet}: cannot read its conditions: {e}") from e
-
-    def scale(name, unit):
-        if unit not in _COND_UNITS:
-            raise CheckError(f"datasheet {datasheet}: condition {name} in unknown unit {unit!r}")
-        return _COND_UNITS[unit]
-
-    def typical(name):
-        d = defaults.get(name)
-        if not isinstance(d, dict) or "typical" not in d:
-            raise CheckError(f"datasheet {datasheet}: no default (typical) of condition {name}")
-        try:
-            return float(d["typical"]) * scale(name, d.get("unit"))
-        except (TypeError, ValueError) as e:
-            raise CheckError(f"datasheet {datasheet}: default of {name} is not a number: {d['typical']!r}") from e
-
+    parameter that measures it at (the one with a limit on it, else the first that records it):
+    {"cond": {...}, "points": {figure: [(corner, temp, vcm), ...]}}."""
+    defaults, params = _read_datasheet(datasheet)
     supply = spec.kit(kit).supply
     cond = {"vdd": supply, "vlat": supply}
     from_rows = {n: v for r in spec.rows for n, v in r.conditions}
     for name in INDEPENDENT_CONDITIONS:
-        cond[name] = from_rows[name] if name in from_rows else typical(name)
-
-    def param_of(figure):
-        for pname, p in params.items():
-            tool = p.get("tool") if isinstance(p, dict) else None
-            ng = tool.get("ngspice") if isinstance(tool, dict) else None
-            if isinstance(ng, dict) and figure in (ng.get("variables") or []) and figure in (p.get("spec") or {}):
-                return pname, p
-        for pname, p in params.items():  # a figure without a limit of its own (dv_out)
-            tool = p.get("tool") if isinstance(p, dict) else None
-            ng = tool.get("ngspice") if isinstance(tool, dict) else None
-            if isinstance(ng, dict) and figure in (ng.get("variables") or []):
-                return pname, p
-        raise CheckError(f"datasheet {datasheet}: no parameter measures {figure}")
-
-    def points(pname, p, name):
-        c = (p.get("conditions") or {}).get(name)
-        if c is None:
-            d = defaults.get(name) or {}
-            if "typical" not in d:
-                raise CheckError(f"datasheet {datasheet}: no default (typical) of condition {name}")
-            vals, unit = [d["typical"]], d.get("unit")
-        else:
-            if set(c) - {"unit", "enumerate", "display", "description"} or "enumerate" not in c:
-                raise CheckError(f"datasheet {datasheet}: condition {name} of {pname} is not an "
-                                 f"enumerate list ({c}): the independent check reads enumerate only")
-            vals, unit = list(c["enumerate"]), c.get("unit", (defaults.get(name) or {}).get("unit"))
-        if not vals:
-            raise CheckError(f"datasheet {datasheet}: condition {name} of {pname} has no value")
-        if name == "corner":
-            return [str(v) for v in vals]
-        return [float(v) * scale(name, unit) for v in vals]
-
+        cond[name] = (from_rows[name] if name in from_rows
+                      else _values(datasheet, {name: defaults.get(name)}, "default_conditions", {}, name)[0])
     pts = {}
     for fig in figures:
-        pname, p = param_of(fig)
-        pts[fig] = [(c, t, v) for c in points(pname, p, "corner") for t in points(pname, p, "temperature")
-                    for v in points(pname, p, "vcm")]
+        hits = ([(n, p) for n, p in params.items() if _measures(p, fig, limited=True)]
+                or [(n, p) for n, p in params.items() if _measures(p, fig)])
+        if not hits:
+            raise CheckError(f"datasheet {datasheet}: no parameter measures {fig}")
+        pname, p = hits[0]
+        pts[fig] = _points(datasheet, defaults, pname, p)
     return {"cond": cond, "points": pts}
 
 
@@ -355,7 +328,7 @@ def signoff(kit: str, out: Path, path: str = "cace", jobs: int | None = None,
             a = w * h
             R["rows"].append({"row": "area", "kit": kit, "corner": None, "temp": None, "vcm": None,
                               "view": "layout", "value": a, "unit": "µm²", "passed": row.holds(a),
-                              "limit": f"≤ {row.value:g} µm²", "margin": judge.margin(row, a),
+                              "limit": row.limit_text, "margin": judge.margin(row, a),
                               "worst_conditions": {"w": w, "h": h}, "n": 1, "path": "lef"})
             gw, gh = reports.gds_bbox_um(gds, BLOCK)
             ok = gates.agree(a, gw * gh, AREA_AGREE)

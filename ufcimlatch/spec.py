@@ -94,6 +94,11 @@ class Row:
         return SI_UNIT[self.unit]
 
     @property
+    def limit_text(self) -> str:
+        """The limit as results and datasheets print it, e.g. '≤ 3 ns'."""
+        return f"{'≤' if self.op == '<=' else '≥'} {self.value:g} {self.unit}"
+
+    @property
     def limit_si(self) -> float:
         return self.value * UNITS[self.unit]
 

@@ -26,14 +26,17 @@ netlist:
 
 # Tests: the sign-off runs inside them, into $(OUT)/signoff (UFCIMLATCH_BUILD, read by
 # tests/conftest.py); the JUnit report goes to $(OUT)/test-report.xml; the unmet list reads
-# that same folder and is printed whatever the tests' outcome.
+# that same folder and is printed whatever the tests' outcome. Pytest's exit 1 (some tests failed)
+# is decided by the unmet list: it fails CI for every failed test that is not a listed miss
+# (records/misses.yaml) failing for its listed reason; any other pytest exit fails.
 test:
 	mkdir -p $(OUT)
 	UFCIMLATCH_BUILD=$(abspath $(OUT)) $(PY) -m pytest -q -p no:cacheprovider \
 	  --junitxml=$(abspath $(OUT))/test-report.xml tests; \
 	  t=$$?; $(PY) -m ufcimlatch unmet --build $(abspath $(OUT)); u=$$?; \
 	  echo "make test: pytest exit $$t, unmet list exit $$u"; \
-	  if [ $$t -ne 0 ] || [ $$u -ne 0 ]; then exit 1; fi
+	  if [ $$t -ne 0 ] && [ $$t -ne 1 ]; then exit 1; fi; \
+	  if [ $$u -ne 0 ]; then exit 1; fi
 
 unmet:
 	$(PY) -m ufcimlatch unmet --build $(abspath $(OUT))

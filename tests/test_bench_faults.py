@@ -229,8 +229,13 @@ def test_the_lesser_input_for_the_greater_fails(benches, independent):
         assert abs(p["independent"] - p["reported"]) < I.TOL["kickback"] * p["reported"]
 
 
+# Bench faults of the offset and noise benches are run by their own files (test_offset_faults.py,
+# test_noise_bench.py), each with its own check of this kind.
+OTHER_FILES = ("offset_", "noise_")
+
+
 def test_every_fault_patch_is_run_by_this_file():
     on_disk = {p.name[len("sky130_comparator_bench_"):-len(".patch")]
                for p in FAULTS.glob("sky130_comparator_bench_*.patch")}
-    assert on_disk == set(CASES)
+    assert {n for n in on_disk if not n.startswith(OTHER_FILES)} == set(CASES)
 

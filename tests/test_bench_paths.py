@@ -49,7 +49,8 @@ def _divider_block(tmp_path, only=False, edit=None):
 @pytest.mark.proves('sky130A/comparator: Datasheet: a CACE datasheet that drives its xschem benches')
 @pytest.mark.proves('sky130A/comparator: Datasheet: the same benches under plain ngspice from a Python runner where CACE fails, and the report says which path ran')
 def test_runner_path_forced_agrees_with_cace(tmp_path, signoff_sky130):
-    assert signoff_sky130["bench_path"]["schematic"] == "cace"
+    # CACE ran the schematic's benches; the noise bench (a dut_filter) ran on the runner path
+    assert signoff_sky130["bench_path"]["schematic"] == "cace+runner"
     key = lambda r: (r["corner"], r["temp"], r.get("vcm"))  # noqa: E731
     # the runner on the delay bench at the slowest corner and temperature (its three vcm), against
     # the sign-off's CACE figures at the same points
@@ -447,7 +448,8 @@ def test_missing_tool_is_a_clear_error(tmp_path, monkeypatch, tool):
     monkeypatch.setenv("PATH", _path_without(tmp_path, tool))
     with pytest.raises(bench.BenchError) as e:
         if tool == "cace":
-            bench.run_cace(DS, tmp_path / "run", 1)
+            # the noise bench runs on the runner path only (a dut_filter): CACE gets the others
+            bench.run_cace(DS, tmp_path / "run", 1, params=["delay"])
         else:
             bench.run_runner(DS, tmp_path / "run", 1)
     assert f"{tool} not found on PATH" in str(e.value)

@@ -28,7 +28,7 @@ def _limit_si(name):
 
 
 # The binding rows the datasheet measures (by result name), and the parameter that measures each.
-ROW_RESULTS = ("delay", "energy", "kickback")
+ROW_RESULTS = ("offset", "noise", "delay", "energy", "kickback")
 
 
 def _row_param(key):
@@ -38,7 +38,7 @@ def _row_param(key):
 
 
 def _si(value, unit):
-    return float(value) * {"V": 1.0, "mV": 1e-3, "ps": 1e-12, "fF": 1e-15, "pF": 1e-12, "MHz": 1e6}[unit]
+    return float(value) * {"V": 1.0, "mV": 1e-3, "ps": 1e-12, "fF": 1e-15, "pF": 1e-12, "MHz": 1e6, "": 1.0, None: 1.0}[unit]
 
 
 def _condition_values(param, name):
@@ -91,28 +91,36 @@ def test_each_row_runs_at_the_kits_supply_on_vdd_and_vlat(key):
         assert _condition_values(p, s) == [pytest.approx(kit.supply)], s
 
 
+# Where in the stated input common-mode range each row runs: the fast benches at both ends and the
+# middle; the offset Monte Carlo at each end (issue 7); the noise bench at the noisier end, the top
+# (its datasheet entry gives the measurement that says so).
+VCM_POINTS = {"offset": ("minimum", "maximum"), "noise": ("maximum",)}
+
+
 @pytest.mark.parametrize("key", ROW_RESULTS)
 def test_each_row_runs_at_the_ends_and_middle_of_the_stated_input_range(key):
     d = _ds()["default_conditions"]["vcm"]
-    want = [_si(d[k], d["unit"]) for k in ("minimum", "typical", "maximum")]
-    assert want[0] < want[1] < want[2]
+    want = {k: _si(d[k], d["unit"]) for k in ("minimum", "typical", "maximum")}
+    assert want["minimum"] < want["typical"] < want["maximum"]
     _, p = _row_param(key)
-    assert sorted(_condition_values(p, "vcm")) == pytest.approx(want)
+    points = VCM_POINTS.get(key, ("minimum", "typical", "maximum"))
+    assert sorted(_condition_values(p, "vcm")) == pytest.approx(sorted(want[k] for k in points))
 
 
 @pytest.mark.proves("sky130A/comparator: CI: the datasheet's limits, corners, temperatures, supplies and loads compared with the specification's")
 @pytest.mark.proves('sky130A/comparator: Row condition: delay: at 5 mV input')
 @pytest.mark.proves('sky130A/comparator: Row condition: energy: at 50 MHz')
 @pytest.mark.proves('sky130A/comparator: Row condition: kickback: onto a 1 pF input node')
+@pytest.mark.proves('sky130A/comparator: Row condition: offset: from a 40-sample fixed-seed Monte Carlo')
 @pytest.mark.parametrize("key", ROW_RESULTS)
 def test_each_rows_own_conditions_are_the_specifications(key):
-    """|vid| of "at 5 mV input", fclk of "at 50 MHz" and cin of "onto a 1 pF input node", read
-    from the rows' text, are what the datasheet runs every row at (both signs of vid come from
-    each run: the benches alternate the sign from one decision to the next)."""
-    conds = dict(c for r in SPEC.rows for c in r.conditions)
-    assert set(conds) == {"vid", "fclk", "cin"}
+    """Each row's own conditions, read from its text (|vid| of "at 5 mV input", fclk of "at 50 MHz",
+    cin of "onto a 1 pF input node", the sample count of "from a 40-sample ... Monte Carlo"), are
+    what the datasheet runs that row's parameter at (both signs of vid come from each run: the
+    benches alternate the sign from one decision to the next)."""
+    assert {n for r in SPEC.rows for n, _ in r.conditions} == {"vid", "fclk", "cin", "samples"}
     _, p = _row_param(key)
-    for name, want in conds.items():
+    for name, want in SPEC.row(key).conditions:
         assert _condition_values(p, name) == [pytest.approx(want)], (key, name)
 
 

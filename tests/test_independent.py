@@ -332,7 +332,7 @@ def test_a_failed_ngspice_fails_every_point_of_its_process(tmp_path, monkeypatch
 
 
 @pytest.mark.parametrize("bad, reason", [
-    ({"figure": "offset"}, "unknown figure"),
+    ({"figure": "bogus"}, "unknown figure"),
     ({"drop": "fclk"}, "conditions missing: fclk"),
     ({"cond": {"vdd": [1.1, 1.2], "vid": [1e-3, 5e-3]}}, "at most one swept condition"),
     ({"cond": {"cload": [1e-15, 2e-15]}}, "at most one swept condition"),

@@ -373,3 +373,66 @@ def test_extraction_check_one_net_bare_names_only_that_net():
 def test_every_lef_pin_reachable_in_the_signoff(signoff_sky130):
     c = _check(signoff_sky130, "lef pins")
     assert c["passed"] and c["detail"] == "every pin reachable by a router", c["detail"]
+
+
+# ----------------------------------------------------------------- offset, noise, tau (issue 7)
+@pytest.mark.proves('sky130A/comparator: Milestone 1: Benches: offset by Monte Carlo with input bisection')
+@pytest.mark.proves('sky130A/comparator: CI: a short fixed-seed Monte Carlo where matching matters')
+@pytest.mark.proves('sky130A/comparator: Row condition: offset: from a 40-sample fixed-seed Monte Carlo')
+@pytest.mark.proves('sky130A/comparator: Milestone 1: DRC, LVS, and an extracted re-run of every bench.')
+@pytest.mark.proves('sky130A/comparator: CI: each measured figure held against the specification\'s table at typical and at least two extreme corners')
+def test_offset_row_at_every_condition_and_each_end_of_the_input_range_both_views(signoff_sky130):
+    """The offset row from the 40-sample fixed-seed Monte Carlo at all nine conditions, at each end
+    of the input common-mode range, on both views; each row record is one figure of the bench's
+    script, made at 40 samples from seed 1, and equals |mean| + 3 sigma of that run."""
+    pts = independent_conditions(parse(), "sky130A", ("offset",))["points"]["offset"]
+    assert {(c, t) for c, t, _ in pts} == set(itertools.product(parse().corners, parse().temperatures))
+    assert sorted({m for _, _, m in pts}) == [0.70, 1.00]
+    got = {(r["view"], r["corner"], float(r["temp"]), float(r["vcm"])): r
+           for r in signoff_sky130["rows"] if r["row"] == "offset"}
+    assert set(got) == {(v, c, t, m) for v in VIEWS_ for c, t, m in pts}
+    for (view, c, t, m), r in got.items():
+        assert r["n"] == 1 and r["points"][0]["conditions"]["samples"] == 40
+        assert r["points"][0]["conditions"]["seed"] == 1
+        vals = {v["param"]: v for v in signoff_sky130["values"][view] if v["param"] in ("offset_mean", "offset_sigma")
+                and (v["conditions"]["corner"], float(v["conditions"]["temperature"]), float(v["conditions"]["vcm"])) == (c, t, m)}
+        fig = abs(vals["offset_mean"]["value"]) + 3 * vals["offset_sigma"]["value"]  # both in mV
+        assert r["value"] * 1e3 == pytest.approx(fig, rel=1e-6)
+        trips = [v for v in signoff_sky130["values"][view] if v["param"] == "trip"
+                 and (v["conditions"]["corner"], float(v["conditions"]["temperature"]), float(v["conditions"]["vcm"])) == (c, t, m)]
+        assert sorted(v["conditions"]["seed"] for v in trips) == list(range(1, 41))
+
+
+@pytest.mark.proves('sky130A/comparator: Milestone 1: Benches: noise, by fitting the Q-function to decision probability versus input; trnoise sources are sized from .noise and checked against .noise on a static case')
+@pytest.mark.proves('sky130A/comparator: Milestone 1: DRC, LVS, and an extracted re-run of every bench.')
+@pytest.mark.proves('sky130A/comparator: CI: each measured figure held against the specification\'s table at typical and at least two extreme corners')
+def test_noise_row_at_typical_and_two_extremes_both_views_with_its_checks(signoff_sky130):
+    """The noise row (Q-function fit) at tt 27 °C, ss -40 °C and ff 85 °C on both views (the CI
+    form), its reset checks passing, and the noise sources' static case against .noise passing."""
+    got = {(r["view"], r["corner"], float(r["temp"])) for r in signoff_sky130["rows"] if r["row"] == "noise"}
+    assert got == {(v, c, t) for v in VIEWS_ for c, t in (("tt", 27.0), ("ss", -40.0), ("ff", 85.0))}
+    assert signoff_sky130["form"] == "ci"
+    for view in VIEWS_:
+        for name in ("noise_hyst", "noise_memory", "noise_undecided"):
+            assert _check(signoff_sky130, f"{name} {view}")["passed"], name
+        c = _check(signoff_sky130, f"noise sources static {view}")
+        assert c["passed"], c["detail"]
+
+
+@pytest.mark.proves('sky130A/comparator: Milestone 1: Independent check: τ from the operating point against an exponential fit to the transient.')
+def test_tau_two_ways_at_every_condition_both_views(signoff_sky130):
+    for view in VIEWS_:
+        c = _check(signoff_sky130, f"tau two ways {view}")
+        assert c["passed"], c["detail"]
+        recs = signoff_sky130["tau"][view]
+        assert len(recs) == 27 and all(r["error"] is None and r["tau_op"] > 0 and r["tau_fit"] > 0 for r in recs)
+
+
+def test_metastability_is_stated_where_its_inputs_were_measured(signoff_sky130):
+    m = signoff_sky130["metastability"]
+    done = [e for e in m if not e.get("missing")]
+    assert {(e["view"], e["corner"], e["temperature"]) for e in done} == \
+        {(v, c, t) for v in VIEWS_ for c, t in (("tt", 27.0), ("ss", -40.0), ("ff", 85.0))}
+    for e in done:
+        assert 0 <= e["p"] <= 1 and e["t_left"] > 0 and e["sigma"] >= e["sigma_offset"]
+    assert all(e["missing"] == ["sigma_noise"] for e in m if e.get("missing"))

@@ -48,7 +48,9 @@ def junit(tmp_path, cases=(("test_x", "passed", ()),), name="junit.xml"):
 def run(tmp_path, res, ledger=None, coverage=None, report=None, spec_path=None):
     (tmp_path / "met.yaml").write_text(json.dumps(ledger or {"rows": [], "checks": []}))
     (tmp_path / "cov.yaml").write_text(json.dumps(coverage or {"items": []}))
-    return U.main(res, tmp_path / "met.yaml", tmp_path / "cov.yaml", report or junit(tmp_path), spec_path)
+    (tmp_path / "misses.yaml").write_text(json.dumps({"misses": []}))
+    return U.main(res, tmp_path / "met.yaml", tmp_path / "cov.yaml", report or junit(tmp_path), spec_path,
+                  misses=tmp_path / "misses.yaml")
 
 
 def test_every_condition_of_every_row_is_enumerated():
@@ -355,3 +357,60 @@ def test_the_marker_reaches_the_junit_report(tmp_path):
     tid = "tests/cases/junit/marker_case.py::test_declares_one_item"
     assert got.proves == {ITEM: [tid]}
     assert got.outcomes[tid] == "passed" and len(got.outcomes) == 2
+
+
+# Listed misses: a failing test case stays in, printed, and fails CI only when it fails otherwise,
+# passes, or does not run.
+def _junit_failed(tmp_path, message, name="test_x"):
+    p = tmp_path / "junit_miss.xml"
+    p.write_text("<testsuites><testsuite><testcase classname='tests.test_faults' name='ok'/>"
+                 f"<testcase classname='tests.test_faults' name='{name}'><failure message=\"{message}\"/>"
+                 "</testcase></testsuite></testsuites>")
+    return p
+
+
+def _run_misses(tmp_path, report, misses):
+    (tmp_path / "met.yaml").write_text(json.dumps({"rows": [], "checks": []}))
+    (tmp_path / "cov.yaml").write_text(json.dumps({"items": []}))
+    (tmp_path / "misses.yaml").write_text(json.dumps(misses))
+    return U.main([results(tmp_path)], tmp_path / "met.yaml", tmp_path / "cov.yaml", report,
+                  misses=tmp_path / "misses.yaml")
+
+
+MISS = {"test": "tests/test_faults.py::test_x", "fails_with": "delay row at ss not missed",
+        "why": "the planted fault is not caught by this sizing"}
+
+
+def test_an_unlisted_failed_test_fails_the_list(tmp_path, capsys):
+    assert _run_misses(tmp_path, _junit_failed(tmp_path, "boom"), {"misses": []}) == 1
+    assert "test tests/test_faults.py::test_x failed" in capsys.readouterr().out
+
+
+def test_a_listed_miss_failing_for_its_reason_is_printed_and_passes(tmp_path, capsys):
+    rep = _junit_failed(tmp_path, "AssertionError: delay row at ss not missed: worst 1.65 ns")
+    assert _run_misses(tmp_path, rep, {"misses": [MISS]}) == 0
+    out = capsys.readouterr().out
+    assert "listed miss" in out and "worst 1.65 ns" in out and "not caught by this sizing" in out
+
+
+def test_a_listed_miss_failing_otherwise_fails(tmp_path, capsys):
+    rep = _junit_failed(tmp_path, "BenchError: ngspice exited 1")
+    assert _run_misses(tmp_path, rep, {"misses": [MISS]}) == 1
+    assert "but not with 'delay row at ss not missed'" in capsys.readouterr().out
+
+
+def test_a_listed_miss_that_passes_fails(tmp_path, capsys):
+    assert _run_misses(tmp_path, junit(tmp_path), {"misses": [MISS]}) == 1
+    assert "passes now" in capsys.readouterr().out
+
+
+def test_a_listed_miss_that_did_not_run_fails(tmp_path, capsys):
+    rep = junit(tmp_path, cases=(("other", "passed", ()),))
+    assert _run_misses(tmp_path, rep, {"misses": [MISS]}) == 1
+    assert "did not run" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("entry", [{"test": "t"}, {"test": "t", "fails_with": "", "why": "w"}, "t"])
+def test_a_garbled_listed_miss_fails(tmp_path, capsys, entry):
+    assert _run_misses(tmp_path, junit(tmp_path), {"misses": [entry]}) == 1
+    assert "cannot be built" in capsys.readouterr().out

@@ -34,6 +34,9 @@ def parser() -> argparse.ArgumentParser:
                        help="cace: CACE, with the runner as fallback; runner: force the runner")
         p.add_argument("--jobs", type=positive_int, default=None,
                        help="parallel simulations, at least 1 (default: cores, at most 8)")
+        p.add_argument("--form", choices=("full", "ci"), default="full",
+                       help="full: every bench at every condition; ci: the tests' short form "
+                       "(the noise bench at tt 27, ss -40 and ff 85 °C only)")
     c.add_argument("--doc", type=Path, default=None,
                    help="folder for the written datasheet (datasheet.md and the curves' PNGs); "
                    "default OUT/doc")
@@ -139,7 +142,7 @@ def main(argv: list[str] | None = None) -> int:
         if a.cmd == "step":
             return step(a.name, out, a.kit)
         from .signoff import DATASHEET, passed, signoff, table
-        R = signoff(a.kit, out, a.path, a.jobs,
+        R = signoff(a.kit, out, a.path, a.jobs, form=a.form,
                     command="python -m ufcimlatch " + " ".join(argv if argv is not None else sys.argv[1:]))
         if a.cmd == "characterise":
             from . import datasheet_doc

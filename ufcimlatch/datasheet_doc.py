@@ -487,6 +487,64 @@ def _run_line(R: dict) -> str:
             f"{paths}{fb}; specification {R.get('spec')}.")
 
 
+# ---------------------------------------------------------------- tau, metastability, Monte Carlo
+TAU_HEAD = ["view", "corner", "T °C", "vcm V", "τ op ps", "τ fit ps", "τ slope ps", "fit/op", "gm µS",
+            "1/r µS", "C fF"]
+META_HEAD = ["view", "corner", "T °C", "τ ps", "delay ns", "σ offset mV", "σ noise mV", "t left ns",
+             "v_m V", "P per decision", "per second"]
+MC_HEAD = ["view", "corner", "T °C", "vcm V", "|mean| + 3σ mV", "mean mV", "σ mV", "samples", "seeds"]
+
+
+def _f(v, k: float = 1.0, digits: int = 4) -> str:
+    return "-" if v is None else _g(float(v) * k, digits)
+
+
+def tau_rows(R: dict) -> list[list[str]]:
+    """One row per view and condition of the results' tau records (ufcimlatch.tau via the sign-off)."""
+    out = []
+    for view, recs in (R.get("tau") or {}).items():
+        for r in recs:
+            if r.get("error"):
+                out.append([view, str(r["corner"]), _g(r["temperature"]), _g(r["vcm"])] + ["-"] * 7)
+                continue
+            out.append([view, str(r["corner"]), _g(r["temperature"]), _g(r["vcm"]), _f(r["tau_op"], 1e12),
+                        _f(r["tau_fit"], 1e12), _f(r["tau_slope"], 1e12), _f(r["tau_fit"] / r["tau_op"], 1, 3),
+                        _f(r["gm"], 1e6), _f(1 / r["r"] if r.get("r") else None, 1e6), _f(r["c"], 1e15)])
+    return out
+
+
+def meta_rows(R: dict) -> list[list[str]]:
+    out = []
+    for e in R.get("metastability") or []:
+        if e.get("missing"):
+            out.append([e["view"], e["corner"], _g(e["temperature"])] + ["-"] * 7
+                       + [f"not computed: no {', '.join(e['missing'])}"])
+            continue
+        out.append([e["view"], e["corner"], _g(e["temperature"]), _f(e["tau"], 1e12), _f(e["delay"], 1e9),
+                    _f(e["sigma_offset"], 1e3), _f(e["sigma_noise"], 1e3), _f(e["t_left"], 1e9),
+                    f"1e{e['log10_v_m']:.1f}", f"1e{e['log10_p']:.1f}", f"1e{e['log10_rate']:.1f}"])
+    return out
+
+
+def mc_rows(R: dict) -> list[list[str]]:
+    """The offset bench's population per view and condition (its script's figures)."""
+    out = []
+    for view, vals in (R.get("values") or {}).items():
+        by: dict[tuple, dict] = {}
+        for v in vals:
+            if v.get("param") in ("offset", "offset_mean", "offset_sigma"):
+                c = v["conditions"]
+                k = (str(c["corner"]), float(c["temperature"]), float(c["vcm"]))
+                by.setdefault(k, {"samples": c.get("samples"), "seed": c.get("seed")})[v["param"]] = \
+                    v["value"] * SCALE[v["unit"]]
+        for (corner, t, vcm), d in sorted(by.items()):
+            n, s0 = d.get("samples"), d.get("seed")
+            seeds = f"{int(s0)} to {int(s0) + int(n) - 1}" if n and s0 is not None else "-"
+            out.append([view, corner, _g(t), _g(vcm), _f(d.get("offset"), 1e3), _f(d.get("offset_mean"), 1e3),
+                        _f(d.get("offset_sigma"), 1e3), _f(n, 1, 3), seeds])
+    return out
+
+
 def table(R: dict, spec: Spec, datasheet: Path | str = DATASHEET) -> str:
     """The datasheet table printed by `make characterise`: rows, checks and curves."""
     lines_ = row_lines(R, spec)
@@ -502,6 +560,15 @@ def table(R: dict, spec: Spec, datasheet: Path | str = DATASHEET) -> str:
         out.append(f"  {cells[0]}: {cells[1]}: {cells[2]}")
         if c.get("pairs"):
             out += _grid_text(PAIR_HEAD, [_pair_cells(c, p) for p in c["pairs"]], "    ")
+    if mc_rows(R):
+        out.append("offset Monte Carlo (the offset bench's population per condition):")
+        out += _grid_text(MC_HEAD, mc_rows(R), "  ")
+    if tau_rows(R):
+        out.append("tau, the regeneration time constant, two ways (ufcimlatch.tau):")
+        out += _grid_text(TAU_HEAD, tau_rows(R), "  ")
+    if meta_rows(R):
+        out.append("metastability (a decision not complete within the 50 MHz evaluation half-period):")
+        out += _grid_text(META_HEAD, meta_rows(R), "  ")
     out.append("curves:")
     for cv in cvs:
         for view in cv.points:
@@ -615,6 +682,27 @@ def write(R: dict, datasheet_yaml: Path | str, outdir: Path | str, spec: Spec | 
             md += ["", f"{c['check']}:", ""] + _grid_md(PAIR_HEAD, [_pair_cells(c, p) for p in c["pairs"]])
     if R.get("errors"):
         md += ["", "Steps that could not run:", ""] + [f"- {e.get('step')}: {e.get('error')}" for e in R["errors"]]
+    if mc_rows(R):
+        md += ["", "## Offset Monte Carlo", "",
+               "The offset bench's population at each condition: |mean| + 3σ (the offset row's figure), the "
+               "signed mean and the sample σ (n − 1) of the trip points, the sample count and the seeds "
+               "(`setseed` per sample; models `libs.tech/combined/sky130.lib.spice <corner>_mm`).", ""]
+        md += _grid_md(MC_HEAD, mc_rows(R))
+    if tau_rows(R):
+        md += ["", "## τ, the regeneration time constant", "",
+               "τ_op = C/(gm − 1/r) at the metastable operating point; τ_fit from an exponential fit to the "
+               "latch difference's growth in a transient; τ_slope from the slope of the delay against "
+               "ln(1/overdrive) of the same deck (ufcimlatch.tau; Comparators in Nanometer CMOS Technology, "
+               "Sections 2.1 and 2.2).", ""]
+        md += _grid_md(TAU_HEAD, tau_rows(R))
+    if meta_rows(R):
+        md += ["", "## Metastability", "",
+               "The probability that a decision is not complete within the time left of the 50 MHz "
+               "evaluation half-period after the decision delay at 5 mV, for an input difference around the "
+               "trip point that is Gaussian with σ = √(σ_offset² + σ_noise²) (the offset bench's sample σ "
+               "and the noise row's figure), each input at its worst over the input common modes "
+               "(ufcimlatch.tau.metastability; Comparators in Nanometer CMOS Technology, Section 2.4.2.1).", ""]
+        md += _grid_md(META_HEAD, meta_rows(R))
     md += ["", "## Curves", ""]
     written = []
     for cv in cvs:

@@ -1,4 +1,4 @@
-"""Independent checks of the datasheet's figures (delay, energy, kickback, dv_out).
+"""Independent checks of the datasheet's figures (delay, energy, kickback, dv_out; offset).
 
 Each figure has its own hand-written deck, comparator/bench/ind_<figure>.spice, written apart from
 the datasheet benches (comparator/xschem/tb_*.sch): not netlisted by xschem, its own clock/reset
@@ -11,6 +11,10 @@ time `alterparam ...; reset; option temp=...`. Each waveform file also carries t
 vcm, vid and t_dR the simulator applied (probe sources), and `read_wave` refuses a file whose
 probes are not the condition asked for, or that is missing, empty, garbled or truncated (a run
 that did not reach its stop time): such a file never gives a figure.
+
+The offset (a Monte Carlo figure, MC_FIGURES) has its own deck and method: see the section
+"offset" below (continuous clocking and a slow vid ramp per sample, centred on the datasheet
+bench's trip point of the same sample; the bench bisects from the reset state).
 
 API (called by ufcimlatch.signoff):
   run(figure, view, dut_netlist, kit, points, cond, workdir, jobs)
@@ -42,6 +46,7 @@ NGSPICE_TIMEOUT_S = 1800  # a guard against a hung ngspice, not a bound on work
 T1 = 2e-9  # centre of the first rising clock edge at the drivers' inputs (the decks' t1)
 TIN = 50e-12  # the ideal edges at the drivers' inputs (the decks' tin)
 FIGURES = ("delay", "energy", "kickback", "dv_out")
+MC_FIGURES = ("offset",)  # Monte Carlo figures: per-sample trip points and their population
 # the conditions that a run needs (SI), as the datasheet names them (dv_out also reads t_dv, see T_DV)
 COND_NAMES = ("vdd", "vlat", "vid", "t_dR", "cload", "fclk", "cin")
 SWEEPABLE = ("vdd", "vlat", "vid", "t_dR")
@@ -58,7 +63,8 @@ ABS_FLOOR = {"dv_out": 0.5e-3}
 UNITS = {"s": 1.0, "ms": 1e-3, "us": 1e-6, "µs": 1e-6, "ns": 1e-9, "ps": 1e-12, "fs": 1e-15,
          "J": 1.0, "nJ": 1e-9, "pJ": 1e-12, "fJ": 1e-15, "aJ": 1e-18,
          "V": 1.0, "mV": 1e-3, "uV": 1e-6, "µV": 1e-6}
-DISPLAY = {"delay": ("ns", 1e-9), "energy": ("fJ", 1e-15), "kickback": ("mV", 1e-3), "dv_out": ("mV", 1e-3)}
+DISPLAY = {"delay": ("ns", 1e-9), "energy": ("fJ", 1e-15), "kickback": ("mV", 1e-3), "dv_out": ("mV", 1e-3),
+           "offset": ("mV", 1e-3)}
 NO_DECISION_S = 1.0  # the datasheet delay bench writes 1 s when the output never crossed
 # dv_out is read this long after the clk pin's 50 % crossing unless cond["t_dv"] says otherwise:
 # the time the datasheet states for its dv_out ("500 ps after the clk pin's 50 % crossing")
@@ -264,10 +270,11 @@ def write_deck(figure: str, kit: str, corner: str, dut: Path, runs: list[dict], 
     """The deck of `figure` for one corner, its condition block written once per run (each run a
     dict of SI values: temp, vcm, vid, vdd, vlat, tdr, cload, per, cin, wave, tstop)."""
     k = get_kit(kit, "comparator")
-    src = (BENCH_DIR / DECKS[figure].file).read_text()
+    file = DECKS[figure].file if figure in DECKS else OFFSET_DECK
+    src = (BENCH_DIR / file).read_text()
     m = re.search(r"^\* >>> condition\n(.*?)^\* <<< condition\n", src, re.M | re.S)
     if not m:
-        raise CheckError(f"{DECKS[figure].file}: no condition block")
+        raise CheckError(f"{file}: no condition block")
 
     def fill(text: str, run: dict) -> str:
         for key, val in run.items():
@@ -280,7 +287,7 @@ def write_deck(figure: str, kit: str, corner: str, dut: Path, runs: list[dict], 
                        **{n: v for n, v in runs[0].items() if n not in ("wave", "temp", "tstop")}})
     left = sorted(set(re.findall(r"@\w+@", deck)))
     if left:
-        raise CheckError(f"{DECKS[figure].file}: unfilled placeholders {left}")
+        raise CheckError(f"{file}: unfilled placeholders {left}")
     workdir.mkdir(parents=True, exist_ok=True)
     path = workdir / "deck.spice"
     path.write_text(deck)
@@ -333,7 +340,11 @@ def run(figure: str, view: str, dut_netlist: Path, kit: str, points: list[tuple]
     "conditions": the SI conditions of that point (vid signed), "sweep": swept name or None,
     "parts": the figure's components, "seconds": the wall time of the ngspice process that ran it}}. A run or waveform that fails gives errors, never a figure.
     Bad arguments (an unknown figure, a missing condition) raise CheckError.
+
+    figure "offset": see run_offset (cond also carries the bench's samples; keys end in the seed).
     """
+    if figure in MC_FIGURES:
+        return run_offset(view, dut_netlist, kit, points, cond, workdir, jobs)
     _fig(figure)
     get_kit(kit, "comparator")  # an unknown kit or a block not built on it raises here
     missing = [n for n in COND_NAMES if n not in cond]
@@ -430,7 +441,11 @@ def compare(figure: str, reported_records: list[dict], independent: dict[tuple, 
     Fails, with the reason: a point either side lacks, two records at one point, a record whose
     conditions (vdd, vlat, |vid|, t_dR, cload, fclk, cin) are not those of the independent run,
     a reported None or no-decision value, an independent error, a kickback that is not the greater
-    of its bench's kb_inp and kb_inn."""
+    of its bench's kb_inp and kb_inn.
+
+    figure "offset": see compare_offset."""
+    if figure in MC_FIGURES:
+        return compare_offset(reported_records, independent, tol)
     _fig(figure)
     tol = TOL[figure] if tol is None else tol
     param = param or figure
@@ -578,6 +593,8 @@ def _other_conditions(rc: dict, ic: dict, sweep: str | None) -> str:
 def agreement_check(figure: str, view: str, kit: str, pairs: list[dict], tol: float | None = None) -> dict:
     """One check per figure and view listing each pair's verdict; it fails when any pair fails
     or when there is no pair."""
+    if figure in MC_FIGURES:
+        return offset_agreement_check(view, kit, pairs, tol)
     _fig(figure)
     tol = TOL[figure] if tol is None else tol
     unit, scale = DISPLAY[figure]
@@ -593,4 +610,497 @@ def agreement_check(figure: str, view: str, kit: str, pairs: list[dict], tol: fl
     return {"check": f"{figure} independent {view}", "kit": kit, "block": "comparator",
             "passed": bool(pairs) and all(p["passed"] for p in pairs),
             "detail": (f"tolerance ±{tol:.0%}; " + "; ".join(parts)) if pairs else "no pair to compare",
+            "pairs": pairs}
+
+
+# =============================================================================== offset
+# The datasheet bench (comparator/xschem/tb_offset.sch) bisects vid per Monte Carlo sample, each
+# step one transient from the reset operating point (DC, clk low) to the end of the first
+# evaluation half period. This check takes the same samples (same seeds, same order of the
+# devices with mismatch) and clocks the comparator continuously at fclk, vid rising along a slow
+# ramp by OFFSET_STEP per clock period through a window of +-OFFSET_HALF_WINDOW about the bench's
+# trip point of that sample; the trip point is the midpoint of the two vids between which the
+# decision flips. A trip point off by more than the window (a factor of 2, a sign error, a swapped
+# input) shows as no flip inside the window. The tolerances are derived in comparator/bench/README.md
+# ("Independent offset check") from the quantisation of the two methods and the measured
+# difference that continuous clocking makes.
+OFFSET_DECK = "ind_offset.spice"
+OFFSET_COND = ("vdd", "vlat", "t_dR", "cload", "fclk")  # plus "samples" (see run_offset)
+OFFSET_STEP = 0.3e-3  # vid step per clock period (V)
+OFFSET_HALF_WINDOW = 1.5e-3  # the counted decisions cover centre - this .. centre + this (V)
+OFFSET_SETTLE = 1  # decisions before the window, not counted (the first starts from the DC operating point)
+OFFSET_TSTEP = 50e-12  # the transient's step (with .option reltol=1e-5 in the deck)
+OFFSET_TREF = 0.2e-9  # the ramp passes decision k's level at t1 + (k-1)*per + this (about the clk pin's edge)
+OFFSET_COLUMNS = ("seed", "k", "tclk", "vid", "vcm", "temp", "outp", "outn", "latd", "sd", "tail")
+# Per-sample agreement |independent - reported| <= OFFSET_TOL_TRIP (V): the bench's half bracket
+# (0.05 mV) + this check's half step (OFFSET_STEP/2 = 0.15 mV) + 1.2 mV for the difference between a
+# decision from the reset state (the bench) and one in continuous clocking (this check). Measured
+# (comparator/bench/README.md): up to 0.49 mV over 120 samples with a 0.025 mV step; up to 0.70 mV
+# (0.2 mV step) and 0.75 mV (0.3 mV step) over 480 samples at tt 27, ss -40, ff 85 °C, vcm 0.70 /
+# 1.00 V, both views; at vcm 1.00 V a standard deviation of up to 0.29 mV: 1.2 mV is about 4 of them.
+OFFSET_TOL_TRIP = 1.4e-3
+# Population: the differences e_i = independent - reported of the n samples move the mean by
+# mean(e) and the standard deviation by at most std(e) (n - 1), so |mean| + 3 sigma by at most
+# |mean(e)| + 3 std(e). Measured over the 40 samples of each of the 12 points above: |mean(e)| <=
+# 0.11 mV, |sigma difference| <= 0.15 mV (std(e) <= 0.29 mV); 0.3 mV on the mean and 0.5 mV on sigma,
+# never more than what the per-sample tolerance itself bounds (offset_bounds).
+OFFSET_TOL_MEAN = 0.3e-3
+OFFSET_TOL_SIGMA = 0.5e-3
+OFFSET_TRIP_PARAM = "trip"  # the bench's per-sample record
+OFFSET_POP = ("offset", "offset_mean", "offset_sigma")  # the bench's per-simulation records
+OFFSET_SEED = "seed"  # the condition that names a sample
+
+
+def offset_levels(centre: float, step: float = OFFSET_STEP, half_window: float = OFFSET_HALF_WINDOW,
+                  settle: int = OFFSET_SETTLE) -> list[float]:
+    """The vid of each decision (k = 1 ..): `settle` decisions below the window, then the window
+    centre - half_window .. centre + half_window in steps of `step`."""
+    n = int(round(2 * half_window / step))
+    if n < 2 or not math.isclose(n * step, 2 * half_window, rel_tol=1e-9):
+        raise CheckError(f"offset window +-{half_window:g} V is not a whole number (>= 2) of steps {step:g} V")
+    return [centre - half_window + (j - settle) * step for j in range(n + 1 + settle)]
+
+
+def offset_samples(records: list[dict], param: str = OFFSET_TRIP_PARAM) -> dict[tuple, list[tuple]]:
+    """{(corner, temperature, vcm): [(seed, trip point in V), ...]} from the datasheet bench's
+    per-sample records (param `param`, conditions with the sample's seed), in seed order.
+    A record without a usable condition, unit or value raises CheckError (the run would be centred
+    on nothing); two records of one seed at one point raise too."""
+    out: dict[tuple, dict] = {}
+    for r in records:
+        if r.get("param") != param:
+            continue
+        c = r.get("conditions") or {}
+        try:
+            key = (str(c["corner"]), float(c["temperature"]), float(c["vcm"]))
+            seed = float(c[OFFSET_SEED])
+            value = float(r["value"]) * UNITS[r.get("unit")]
+        except (KeyError, TypeError, ValueError) as e:
+            raise CheckError(f"a datasheet {param} record without a usable condition, unit or value ({e}): {r}") from None
+        if not seed.is_integer() or not math.isfinite(value):
+            raise CheckError(f"a datasheet {param} record with seed {seed} and value {value}: {r}")
+        if int(seed) in out.setdefault(key, {}):
+            raise CheckError(f"two datasheet {param} records of seed {int(seed)} at {key}")
+        out[key][int(seed)] = value
+    return {k: sorted(v.items()) for k, v in out.items()}
+
+
+def _samples_at(samples: dict, point: tuple) -> list[tuple]:
+    for k, v in samples.items():
+        if (len(k) == 3 and str(k[0]) == str(point[0])
+                and all(math.isclose(float(a), float(b), rel_tol=1e-9, abs_tol=1e-12)
+                        for a, b in zip(k[1:], point[1:]))):
+            return list(v)
+    return []
+
+
+def read_offset_rows(path: Path, seed: int, ndec: int, tstop: float,
+                     what: str = "independent offset deck") -> np.ndarray:
+    """The ndec decision rows (OFFSET_COLUMNS) of one sample's file, checked: the header, one row
+    per decision k = 1 .. ndec of this seed, every value a finite number, then the line
+    "end <seed> <last time point>" with the last time point at the stop time. Raises CheckError,
+    with the reason, for a missing, empty, garbled or truncated file."""
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"{what}: file {path} is missing")
+    lines = [ln.split() for ln in path.read_text(encoding="utf-8", errors="replace").splitlines() if ln.strip()]
+    if not lines:
+        raise CheckError(f"{what}: file {path} is empty")
+    if tuple(lines[0]) != OFFSET_COLUMNS:
+        raise CheckError(f"{what}: file {path} is garbled: header {tuple(lines[0])}, expected {OFFSET_COLUMNS}")
+    rows = []
+    for n, parts in enumerate(lines[1:], start=2):
+        if parts[0] == "end":
+            break
+        if len(parts) != len(OFFSET_COLUMNS):
+            raise CheckError(f"{what}: file {path} is garbled: line {n} has {len(parts)} values, "
+                             f"expected {len(OFFSET_COLUMNS)}")
+        try:
+            row = [float(x) for x in parts]
+        except ValueError as e:
+            raise CheckError(f"{what}: file {path} is garbled: line {n}: {e}") from None
+        if not all(math.isfinite(x) for x in row):
+            raise CheckError(f"{what}: file {path} is garbled: line {n} holds a value that is not finite")
+        rows.append(row)
+    else:
+        raise CheckError(f"{what}: file {path} is truncated: no end line after {len(rows)} decision rows")
+    end = lines[len(rows) + 1]
+    try:
+        end_seed, tlast = float(end[1]), float(end[2])
+    except (IndexError, ValueError):
+        raise CheckError(f"{what}: file {path} is garbled: end line {' '.join(end)}") from None
+    if len(end) != 3 or lines[len(rows) + 2:]:
+        raise CheckError(f"{what}: file {path} is garbled: end line {' '.join(end)} or lines after it")
+    if end_seed != seed:
+        raise CheckError(f"{what}: file {path} is of seed {end[1]}, not {seed}")
+    if tlast < tstop * (1 - 1e-6):
+        raise CheckError(f"{what}: file {path} is truncated: the run stopped at {tlast:.4g} s, "
+                         f"before its stop time {tstop:.4g} s")
+    data = np.array(rows) if rows else np.zeros((0, len(OFFSET_COLUMNS)))
+    if len(rows) != ndec or list(data[:, 1]) != [float(k) for k in range(1, ndec + 1)]:
+        raise CheckError(f"{what}: file {path} is garbled or truncated: decisions "
+                         f"{[int(k) for k in data[:, 1]][:8]}..., expected 1 .. {ndec}")
+    if np.any(data[:, 0] != seed):
+        raise CheckError(f"{what}: file {path} has rows of another seed than {seed}")
+    return data
+
+
+_UNSET = 1e29  # the deck sets each value to 1e30 before its meas: one left there was not measured
+
+
+def offset_trip(data: np.ndarray, run: dict) -> dict:
+    """The trip point of one sample from its decision rows (read_offset_rows) and its run (SI:
+    levels, step, settle, temp, vcm, vdd, per). Returns {"value", "error", "parts"}: the error
+    (value None) names why no trip point: a value the deck could not measure, a condition not
+    applied, an undecided decision, no flip inside the window (and on which side the trip point
+    lies), a flip from outp to outn as vid rises, or more than one flip."""
+    c = dict(zip(OFFSET_COLUMNS, data.T))
+    vdd, per, step = run["vdd"], run["per"], run["step"]
+    parts: dict = {}
+    try:
+        if np.any(np.abs(data) > _UNSET) or np.any(c["tclk"] < 0):
+            bad = sorted({OFFSET_COLUMNS[j] for j in np.nonzero(np.any((np.abs(data) > _UNSET) | (
+                (np.arange(len(OFFSET_COLUMNS)) == 2) & (data < 0)), axis=0))[0]})
+            raise CheckError(f"the deck could not measure {', '.join(bad)}")
+        k = c["k"]
+        t_edge = T1 + (k - 1) * per
+        if np.any(np.abs(c["tclk"] - t_edge) > per / 4):
+            raise CheckError("the clk pin did not rise near each clock edge")
+        if np.max(np.abs(c["temp"] - run["temp"])) > 1e-6:
+            raise CheckError(f"the run applied temperature {c['temp'][0]:.6g}, not {run['temp']:.6g}")
+        if np.max(np.abs(c["vcm"] - run["vcm"])) > 1e-9 + 1e-6 * abs(run["vcm"]):
+            raise CheckError(f"the run applied vcm {c['vcm'][0]:.6g} V, not {run['vcm']:.6g} V")
+        levels = np.array(run["levels"])
+        if np.max(np.abs(c["vid"] - levels)) > 0.1 * step:
+            j = int(np.argmax(np.abs(c["vid"] - levels)))
+            raise CheckError(f"the ramp applied vid {c['vid'][j] * 1e3:.4f} mV at decision {j + 1}, "
+                             f"not {levels[j] * 1e3:.4f} mV")
+        hi, lo = np.maximum(c["outp"], c["outn"]), np.minimum(c["outp"], c["outn"])
+        und = np.nonzero((hi < 0.9 * vdd) | (lo > 0.1 * vdd))[0]
+        counted = slice(run["settle"], None)
+        if und.size:
+            j = int(und[0])
+            raise CheckError(f"undecided decision {j + 1} at vid {c['vid'][j] * 1e3:.4f} mV: outp "
+                             f"{c['outp'][j]:.3f} V, outn {c['outn'][j]:.3f} V at the end of evaluation")
+        d = np.where(c["outp"] > c["outn"], 1, -1)[counted]
+        vid = c["vid"][counted]
+        parts = {"vid": [float(v) for v in vid], "decision": [int(x) for x in d],
+                 "latd_max": float(np.max(np.abs(c["latd"][counted]))),
+                 "sd_max": float(np.max(np.abs(c["sd"][counted]))),
+                 "tail": [float(np.min(c["tail"][counted])), float(np.max(c["tail"][counted]))],
+                 "tail_first": float(c["tail"][0])}
+        flips = np.nonzero(d[1:] != d[:-1])[0]
+        lo_mv, hi_mv = vid[0] * 1e3, vid[-1] * 1e3
+        if flips.size == 0:
+            side = "below" if d[0] > 0 else "above"
+            wins = "outp" if d[0] > 0 else "outn"
+            raise CheckError(f"no flip inside the window: {wins} wins at every vid from {lo_mv:.4f} to "
+                             f"{hi_mv:.4f} mV, the trip point lies {side} it")
+        if flips.size > 1:
+            raise CheckError(f"the decision flips {flips.size} times inside the window ({lo_mv:.4f} to "
+                             f"{hi_mv:.4f} mV): {''.join('+' if x > 0 else '-' for x in d)}")
+        j = int(flips[0])
+        if d[j] > 0:
+            raise CheckError(f"the decision goes from outp to outn as vid rises through "
+                             f"{(vid[j] + vid[j + 1]) / 2 * 1e3:.4f} mV (inputs or outputs swapped)")
+        parts["bracket"] = [float(vid[j]), float(vid[j + 1])]
+        return {"value": float((vid[j] + vid[j + 1]) / 2), "error": None, "parts": parts}
+    except CheckError as e:
+        return {"value": None, "error": str(e), "parts": parts}
+
+
+def run_offset(view: str, dut_netlist: Path, kit: str, points: list[tuple], cond: dict,
+               workdir: Path, jobs: int | None = None) -> dict[tuple, dict]:
+    """The independent trip point of each Monte Carlo sample at each point (corner, temp, vcm).
+
+    cond: SI values of vdd, vlat, t_dR, cload, fclk, and "samples": {(corner, temp, vcm): [(seed,
+    centre), ...]}, the seeds and the datasheet bench's trip points of the samples
+    (offset_samples(records)); optional "step" and "half_window" (V) and "tstep" (s) replace
+    OFFSET_STEP, OFFSET_HALF_WINDOW and OFFSET_TSTEP. The models are the corner's _mm section. One ngspice process per point
+    (the library loads once for its samples), at most `jobs` (<= 2) at once.
+
+    Returns {(corner, temp, vcm, seed): {"value": trip point (V) or None, "error": reason or None,
+    "conditions": the SI conditions with the seed and the centre, "sweep": None, "parts": the
+    decisions and reset residuals, "seconds": the process's wall time}}. A point without samples
+    gives one key (corner, temp, vcm, None) with its error."""
+    get_kit(kit, "comparator")
+    missing = [n for n in OFFSET_COND + ("samples",) if n not in cond]
+    if missing:
+        raise CheckError(f"independent offset: conditions missing: {', '.join(missing)}")
+    if not points:
+        raise CheckError("independent offset: no point to run")
+    step = float(cond.get("step", OFFSET_STEP))
+    half = float(cond.get("half_window", OFFSET_HALF_WINDOW))
+    tstep = float(cond.get("tstep", OFFSET_TSTEP))
+    per = 1.0 / float(cond["fclk"])
+    jobs = max(1, min(2, jobs or 1))
+    workdir = Path(workdir)
+    ndec = len(offset_levels(0.0, step, half))
+    tstop = T1 + (ndec - 1) * per + per / 2 + 0.2e-9
+
+    def one(i_point):
+        i, (corner, temp, vcm) = i_point
+        corner, temp, vcm = str(corner), float(temp), float(vcm)
+        base = {"corner": corner, "temperature": temp, "vcm": vcm,
+                **{n: float(cond[n]) for n in OFFSET_COND}}
+        samples = _samples_at(cond["samples"], (corner, temp, vcm))
+        if not samples:
+            return {(corner, temp, vcm, None): {"value": None, "conditions": base, "sweep": None, "parts": {},
+                                                "error": "the datasheet bench gave no sample to centre the ramp on",
+                                                "seconds": 0.0}}
+        wd = workdir / f"offset_{view}_{corner}_{i}"
+        runs = []
+        for n, (seed, centre) in enumerate(samples):
+            lv = offset_levels(float(centre), step, half)
+            # the ramp's edge ends one period after the last decision, past the stop time: inside the
+            # run the input sources have one breakpoint only (at the ramp's start); an edge ending
+            # at the last decision made ngspice stop ("timestep too small") at a later clock edge
+            v0, v1 = lv[0], lv[-1] + step
+            runs.append({"seed": int(seed), "centre": float(centre), "levels": lv, "temp": temp, "vcm": vcm,
+                         "vp1": vcm + v0 / 2, "vp2": vcm + v1 / 2, "vn1": vcm - v0 / 2, "vn2": vcm - v1 / 2,
+                         "tramp0": T1 + OFFSET_TREF, "tramp": ndec * per, "ndec": ndec,
+                         "tstep": tstep, "tstop": tstop, "wave": f"s_{n}.txt",
+                         "vdd": base["vdd"], "vlat": base["vlat"], "tdr": base["t_dR"], "cload": base["cload"],
+                         "per": per, "step": step, "settle": OFFSET_SETTLE})
+        try:
+            write_deck("offset", kit, f"{corner}_mm", dut_netlist,
+                       [{k: v for k, v in r.items() if k not in ("levels", "centre", "step", "settle")} for r in runs], wd)
+            for r in runs:
+                (wd / r["wave"]).unlink(missing_ok=True)
+            err, secs = _ngspice(wd)
+        except CheckError as e:
+            err, secs = str(e), 0.0
+        with _TIMES_LOCK:
+            TIMES.append({"figure": "offset", "view": view, "corner": corner, "runs": len(runs),
+                          "seconds": round(secs, 1), "workdir": str(wd)})
+        res = {}
+        for r in runs:
+            try:
+                if err:
+                    raise CheckError(err)
+                data = read_offset_rows(wd / r["wave"], r["seed"], ndec, tstop)
+                m = offset_trip(data, r)
+            except CheckError as e:
+                m = {"value": None, "error": str(e), "parts": {}}
+            res[(corner, temp, vcm, r["seed"])] = {
+                **m, "conditions": {**base, OFFSET_SEED: r["seed"], "centre": r["centre"], "step": step,
+                                    "half_window": half}, "sweep": None, "seconds": round(secs, 1)}
+        return res
+    out: dict[tuple, dict] = {}
+    with ThreadPoolExecutor(max_workers=jobs) as ex:
+        for r in ex.map(one, enumerate(points)):
+            out.update(r)
+    return out
+
+
+def offset_bounds(n: int, tol_trip: float = OFFSET_TOL_TRIP) -> dict[str, float]:
+    """What the per-sample tolerance bounds for n samples: when each independent trip point is
+    within tol_trip of the reported one, the means differ by at most tol_trip, the standard
+    deviations (n - 1) by at most tol_trip * sqrt(n / (n - 1)) (the deviation of the differences,
+    whose norm is at most sqrt(n) * tol_trip), and |mean| + 3 sigma by at most tol_mean + 3 tol_sigma."""
+    if n < 2:
+        raise CheckError(f"{n} sample(s): a standard deviation needs at least 2")
+    ts = tol_trip * math.sqrt(n / (n - 1))
+    return {"trip": tol_trip, "offset_mean": tol_trip, "offset_sigma": ts, "offset": tol_trip + 3 * ts}
+
+
+def offset_tolerances(n: int, tol_trip: float = OFFSET_TOL_TRIP) -> dict[str, float]:
+    """The tolerances of a population of n samples: OFFSET_TOL_MEAN on the mean, OFFSET_TOL_SIGMA on
+    sigma, each no more than offset_bounds gives, and their sum tol_mean + 3 tol_sigma on
+    |mean| + 3 sigma."""
+    b = offset_bounds(n, tol_trip)
+    tm, ts = min(b["offset_mean"], OFFSET_TOL_MEAN), min(b["offset_sigma"], OFFSET_TOL_SIGMA)
+    return {"trip": tol_trip, "offset_mean": tm, "offset_sigma": ts, "offset": tm + 3 * ts}
+
+
+def offset_population(trips: list[float]) -> dict[str, float]:
+    """offset = |mean| + 3 sigma, offset_mean, offset_sigma (n - 1) of the trip points."""
+    n = len(trips)
+    if n < 2:
+        raise CheckError(f"{n} trip point(s): a standard deviation needs at least 2")
+    mean = math.fsum(trips) / n
+    sigma = math.sqrt(math.fsum((t - mean) ** 2 for t in trips) / (n - 1))
+    return {"offset": abs(mean) + 3 * sigma, "offset_mean": mean, "offset_sigma": sigma}
+
+
+def _offset_conditions(rc: dict, ic: dict) -> str:
+    for n in OFFSET_COND:
+        if n not in rc or n not in ic:
+            return f"condition {n} missing on the {'datasheet bench' if n not in rc else 'independent'} side"
+        a, b = float(rc[n]), float(ic[n])
+        if not math.isclose(a, b, rel_tol=1e-9, abs_tol=1e-15):
+            return f"the datasheet bench ran at {n} {a:g}, the independent deck at {b:g}"
+    return ""
+
+
+def compare_offset(reported_records: list[dict], independent: dict[tuple, dict],
+                   tol: float | None = None) -> list[dict]:
+    """The datasheet bench's offset records against the independent run (run_offset).
+
+    Per sample (corner, temperature, vcm, seed): the bench's `trip` record against the
+    independent trip point, agreeing when |independent - reported| <= tol (OFFSET_TOL_TRIP).
+    Per point: the bench's offset_mean, offset_sigma and offset (|mean| + 3 sigma) records against
+    the same quantities of the independent trip points of the same seeds, within
+    offset_tolerances(n, tol) (the signed mean: a sign flip of a mean farther from zero than half its
+    tolerance fails).
+
+    Fails, with the reason: a sample or a population record either side lacks, two records of one
+    sample or quantity, a record whose conditions (vdd, vlat, t_dR, cload, fclk) are not the
+    independent run's, an independent run not centred on the reported trip point, an independent
+    error (e.g. no flip inside the window), and at a point where any sample has no independent
+    trip point, each population quantity (undecided is never a pass)."""
+    tol = OFFSET_TOL_TRIP if tol is None else tol
+    pairs: list[dict] = []
+
+    def pair(pt, seed, quantity, reported, ind, passed, why, diff=None):
+        return {"corner": pt[0], "temp": pt[1], "vcm": pt[2], "seed": seed, "quantity": quantity, "sign": None,
+                "reported": reported, "independent": ind, "passed": passed, "why": why, "diff": diff}
+
+    ind_points: dict[tuple, dict] = {}
+    for k, v in independent.items():
+        if len(k) != 4:
+            raise CheckError(f"independent offset result with key {k}: (corner, temp, vcm, seed) expected")
+        ind_points.setdefault(_near_point(k[:3], ind_points), {})[k[3]] = v
+    trips: dict[tuple, dict] = {}
+    pops: dict[tuple, dict] = {}
+    for r in reported_records:
+        q = r.get("param")
+        if q != OFFSET_TRIP_PARAM and q not in OFFSET_POP:
+            continue
+        c = r.get("conditions") or {}
+        try:
+            pt = (str(c["corner"]), float(c["temperature"]), float(c["vcm"]))
+            seed = int(float(c[OFFSET_SEED])) if q == OFFSET_TRIP_PARAM else None
+            value = None if r.get("value") is None else float(r["value"]) * UNITS[r.get("unit")]
+        except (KeyError, TypeError, ValueError) as e:
+            pairs.append(pair((c.get("corner"), c.get("temperature"), c.get("vcm")), c.get(OFFSET_SEED), q,
+                              r.get("value"), None, False,
+                              f"a datasheet {q} record without a usable condition, unit or value ({e}): {c}"))
+            continue
+        pt = _near_point(pt, ind_points)
+        slot = trips.setdefault(pt, {}) if q == OFFSET_TRIP_PARAM else pops.setdefault(pt, {})
+        name = seed if q == OFFSET_TRIP_PARAM else q
+        if name in slot:
+            slot[name]["dup"] = True
+        else:
+            slot[name] = {"value": value, "conditions": c}
+    for pt in sorted(set(trips) | set(pops) | set(ind_points), key=lambda p: tuple(str(x) for x in p)):
+        rep_t, rep_p, ind = trips.get(pt, {}), pops.get(pt, {}), ind_points.get(pt, {})
+        ok_trips: dict[int, float] = {}
+        for seed in sorted(set(rep_t) | set(ind), key=lambda s: (s is None, s)):
+            r, i = rep_t.get(seed), ind.get(seed)
+            rv = r and r["value"]
+            iv = i and i.get("value")
+            if seed is None:  # a point the independent run had no sample for
+                pairs.append(pair(pt, None, "trip", None, None, False, f"independent offset: {i.get('error')}"))
+                continue
+            if r is None:
+                pairs.append(pair(pt, seed, "trip", None, iv, False, "the datasheet bench has no trip point of this sample"))
+            elif r.get("dup"):
+                pairs.append(pair(pt, seed, "trip", rv, iv, False, "two datasheet trip records of this sample"))
+            elif rv is None:
+                pairs.append(pair(pt, seed, "trip", None, iv, False, "the datasheet bench reported no trip point"))
+            elif i is None:
+                pairs.append(pair(pt, seed, "trip", rv, None, False, "no independent run of this sample"))
+            elif i.get("error") or iv is None:
+                pairs.append(pair(pt, seed, "trip", rv, None, False, f"independent offset: {i.get('error') or 'no figure'}"))
+            else:
+                off = _offset_conditions(r["conditions"], i.get("conditions") or {})
+                centre = (i.get("conditions") or {}).get("centre")
+                if off:
+                    pairs.append(pair(pt, seed, "trip", rv, iv, False, off))
+                elif centre is None or not math.isclose(float(centre), rv, rel_tol=1e-9, abs_tol=1e-12):
+                    pairs.append(pair(pt, seed, "trip", rv, iv, False, f"the independent ramp was centred on "
+                                      f"{'nothing' if centre is None else f'{float(centre) * 1e3:.4f} mV'}, not on "
+                                      f"the reported trip point {rv * 1e3:.4f} mV"))
+                else:
+                    diff = iv - rv
+                    ok = abs(diff) <= tol * (1 + 1e-9)
+                    pairs.append(pair(pt, seed, "trip", rv, iv, ok,
+                                      f"{'agree' if ok else 'differ'} by {diff * 1e3:+.4f} mV, "
+                                      f"{'within' if ok else 'past'} ±{tol * 1e3:g} mV", diff))
+                    ok_trips[seed] = iv
+        seeds = sorted(s for s in rep_t if s is not None)
+        n = len(seeds)
+        for q in OFFSET_POP:
+            r = rep_p.get(q)
+            rv = r and r["value"]
+            if r is None:
+                pairs.append(pair(pt, None, q, None, None, False, f"the datasheet bench has no {q} at this point"))
+                continue
+            if r.get("dup"):
+                pairs.append(pair(pt, None, q, rv, None, False, f"two datasheet {q} records at this point"))
+                continue
+            if rv is None:
+                pairs.append(pair(pt, None, q, None, None, False, f"the datasheet bench reported no {q}"))
+                continue
+            lacking = [s for s in seeds if s not in ok_trips]
+            if n < 2 or lacking:
+                why = (f"{n} reported sample(s): no population" if n < 2 else
+                       f"{len(lacking)} of {n} samples without an independent trip point that agrees "
+                       f"(seeds {', '.join(str(s) for s in lacking[:8])}{' ...' if len(lacking) > 8 else ''}): "
+                       f"no independent {q}")
+                pairs.append(pair(pt, None, q, rv, None, False, why))
+                continue
+            off = _offset_conditions(r["conditions"], next(iter(ind.values())).get("conditions") or {})
+            iv = offset_population([ok_trips[s] for s in seeds])[q]
+            t = offset_tolerances(n, tol)[q]
+            diff = iv - rv
+            ok = not off and abs(diff) <= t * (1 + 1e-9)
+            if off:
+                why = off
+            elif ok:
+                why = f"agree by {diff * 1e3:+.4f} mV, within ±{t * 1e3:.4g} mV ({n} samples)"
+            elif q == "offset_mean" and (iv > 0) != (rv > 0):
+                why = f"opposite signs: differ by {diff * 1e3:+.4f} mV, past ±{t * 1e3:.4g} mV ({n} samples)"
+            else:
+                why = f"differ by {diff * 1e3:+.4f} mV ({diff / abs(rv):+.1%} of the reported), past ±{t * 1e3:.4g} mV ({n} samples)" \
+                    if rv else f"differ by {diff * 1e3:+.4f} mV, past ±{t * 1e3:.4g} mV ({n} samples)"
+            pairs.append(pair(pt, None, q, rv, iv, ok, why, diff))
+    if not pairs:
+        raise CheckError("no offset figure to compare with the independent deck")
+    return pairs
+
+
+def _near_point(pt: tuple, known) -> tuple:
+    for k in known:
+        if str(k[0]) == str(pt[0]) and all(math.isclose(float(a), float(b), rel_tol=1e-9, abs_tol=1e-12)
+                                           for a, b in zip(k[1:3], pt[1:3])):
+            return k
+    return pt
+
+
+def offset_agreement_check(view: str, kit: str, pairs: list[dict], tol: float | None = None) -> dict:
+    """One check "offset independent <view>": per point, the samples that agree in one summary
+    (their count and the largest difference), every failing sample and each population quantity
+    in full. It fails when any pair fails or when there is no pair."""
+    tol = OFFSET_TOL_TRIP if tol is None else tol
+
+    def mv(v):
+        return "-" if v is None else f"{v * 1e3:.4f} mV"
+
+    def where(p):
+        try:
+            return f"{p['corner']} {float(p['temp']):g} °C vcm {float(p['vcm']):g} V"
+        except (TypeError, ValueError):
+            return f"{p['corner']} {p['temp']} vcm {p['vcm']}"
+    parts: list[str] = []
+    for pt in dict.fromkeys((p["corner"], p["temp"], p["vcm"]) for p in pairs):
+        here = [p for p in pairs if (p["corner"], p["temp"], p["vcm"]) == pt]
+        good = [p for p in here if p["quantity"] == "trip" and p["passed"]]
+        if good:
+            worst = max(good, key=lambda p: abs(p["diff"]))
+            parts.append(f"{where(here[0])}: {len(good)} samples agree (largest difference "
+                         f"{worst['diff'] * 1e3:+.4f} mV, seed {worst['seed']})")
+        for p in here:
+            if p["quantity"] == "trip" and p["passed"]:
+                continue
+            what = f"seed {p['seed']}" if p["quantity"] == "trip" else p["quantity"]
+            parts.append(f"{where(p)} {what}: datasheet bench {mv(p['reported'])}, independent "
+                         f"{mv(p['independent'])}: {'pass' if p['passed'] else 'FAIL'} ({p['why']})")
+    return {"check": f"offset independent {view}", "kit": kit, "block": "comparator",
+            "passed": bool(pairs) and all(p["passed"] for p in pairs),
+            "detail": (f"tolerance per sample ±{tol * 1e3:g} mV (each population figure names its own); "
+                       + "; ".join(parts))
+            if pairs else "no pair to compare",
             "pairs": pairs}

@@ -26,7 +26,7 @@ from pathlib import Path
 import yaml
 
 from . import REPO, CheckError, gates, judge, kits, provenance, reports
-from .spec import Spec, parse
+from .spec import UNITS, Spec, parse
 
 BLOCK = "comparator"
 BLOCK_DIR = REPO / BLOCK
@@ -39,7 +39,16 @@ INTERNAL_NETS = ("latn", "latp", "sn", "sp", "outp", "outn")
 EXTRACT_W_AGREE = 0.01
 VIEWS = ("schematic", "extracted")
 # What an earlier run wrote into OUT: removed before the first step.
-RUN_OUTPUTS = ("results.json", "bench_schematic", "bench_extracted", "layout", "independent")
+RUN_OUTPUTS = ("results.json", "bench_schematic", "bench_extracted", "layout", "independent", "tau")
+
+
+# The sign-off's two forms. "full" (make characterise, make signoff) runs every bench at every
+# condition its datasheet enumerates. "ci" (the tests' sign-off: make test, CI) runs the same, except
+# the benches named here, which run only at the (corner, temperature) pairs given: the specification's
+# CI paragraph asks for the typical and at least two extreme corners; the noise bench costs about
+# 6 core-minutes per condition and view.
+CI_FORM = {"noise": (("tt", 27.0), ("ss", -40.0), ("ff", 85.0))}
+FORMS = ("full", "ci")
 
 
 def jobs_default() -> int:
@@ -54,23 +63,53 @@ def commit() -> str:
         return "unknown"
 
 
+def runner_only_params(datasheet: Path, params: list[str] | None = None) -> list[str]:
+    """The datasheet's bench parameters that run on the runner path only (a `dut_filter` in their
+    tool config: CACE 2.13 has no step that changes the DUT a bench includes)."""
+    from . import bench
+    ds, _ = bench.datasheet.load(datasheet)
+    names = bench.datasheet.bench_params(ds)
+    return [p for p in names if (params is None or p in params) and bench.datasheet.dut_filter_of(ds, p)]
+
+
+def merge_results(a, b):
+    """One bench result of two runs of different parameters on the same view."""
+    if a.view != b.view:
+        raise CheckError(f"cannot merge bench results of two views ({a.view}, {b.view})")
+    a.values = a.values + b.values
+    a.limits = {**a.limits, **b.limits}
+    a.notes = a.notes + [f"{b.path} path: {n}" for n in b.notes]
+    a.elapsed_s = max(a.elapsed_s, b.elapsed_s)
+    return a
+
+
 def run_bench(workdir: Path, path: str = "cace", jobs: int | None = None, dut_netlist: Path | None = None,
               params: list[str] | None = None, conditions: dict | None = None):
     """Run the datasheet's benches (all, or the parameters `params`, with `conditions` replacing
     enumerations; see ufcimlatch.bench). path='cace' tries CACE and falls back to the runner (the
-    result says which path ran and why); path='runner' forces the runner."""
+    result says which path ran and why); path='runner' forces the runner. Parameters that run on
+    the runner path only (runner_only_params) always take it; the result's path then says
+    'cace+runner' and its notes name them."""
     from . import bench
     jobs = jobs or jobs_default()
     fallback_reason = None
+    if path not in ("cace", "runner"):
+        raise CheckError(f"unknown bench path {path!r} (cace or runner)")
     if path == "cace" and dut_netlist is None:
+        only = runner_only_params(DATASHEET, params)
+        rest = [p for p in (params or bench.datasheet.bench_params(bench.datasheet.load(DATASHEET)[0]))
+                if p not in only]
         try:
-            res = bench.run_cace(DATASHEET, workdir / "cace", jobs, params=params, conditions=conditions)
+            res = bench.run_cace(DATASHEET, workdir / "cace", jobs, params=rest, conditions=conditions)
             res.fallback_reason = None
+            if only:
+                other = bench.run_runner(DATASHEET, workdir / "runner", jobs, params=only, conditions=conditions)
+                res = merge_results(res, other)
+                res.path = "cace+runner"
+                res.notes.append(f"runner path (a dut_filter, which CACE cannot run) for: {', '.join(only)}")
             return res
         except bench.BenchError as e:
             fallback_reason = f"CACE failed: {e}"
-    elif path not in ("cace", "runner"):
-        raise CheckError(f"unknown bench path {path!r} (cace or runner)")
     res = bench.run_runner(DATASHEET, workdir / "runner", jobs, dut_netlist=dut_netlist, params=params,
                            conditions=conditions)
     res.fallback_reason = fallback_reason
@@ -106,11 +145,12 @@ def _read_datasheet(datasheet: Path) -> tuple[dict, dict]:
 
 
 def _measures(p, result: str, limited: bool = False) -> bool:
-    """Whether datasheet parameter `p` has an ngspice bench with the variable `result` (and, with
-    `limited`, a spec entry of it)."""
+    """Whether datasheet parameter `p` has an ngspice bench with the variable `result`, a data-file
+    column or a post-processing script's result (and, with `limited`, a spec entry of it)."""
     tool = p.get("tool") if isinstance(p, dict) else None
     ng = tool.get("ngspice") if isinstance(tool, dict) else None
-    return (isinstance(ng, dict) and result in (ng.get("variables") or [])
+    return (isinstance(ng, dict)
+            and result in (ng.get("variables") or []) + (ng.get("script_variables") or [])
             and (not limited or result in (p.get("spec") or {})))
 
 
@@ -240,12 +280,45 @@ def _wait(ex: ThreadPoolExecutor, futures: list) -> None:
         raise
 
 
+def run_view_benches(workdir: Path, path: str, jobs: int, dut_netlist: Path | None, form: str):
+    """One view's datasheet benches in the sign-off's form (see CI_FORM): in the "ci" form the benches
+    CI_FORM names run on the runner path at their (corner, temperature) pairs only, beside the rest;
+    all results merge into one."""
+    if form not in FORMS:
+        raise CheckError(f"unknown sign-off form {form!r} ({' or '.join(FORMS)})")
+    if form == "full" or not CI_FORM:
+        return run_bench(workdir, path, jobs, dut_netlist)
+    from . import bench
+    names = list(bench.datasheet.bench_params(bench.datasheet.load(DATASHEET)[0]))
+    short = [p for p in CI_FORM if p in names]
+    rest = [p for p in names if p not in short]
+    pairs = [(p, c, t) for p in short for c, t in CI_FORM[p]]
+    share = max(1, jobs // (len(pairs) + 1))
+    with ThreadPoolExecutor(max_workers=1 + len(pairs)) as ex:
+        main = ex.submit(run_bench, workdir, path, max(1, jobs - share * len(pairs)), dut_netlist, rest)
+        subs = [ex.submit(run_bench, workdir / f"{p}_{c}_{t:g}", "runner", share, dut_netlist, [p],
+                          {"corner": [c], "temperature": [t]}) for p, c, t in pairs]
+        _wait(ex, [main] + subs)
+    res = main.result()
+    paths = [res.path]
+    for f in subs:
+        paths += f.result().path.split("+")
+        res = merge_results(res, f.result())
+    res.path = "+".join(dict.fromkeys(p for part in paths for p in part.split("+")))
+    res.notes.append("sign-off form ci: " + "; ".join(f"{p} at {c} {t:g} °C" for p, c, t in pairs))
+    return res
+
+
 def signoff(kit: str, out: Path, path: str = "cace", jobs: int | None = None,
-            command: str | None = None) -> dict:
+            command: str | None = None, form: str = "full") -> dict:
     """Every bench of the datasheet on the schematic and on the extracted netlist, judged by the
-    one judge; layout, DRC, LVS, extraction, LEF and area; the independent check of each figure.
-    The layout flow runs beside the schematic benches; the independent checks beside the
-    extracted benches. Returns the results dict (also written to OUT/results.json)."""
+    one judge; layout, DRC, LVS, extraction, LEF and area; the independent check of each figure;
+    tau two ways, the noise sources' static case and the metastability rate. The layout flow runs
+    beside the schematic benches; the independent checks beside the extracted benches. `form`
+    "full" runs every condition, "ci" the short form of CI_FORM. Returns the results dict (also
+    written to OUT/results.json)."""
+    if form not in FORMS:
+        raise CheckError(f"unknown sign-off form {form!r} ({' or '.join(FORMS)})")
     out = Path(out).resolve()
     # Before anything else: an earlier run's results must not survive an interrupted one.
     clear_outputs(out)
@@ -255,7 +328,7 @@ def signoff(kit: str, out: Path, path: str = "cace", jobs: int | None = None,
     jobs = jobs or jobs_default()
     R = {"kit": kit, "block": BLOCK, "commit": commit(), "spec": str(spec.path),
          "rows": [], "checks": [], "errors": [], "times": {}, "values": {}, "bench_path": {},
-         "jobs": jobs, "cores": os.cpu_count(),
+         "jobs": jobs, "cores": os.cpu_count(), "form": form,
          "command": command or f"python -m ufcimlatch signoff --kit {kit} --out {out} --path {path}"}
     try:
         R["provenance"] = provenance.stamp(spec.path)
@@ -341,7 +414,8 @@ def signoff(kit: str, out: Path, path: str = "cace", jobs: int | None = None,
         step("lef and area", area)
 
     with ThreadPoolExecutor(max_workers=2) as ex:
-        _wait(ex, [ex.submit(bench_view, "schematic", lambda: run_bench(out / "bench_schematic", path, jobs)),
+        _wait(ex, [ex.submit(bench_view, "schematic",
+                             lambda: run_view_benches(out / "bench_schematic", path, jobs, None, form)),
                    ex.submit(layout)])
 
     # The extracted benches beside the independent checks of the schematic; then the extracted ones.
@@ -354,7 +428,11 @@ def signoff(kit: str, out: Path, path: str = "cace", jobs: int | None = None,
         if not net.is_file():
             raise CheckError(f"no {view} netlist for the independent bench ({net})")
         ic = independent_conditions(spec, kit, (figure,))
-        ind = independent.run(figure, view, net, kit, ic["points"][figure], ic["cond"],
+        cond = ic["cond"]
+        if figure in independent.MC_FIGURES:
+            # each sample's ramp is centred on that sample's trip point from this view's bench
+            cond = {**cond, "samples": independent.offset_samples(benches[view].values)}
+        ind = independent.run(figure, view, net, kit, ic["points"][figure], cond,
                               out / "independent" / view / figure, n_jobs)
         # all the view's records: compare() takes the figure's own, and for kickback also the two
         # inputs' peaks, of which the figure must be the greater
@@ -385,27 +463,160 @@ def signoff(kit: str, out: Path, path: str = "cace", jobs: int | None = None,
             out_.append((result, sweep, pts, list(values)))
         return out_
 
+    from . import tau as tau_mod
+    R["tau"] = {}
+
+    def tau_check(view):
+        """tau two ways (ufcimlatch.tau) at every (corner, temperature, vcm) of the delay row, and
+        the delay-versus-overdrive curves' tau, on one view."""
+        if view not in benches:
+            raise CheckError(f"no {view} datasheet bench result (the overdrive curves) to compare")
+        net = SCHEMATIC_NETLIST if view == "schematic" else Path(R.get("pex_netlist") or "")
+        if not net.is_file():
+            raise CheckError(f"no {view} netlist for the tau deck ({net})")
+        pts = independent_conditions(spec, kit, ("delay",))["points"]["delay"]
+        recs = tau_mod.run(view, net, pts, out / "tau" / view, 2, kit=kit)
+        note = ""
+        try:
+            curves = tau_mod.curves_from_records(benches[view].values)
+        except CheckError as e:
+            if view == "schematic":
+                raise
+            # the extracted netlist's own offset (a few 0.1 mV to 2.6 mV, no mismatch) leaves the
+            # curves' smallest inputs without a decision: the slope law has no points there
+            curves, note = None, f"; the delay-versus-overdrive curves give no tau on this view ({e})"
+        c = tau_mod.agreement(recs, curves=curves, kit=kit)
+        R["checks"].append({"check": f"tau two ways {view}", "kit": kit, "passed": c["passed"],
+                            "detail": c["detail"] + note})
+        R["tau"][view] = [{k: r.get(k) for k in ("corner", "temperature", "vcm", "tau_op", "tau_fit",
+                                                  "tau_slope", "gm", "r", "c", "error")} for r in recs]
+
+    from . import noise as noise_mod, noise_check
+
+    def noise_points(view):
+        """(corner, temperature, vcm) of the view's noise figures, as the bench ran them."""
+        return sorted({(str(v["conditions"]["corner"]), float(v["conditions"]["temperature"]),
+                        float(v["conditions"]["vcm"])) for v in benches[view].values if v["param"] == "noise"})
+
+    def noise_independent(view):
+        if view not in benches:
+            raise CheckError(f"no {view} datasheet bench result to compare")
+        net = SCHEMATIC_NETLIST if view == "schematic" else Path(R.get("pex_netlist") or "")
+        pts = noise_points(view)
+        if not pts:
+            raise CheckError(f"the {view} bench run has no noise figure")
+        ncond = noise_conditions()
+        est = noise_check.run(view, net, kit, pts, ncond, out / "independent" / view / "noise", 2)
+        c = noise_check.agreement_check(view, kit, noise_check.compare(benches[view].values, est))
+        R["checks"].append({k: c[k] for k in ("check", "kit", "passed", "detail")})
+
+    def noise_conditions():
+        """SI values of the estimate's conditions: the supplies from the specification, the rest
+        from the datasheet's noise parameter (its clock) and defaults."""
+        defaults, params = _read_datasheet(DATASHEET)
+        supply = spec.kit(kit).supply
+        cond = {"vdd": supply, "vlat": supply}
+        for name in noise_check.COND_NAMES:
+            if name not in cond:
+                cond[name] = _values(DATASHEET, defaults, "noise", params["noise"], name)[0]
+        return cond
+
+    def noise_static(view):
+        """The noise sources' static case (ufcimlatch.noise.static_check) at the typical condition
+        the noise bench runs at (tt, 27 °C, its vcm)."""
+        if view not in benches:
+            raise CheckError(f"no {view} datasheet bench result")
+        net = SCHEMATIC_NETLIST if view == "schematic" else Path(R.get("pex_netlist") or "")
+        pts = [p for p in noise_points(view) if p[0] == "tt" and p[1] == 27.0]
+        if not pts:
+            raise CheckError(f"the {view} bench run has no noise figure at tt, 27 °C")
+        supply = spec.kit(kit).supply
+        cond = {"corner": "tt", "temperature": 27.0, "vcm": pts[0][2], "vlat": supply, "vdd": supply}
+        c = noise_mod.static_check(net, cond, out / "independent" / view / "noise_static", view=view, kit=kit)
+        R["checks"].append({"check": f"noise sources static {view}", "kit": kit, "passed": c["passed"],
+                            "detail": c["detail"]})
+
+    def ind_jobs(figure):
+        """ngspice processes of one figure's independent run: the Monte Carlo figure (40 samples at
+        each of its points) gets more than the waveform figures (one process per corner)."""
+        return max(2, jobs // 2) if figure in independent.MC_FIGURES else 2
+
     ind_workers = max(1, jobs // 3)
-    with ThreadPoolExecutor(max_workers=1 + ind_workers) as ex:
+    # the checks of the schematic queue behind ind_workers + 1 workers beside the extracted benches
+    with ThreadPoolExecutor(max_workers=2 + ind_workers) as ex:
         futs = []
         if R.get("pex_netlist"):
-            futs.append(ex.submit(bench_view, "extracted", lambda: run_bench(
-                out / "bench_extracted", "runner", max(1, jobs - ind_workers), Path(R["pex_netlist"]))))
+            futs.append(ex.submit(bench_view, "extracted", lambda: run_view_benches(
+                out / "bench_extracted", "runner", max(1, jobs - ind_workers), Path(R["pex_netlist"]), form)))
         else:
             def no_netlist():
                 raise CheckError("no extracted netlist: the layout flow did not reach extraction")
             step("bench extracted", no_netlist)
-        for fig in independent.FIGURES:
+        for fig in independent.FIGURES + independent.MC_FIGURES:
             futs.append(ex.submit(step, f"{fig} independent schematic",
-                                  lambda f=fig: independent_check("schematic", f, 2)))
+                                  lambda f=fig: independent_check("schematic", f, ind_jobs(f))))
+        futs.append(ex.submit(step, "tau schematic", lambda: tau_check("schematic")))
+        futs.append(ex.submit(step, "noise independent schematic", lambda: noise_independent("schematic")))
+        futs.append(ex.submit(step, "noise sources static schematic", lambda: noise_static("schematic")))
         _wait(ex, futs)
     with ThreadPoolExecutor(max_workers=max(1, jobs // 2)) as ex:
         _wait(ex, [ex.submit(step, f"{fig} independent extracted",
-                             lambda f=fig: independent_check("extracted", f, 2)) for fig in independent.FIGURES])
+                             lambda f=fig: independent_check("extracted", f, ind_jobs(f)))
+                   for fig in independent.FIGURES + independent.MC_FIGURES]
+              + [ex.submit(step, "tau extracted", lambda: tau_check("extracted")),
+                 ex.submit(step, "noise independent extracted", lambda: noise_independent("extracted")),
+                 ex.submit(step, "noise sources static extracted", lambda: noise_static("extracted"))])
+    step("metastability", lambda: R.__setitem__("metastability", metastability_table(R)))
 
     R["times"]["total"] = round(time.monotonic() - t_start, 1)
     (out / "results.json").write_text(json.dumps(R, indent=1, default=str))
     return R
+
+
+def _worst_by(records, key, value):
+    """{key(record): the greatest value(record)} over records with a finite value."""
+    out: dict = {}
+    for r in records:
+        v = value(r)
+        if v is None or not isinstance(v, (int, float)) or v != v:
+            continue
+        k = key(r)
+        out[k] = max(out.get(k, v), v)
+    return out
+
+
+def metastability_table(R: dict) -> list[dict]:
+    """The metastability rate (ufcimlatch.tau.metastability) per view, corner and temperature,
+    each input taken at its worst over the input common modes: tau the greater of the operating
+    point's and the fit's, the decision delay the delay row's figure, sigma_offset the offset
+    bench's sample sigma, sigma_noise the noise row's figure. A condition that lacks one of them
+    gets no entry; the list says which."""
+    from . import tau as tau_mod
+    out = []
+    for view in VIEWS:
+        taus = _worst_by(R.get("tau", {}).get(view) or [], lambda r: (r["corner"], float(r["temperature"])),
+                         lambda r: max(r["tau_op"], r["tau_fit"]) if r.get("tau_op") and r.get("tau_fit") else None)
+        rows = [r for r in R["rows"] if r["view"] == view]
+        delay = _worst_by([r for r in rows if r["row"] == "delay"], lambda r: (r["corner"], float(r["temp"])),
+                          lambda r: r["value"])
+        noise = _worst_by([r for r in rows if r["row"] == "noise"], lambda r: (r["corner"], float(r["temp"])),
+                          lambda r: r["value"])
+        vals = (R.get("values") or {}).get(view) or []
+        sig = _worst_by([v for v in vals if v["param"] == "offset_sigma"],
+                        lambda v: (v["conditions"]["corner"], float(v["conditions"]["temperature"])),
+                        lambda v: v["value"] * UNITS[v["unit"]] if v["unit"] in UNITS else None)
+        for k in sorted(set(taus) | set(delay)):
+            have = {"tau": taus.get(k), "delay": delay.get(k), "sigma_offset": sig.get(k), "sigma_noise": noise.get(k)}
+            missing = [n for n, v in have.items() if v is None]
+            e = {"view": view, "corner": k[0], "temperature": k[1], **have}
+            if missing:
+                e["missing"] = missing
+            else:
+                m = tau_mod.metastability(have["tau"], have["delay"], have["sigma_offset"], have["sigma_noise"])
+                e.update({x: m[x] for x in ("t_left", "v_m", "log10_v_m", "sigma", "p", "log10_p", "rate",
+                                            "log10_rate", "log10_p_book")})
+            out.append(e)
+    return out
 
 
 def table(R: dict) -> str:

@@ -64,13 +64,15 @@ LAYOUT_ROWS = {"area"}
 
 # A row's own conditions, read from its text: the phrase, the bench condition it sets (as the
 # datasheets name them) and the unit scale of the number. "at 5 mV input" sets |vid| = 5 mV;
-# "at 50 MHz" the clock frequency; "onto a 1 pF input node" the input node's capacitance.
+# "at 50 MHz" the clock frequency; "onto a 1 pF input node" the input node's capacitance; "from a
+# 40-sample ... Monte Carlo" the Monte Carlo's sample count (condition `samples`).
 # A figure is judged against a row only where the bench ran at these values.
 ROW_CONDITIONS = [
     (re.compile(r"\bat ([0-9]+(?:\.[0-9]+)?) (mV|V) input\b"), "vid", {"mV": 1e-3, "V": 1.0}),
     (re.compile(r"\bat ([0-9]+(?:\.[0-9]+)?) (kHz|MHz|GHz)\b"), "fclk", {"kHz": 1e3, "MHz": 1e6, "GHz": 1e9}),
     (re.compile(r"\bonto an? ([0-9]+(?:\.[0-9]+)?) (fF|pF|nF) input node\b"), "cin",
      {"fF": 1e-15, "pF": 1e-12, "nF": 1e-9}),
+    (re.compile(r"\bfrom an? ([0-9]+)-(sample)\b"), "samples", {"sample": 1.0}),
 ]
 
 # The SI unit of each row unit (records hold SI values).

@@ -8,7 +8,9 @@ specification), the ledger of what was once met (records/met.yaml), the record o
 built (records/coverage.yaml) and the JUnit report of this run's tests (BUILD/test-report.xml),
 in which each test names the items it proves (pytest marker `proves`).
 
-It fails (exit 1) when something once met is now missed or not measured; when a row or check
+It fails (exit 1) when a test failed that is not a listed miss (records/misses.yaml: a test case
+that fails stays in, printed on the list, while it fails for its listed reason); when something
+once met is now missed or not measured; when a row or check
 passes that the ledger lacks (the line to add is printed); when a coverage claim is not borne out
 by passing tests that prove it; when any test was skipped; when a step could not run; or when any
 input cannot be read. Stretch rows are printed, measured or not, and gate nothing.
@@ -28,6 +30,7 @@ from .spec import LAYOUT_ROWS, UNITS, Spec, parse
 VIEWS = ("schematic", "extracted")
 LEDGER = REPO / "records" / "met.yaml"
 COVERAGE = REPO / "records" / "coverage.yaml"
+MISSES = REPO / "records" / "misses.yaml"
 BUILD = REPO / "build"
 RESULTS_GLOB = "signoff/*/results.json"
 JUNIT_NAME = "test-report.xml"
@@ -105,6 +108,7 @@ class TestReport:
     outcomes: dict[str, str]  # test id -> passed / failed / skipped
     proves: dict[str, list[str]]  # item ident -> test ids that declare they prove it
     skipped: dict[str, str]  # test id -> reason
+    failures: dict[str, str] | None = None  # test id -> failure message and text
 
 
 def junit_report(path: Path) -> TestReport:
@@ -115,7 +119,7 @@ def junit_report(path: Path) -> TestReport:
         root = ET.parse(path).getroot()
     except ET.ParseError as e:
         raise CheckError(f"test report {path} is not valid XML: {e}") from e
-    rep = TestReport({}, {}, {})
+    rep = TestReport({}, {}, {}, {})
     for tc in root.iter("testcase"):
         cls = tc.get("classname", "")
         name = tc.get("name", "")
@@ -124,6 +128,11 @@ def junit_report(path: Path) -> TestReport:
         kinds = {c.tag for c in tc}
         outcome = "failed" if kinds & {"failure", "error"} else "skipped" if "skipped" in kinds else "passed"
         rep.outcomes[tid] = outcome
+        if outcome == "failed":
+            f = tc.find("failure")
+            if f is None:
+                f = tc.find("error")
+            rep.failures[tid] = ((f.get("message") or "") + "\n" + (f.text or "")) if f is not None else ""
         if outcome == "skipped":
             sk = tc.find("skipped")
             rep.skipped[tid] = (sk.get("message") or "") if sk is not None else ""
@@ -157,11 +166,49 @@ def _figure(spec: Spec, r: dict) -> str:
     return f"{si / UNITS[row.unit]:.4g} {row.unit} against {r.get('limit')}"
 
 
+def read_misses(data: dict | None) -> dict[str, dict]:
+    """The listed misses ({test id: entry}) of records/misses.yaml, each with its test, the text its
+    failure must contain and why it stays in."""
+    out: dict[str, dict] = {}
+    for e in (data or {}).get("misses") or []:
+        if not isinstance(e, dict) or not all(isinstance(e.get(k), str) and e.get(k).strip()
+                                              for k in ("test", "fails_with", "why")):
+            raise CheckError(f"unparsed listed miss {e!r}: needs test, fails_with and why")
+        if e["test"] in out:
+            raise CheckError(f"listed miss {e['test']!r} named twice")
+        out[e["test"]] = e
+    return out
+
+
 def build_list(spec: Spec, results: list[dict], ledger: dict, coverage: dict,
-               tests: TestReport) -> tuple[list[Entry], list[str], list[Entry]]:
+               tests: TestReport, misses: dict | None = None) -> tuple[list[Entry], list[str], list[Entry]]:
     """(entries not met or not built, faults that fail CI, stretch rows as measured or not)."""
     unmet: list[Entry] = []
     faults: list[str] = []
+
+    # Failed tests: a test case that fails stays in as a listed miss (records/misses.yaml), printed
+    # here and not failing CI, but only while it fails for its listed reason; any other failure fails CI.
+    listed = read_misses(misses)
+    failures = tests.failures or {}
+    for tid, outcome in tests.outcomes.items():
+        if outcome != "failed":
+            continue
+        e = listed.get(tid)
+        if e is None:
+            faults.append(f"test {tid} failed")
+        elif e["fails_with"] not in failures.get(tid, ""):
+            faults.append(f"listed miss {tid} failed, but not with {e['fails_with']!r}: "
+                          f"{' '.join(failures.get(tid, '').split())[:300]}")
+        else:
+            msg = " ".join(failures.get(tid, "").split())
+            i = msg.find(e["fails_with"])
+            unmet.append(Entry("miss", (tid,), "listed miss", f"{' '.join(e['why'].split())} "
+                               f"[failure: {msg[i:i + 240]}]"))
+    for tid, e in listed.items():
+        if tests.outcomes.get(tid) is None:
+            faults.append(f"listed miss {tid} did not run")
+        elif tests.outcomes[tid] == "passed":
+            faults.append(f"listed miss {tid} passes now: remove it from records/misses.yaml")
 
     # Rows: every record of a condition counts; the worst figure stands, and one miss is a miss.
     recs: dict[tuple, list[dict]] = {}
@@ -270,7 +317,8 @@ def build_list(spec: Spec, results: list[dict], ledger: dict, coverage: dict,
 
 
 def main(result_paths: list[Path] | None = None, ledger: Path = LEDGER, coverage: Path = COVERAGE,
-         junit: Path | None = None, spec_path: Path | None = None, build: Path | None = None) -> int:
+         junit: Path | None = None, spec_path: Path | None = None, build: Path | None = None,
+         misses: Path = MISSES) -> int:
     build = Path(build) if build is not None else BUILD
     junit = Path(junit) if junit is not None else build / JUNIT_NAME
     try:
@@ -279,7 +327,8 @@ def main(result_paths: list[Path] | None = None, ledger: Path = LEDGER, coverage
             result_paths = sorted(build.glob(RESULTS_GLOB))
         results = load_results(result_paths, spec)
         unmet, faults, stretch = build_list(spec, results, load_yaml(ledger, "ledger"),
-                                            load_yaml(coverage, "coverage record"), junit_report(junit))
+                                            load_yaml(coverage, "coverage record"), junit_report(junit),
+                                            load_yaml(misses, "list of misses"))
     except CheckError as e:
         print(f"UNMET LIST: cannot be built: {e}")
         return 1

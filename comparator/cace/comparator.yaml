@@ -18,6 +18,7 @@ paths:
   schematic: xschem
   netlist: netlist
   templates: xschem
+  scripts: cace/scripts
   runs: runs
 
 # Pin order kept by every view: inp inn clk rstn outp outn vdd vlat vss
@@ -137,6 +138,10 @@ default_conditions:
     description: Kickback bench input node, a capacitor from each input to vss
     unit: pF
     typical: 1
+  samples:
+    display: Samples
+    description: Monte Carlo samples per condition of a Monte Carlo bench (one ngspice process draws them in turn)
+    typical: 40
   corner:
     display: Corner
     description: Process corner (section of libs.tech/combined/sky130.lib.spice)
@@ -470,6 +475,187 @@ parameters:
       vcm:
         unit: V
         enumerate: [0.70, 0.85, 1.00]
+
+  offset:
+    display: Input offset, Monte Carlo with input bisection
+    description: >-
+      Input-referred offset from a fixed-seed Monte Carlo on the kit's mismatch models (the corner's _mm
+      section of libs.tech/combined/sky130.lib.spice, MC_MM_SWITCH = 1). tb_offset.sch draws sample i
+      (i = 0 .. samples - 1) with setseed seed + i and mc_source in one ngspice process: with samples = 40
+      and seed = 1 the seeds are 1 to 40. Per sample it bisects vid = inp - inn from the reset state: the
+      inputs are DC sources at vcm +- vid/2, each step one transient from the reset operating point through
+      the first rising clk edge (driven through clkbuf, t_dR, cload as in tb_delay.sch) to the end of that
+      evaluation half-period (1/(2 fclk) after the clk edge at the buffer input), the decision the sign of
+      v(outp) - v(outn) there (tran with 50 ps steps and reltol 1e-5: within one 0.1 mV bracket of 5 ps
+      steps). 13 steps over -409.6 mV .. +409.6 mV leave a 0.1 mV bracket; the trip point is its midpoint.
+      A sample whose decision never changed over the range has inrange 0; a decision with the outputs less
+      than vdd/2 apart at the read-out counts in undecided. Data file: one line per sample, seed trip lo hi inrange undecided. The script
+      offset.py gives offset = |mean| + 3 sigma of the trip points (sigma with n - 1), offset_mean and
+      offset_sigma, one value per simulation. The trip point is the vid at which the decision changes from
+      outn to outp, so a positive offset needs inp above inn to balance the comparator.
+    spec:
+      offset:
+        display: Absolute mean offset plus 3 sigma over the samples
+        unit: mV
+        maximum:
+          value: 30
+      offset_mean:
+        display: Mean trip point of the samples (signed)
+        unit: mV
+      offset_sigma:
+        display: Standard deviation of the trip points (n - 1)
+        unit: mV
+      trip:
+        display: Trip point of one sample (midpoint of its final 0.1 mV bracket)
+        unit: mV
+      lo:
+        display: Lower end of the sample's final bracket (outn won there)
+        unit: mV
+      hi:
+        display: Upper end of the sample's final bracket (outp won there)
+        unit: mV
+      inrange:
+        display: Trip point inside the bisection range (1 when both outputs won at least once, else 0)
+        minimum:
+          value: 1
+      undecided:
+        display: Undecided decisions of the sample (outputs less than vdd/2 apart at the end of evaluation)
+        maximum:
+          value: 0
+    tool:
+      ngspice:
+        template: tb_offset.sch
+        format: ascii
+        suffix: .data
+        variables: [seed, trip, lo, hi, inrange, undecided]
+        script: offset.py
+        script_variables: [offset, offset_mean, offset_sigma]
+        spiceinit_path: bench/spiceinit
+    conditions:
+      samples:
+        enumerate: [40]
+      seed:
+        display: Seed
+        description: >-
+          First seed: sample i (i = 0 .. samples - 1) is drawn after setseed seed + i, so the seeds are seed
+          to seed + samples - 1. Each data line's seed column is that sample's seed
+        enumerate: [1]
+      corner:
+        enumerate: [tt, ss, ff]
+      temperature:
+        unit: °C
+        enumerate: [-40, 27, 85]
+      vcm:
+        unit: V
+        enumerate: [0.70, 1.00]
+
+  noise:
+    display: Input-referred noise, Q-function fit (probit) of P(outp wins) against vid
+    description: >-
+      Input-referred noise sigma (Comparators in Nanometer CMOS Technology, Section 2.4.2.2, eq. 2.30-2.32:
+      P(outp wins) = 1 - Q((vid - mu) / sigma)). tb_noise.sch clocks the comparator continuously (period
+      t_period, evaluation t_eval, clk and rstn through clkbuf, t_dR, cload as in tb_delay.sch) with the DUT
+      netlist that ufcimlatch.noise.bench_dut writes: a copy of the DUT with one transient noise current per
+      device sized from .noise (runner path only). One ngspice run per seed, collated. Stage 1, noise off:
+      the noiseless trip point by bisection (12 steps over +-4 mV) after a forced outp decision (vid = +10
+      mV) and after a forced outn decision (-10 mV); their difference hyst is the reset's memory, vres the
+      largest |v - vlat| of latn, latp, sn, sp at the end of that reset. Stage 2, noise on: a pilot of 27
+      decisions (9 values 0.4 mV apart, the same random sequence in every run) sets the step of the counted
+      grid to 0.6 sigma (within 0.08 .. 1.2 mV); then ndec decisions at each of 9 values mu0 + (k - 4)
+      step, k = 0 .. 8, in turn, each read 0.15 ns before clk falls (outp high and outn low: outp wins).
+      Data file: one line per counted decision, vid dec_p dec_n prev_p hyst vres. noise_fit.py fits
+      P = Phi(a + b vid) by maximum likelihood (sigma = 1/b, mu = -a/b) with the 95 % profile-likelihood
+      interval of sigma, and P = Phi(a + b vid + c s) with s = +-1 the previous decision (memory z-score).
+      Two seeds x 16 decisions x 9 values = 288 counted decisions per condition (sigma's relative standard
+      error about 11 %, from the design's Fisher information). It runs at vcm 1.00 V, the noisier end of the
+      input common-mode range (runner runs of 2026-12-17, tt 27 C schematic: sigma 0.79 mV at 0.85 V, 1.17
+      mV at 1.00 V). make characterise runs all nine corner x temperature conditions on both views; the
+      tests' sign-off (make test, CI) runs the short form at tt 27 C, ss -40 C and ff 85 C.
+    spec:
+      noise:
+        display: Input-referred noise sigma (Q-function fit)
+        unit: mV
+        maximum:
+          value: 1.5
+      noise_lo:
+        display: Lower end of sigma's 95 % profile-likelihood interval
+        unit: mV
+      noise_hi:
+        display: Upper end of sigma's 95 % profile-likelihood interval
+        unit: mV
+      noise_mu:
+        display: Fitted trip point mu (signed)
+        unit: mV
+      noise_hyst:
+        display: Reset memory, |trip after outp - trip after outn| / sigma (noiseless trip points)
+        maximum:
+          value: 0.1
+      noise_memory:
+        display: Dependence of the decision on the previous one, z-score of the trip point's shift
+        minimum:
+          value: -4
+        maximum:
+          value: 4
+      noise_undecided:
+        display: Share of undecided decisions (neither or both outputs high at the read-out)
+        maximum:
+          value: 0.01
+      noise_decisions:
+        display: Decided decisions in the fit
+      dec_p:
+        display: Decision, outp won (1) or not (0)
+      dec_n:
+        display: Decision, outn won (1) or not (0)
+      prev_p:
+        display: Previous decision, outp won (1) or not (0)
+      hyst:
+        display: Noiseless trip point after a forced outp decision minus after a forced outn decision
+        unit: mV
+      vres:
+        display: Largest |v - vlat| of latn, latp, sn, sp at the end of the reset after a forced decision
+        unit: mV
+    tool:
+      ngspice:
+        template: tb_noise.sch
+        format: ascii
+        suffix: .data
+        variables: [vid, dec_p, dec_n, prev_p, hyst, vres]
+        script: noise_fit.py
+        script_variables: [noise, noise_lo, noise_hi, noise_mu, noise_hyst, noise_memory, noise_undecided, noise_decisions]
+        collate: seed
+        dut_filter: "ufcimlatch.noise_check:bench_dut"
+        spiceinit_path: bench/spiceinit
+    conditions:
+      seed:
+        display: Seed
+        description: >-
+          The seeds of the noise sources' random sequence, one ngspice run each (collated into one fit per
+          condition set); the DUT netlist sets .option seed to it and the bench's setseed uses it
+        enumerate: [101, 102]
+      ndec:
+        display: Decisions per input value per seed
+        description: Counted decisions at each of the 9 input values in each seed's run
+        enumerate: [16]
+      t_period:
+        display: Clock period of the noise bench
+        description: >-
+          Period of the noise bench's continuous clocking (shorter than the other benches' 20 ns: the reset
+          check noise_hyst and noise_memory show that the reset is complete)
+        unit: ns
+        enumerate: [7]
+      t_eval:
+        display: Evaluation phase of the noise bench
+        description: clk high (evaluation) for t_eval of each period, the reset (clk low) for the rest
+        unit: ns
+        enumerate: [4.5]
+      corner:
+        enumerate: [tt, ss, ff]
+      temperature:
+        unit: °C
+        enumerate: [-40, 27, 85]
+      vcm:
+        unit: V
+        enumerate: [1.00]
 
   area:
     display: Layout area

@@ -15,7 +15,12 @@ Both take ``params=[names]`` (a subset of the datasheet's parameters) and
 ``corner=`` / ``temperature=``. A bench is an xschem testbench and a datasheet entry: no
 result or bench is named in this package. Each data-file line gives one record per named
 result variable; a column named after a datasheet condition (e.g. vid) gives that line's
-condition value.
+condition value. A parameter's post-processing script (tool config ``script`` in the
+datasheet's ``paths: scripts:`` folder, ``script_variables``; CACE 2.13's
+``postprocess(collated_values, condition_set)``) gives one record per script variable and
+simulation, with the simulation's conditions, on both paths. A parameter's ``dut_filter:
+"module:function"`` (the runner path only; the CACE path refuses it) writes per simulation the
+netlist its bench includes in place of the DUT.
 
 This package only measures; it gives no pass/fail verdict. A value that is missing or
 unreadable raises ``BenchError``. Records hold what the bench wrote, in the spec's unit;

@@ -1,8 +1,10 @@
 """The CACE path: ``cace <datasheet> -j N`` in a copy of the block folder, and the values
 read back from what CACE wrote (runs/RUN_*/parameters/<param>/...), see
 comparator/bench/README.md. A subset of parameters or other condition values run from a
-reduced copy of the datasheet written into the copied block folder. Nothing here knows a
-result's name."""
+reduced copy of the datasheet written into the copied block folder. A parameter's
+post-processing script's values are recomputed here from CACE's data files with the same script
+and held against what CACE shows; a parameter with a ``dut_filter`` (runner path only) is
+refused. Nothing here knows a result's name."""
 
 from __future__ import annotations
 
@@ -56,7 +58,15 @@ def run_cace(datasheet: Path, workdir: Path, jobs: int, corner: str | None = Non
     bench_params = dsh.bench_params(ds)
     expected_runs: dict[str, int] = {}
     units: dict[str, dict[str, str]] = {}
+    scripts: dict[str, tuple[Path, list[str], dict[str, str]] | None] = {}
     for pname in bench_params:
+        dut_filter = dsh.dut_filter_of(ds, pname)
+        if dut_filter:
+            raise BenchError(f"parameter {pname} runs on the runner path only: its tool config's "
+                             f"dut_filter {dut_filter} writes the netlist its bench includes, and "
+                             f"CACE 2.13 ignores that key (it would simulate the plain DUT)")
+        script = dsh.script_of(ds, root, pname)
+        scripts[pname] = None if script is None else (*script, dsh.script_units(ds, pname))
         tpath = dsh.template_path(ds, root, pname)
         ttext = tpath.read_text()
         if "random" in dsh.template_condition_names(ttext):
@@ -97,7 +107,8 @@ def run_cace(datasheet: Path, workdir: Path, jobs: int, corner: str | None = Non
     if not runs:
         raise BenchError(f"CACE wrote no run folder under {runs_dir}")
     run = runs[-1]
-    required = [var for pname in bench_params for var in units[pname]]
+    required = [var for pname in bench_params
+                for var in [*units[pname], *(scripts[pname][2] if scripts[pname] else {})]]
     tool_status = datafile.parse_cace_summary(run / "summary.md", required)
     values: list[dict[str, Any]] = []
     for pname, param in bench_params.items():
@@ -111,7 +122,9 @@ def run_cace(datasheet: Path, workdir: Path, jobs: int, corner: str | None = Non
         if not summary_csv.is_file():
             raise BenchError(f"CACE wrote no {summary_csv} (parameter {pname} failed); "
                              f"see {run / 'flow.log'}")
-        rows = datafile.read_simulation_summary(summary_csv, variables, expected)
+        svars = scripts[pname][1] if scripts[pname] else []
+        # CACE 2.13 writes the script variables after the columns in simulation_summary.csv
+        rows = datafile.read_simulation_summary(summary_csv, [*variables, *svars], expected)
         width = len(str(expected))
         for n, shown in rows:
             rdir = pdir / f"run_{n:0{width}d}"
@@ -119,9 +132,21 @@ def run_cace(datasheet: Path, workdir: Path, jobs: int, corner: str | None = Non
             if not cfile.is_file():
                 raise BenchError(f"CACE run folder lacks {cfile}")
             cset = yaml.safe_load(cfile.read_text()) or {}
-            lines = datafile.read_data_file(rdir / f"{stem}_{n}{suffix}", variables)
-            datafile.hold_shown(f"{summary_csv} {rdir.name}", shown, lines)
-            values += datafile.records(pname, lines, datafile.public_conditions(cset), units[pname])
+            data = rdir / f"{stem}_{n}{suffix}"
+            lines = datafile.read_data_file(data, variables)
+            where = f"{summary_csv} {rdir.name}"
+            datafile.hold_shown(where, {k: v for k, v in shown.items() if k not in svars}, lines)
+            run_conditions = datafile.public_conditions(cset)
+            values += datafile.records(pname, lines, run_conditions, units[pname])
+            if scripts[pname]:
+                # the same script on the same data file and condition set (CACE's conditions.yaml
+                # is the condition set it passed to postprocess); CACE's shown values must agree
+                script, _, sunits = scripts[pname]
+                got = datafile.run_script(script, datafile.collated(lines, variables), cset, svars,
+                                          f"parameter {pname}, {data}",
+                                          log=rdir / f"script_{pname}_stdout.out")
+                datafile.hold_shown(where, {k: v for k, v in shown.items() if k in svars}, [got])
+                values += datafile.script_records(pname, got, run_conditions, sunits)
     if not values:
         raise BenchError("CACE produced no values")
     return BenchResult(path="cace", datasheet=datasheet, values=values, limits=limits,

@@ -1,11 +1,13 @@
 """Reading what the benches and CACE write: a bench's data file (one line per measured
-decision) and the records made from it, CACE's summary.md status table, and CACE's
-simulation_summary.csv, whose shown values are held against the data files."""
+decision) and the records made from it, a parameter's post-processing script run on those
+values (CACE 2.13's `postprocess`) and its records, CACE's summary.md status table, and CACE's
+simulation_summary.csv, whose shown values are held against the data files and the script's."""
 
 from __future__ import annotations
 
 import csv
 import math
+import numbers
 import re
 from pathlib import Path
 from typing import Any
@@ -85,6 +87,95 @@ def records(parameter: str, lines: list[dict[str, float]], run_conditions: dict[
             out.append({"param": var, "parameter": parameter, "conditions": dict(conds),
                         "value": line[var] / unit_factor(unit), "unit": unit})
     return out
+
+
+# --------------------------------------------------------------------------
+# post-processing scripts (CACE 2.13's tool config `script` + `script_variables`)
+# --------------------------------------------------------------------------
+
+def collated(lines: list[dict[str, float]], variables: list[str | None]) -> dict[str, list[float]]:
+    """The `collated_values` CACE 2.13 gives a script for one simulation: {named variable:
+    [its value on each data-file line, in file order]} (condition columns included)."""
+    return {v: [ln[v] for ln in lines] for v in variables if v}
+
+
+def run_script(script: Path, collated_values: dict[str, list[float]], conditions: dict[str, Any],
+               script_variables: list[str], where: str, log: Path | None = None) -> dict[str, float]:
+    """Call `postprocess(collated_values, conditions)` of `script` as CACE 2.13 does (the file
+    loaded afresh as a module, called once per simulation; `conditions` is the simulation's
+    condition set as its template got it: CACE's text of each value, the reserved names filled)
+    and return {script variable: value in SI}.
+
+    One value per script variable and simulation: the script returns {name: [value]}. A file
+    that does not load, no callable postprocess, an exception in it, a result that is not a
+    mapping, a script variable missing from it, a returned name that is not a script variable
+    (CACE would put it over a column's values in its summary), a list of another length than 1,
+    and a value that is not a finite number raise BenchError naming `where` and the script.
+    What the script prints goes to `log` (when given)."""
+    import contextlib
+    import importlib.util
+    import io
+    import traceback
+
+    def fail(msg: str, exc: BaseException | None = None) -> BenchError:
+        if exc is not None:
+            frames = [f for f in traceback.extract_tb(exc.__traceback__) if f.filename == str(script)]
+            line = exc.lineno if isinstance(exc, SyntaxError) else (frames[-1].lineno if frames else None)
+            at = f" (line {line})" if line else ""
+            msg = f"{msg}{at}: {type(exc).__name__}: {exc}"
+        return BenchError(f"{where}: script {script}: {msg}")
+
+    out = io.StringIO()
+    try:
+        spec = importlib.util.spec_from_file_location("cace_user_script", script)
+        if spec is None or spec.loader is None:
+            raise fail("cannot be loaded as a Python module")
+        module = importlib.util.module_from_spec(spec)
+        with contextlib.redirect_stdout(out):
+            try:
+                spec.loader.exec_module(module)
+            except Exception as exc:  # a garbled or failing script
+                raise fail("does not load", exc) from exc
+            post = getattr(module, "postprocess", None)
+            if not callable(post):
+                raise fail("defines no postprocess(collated_values, condition_set)")
+            try:
+                got = post({k: list(v) for k, v in collated_values.items()}, dict(conditions))
+            except Exception as exc:
+                raise fail("postprocess raised", exc) from exc
+    finally:
+        if log is not None:
+            log.write_text(out.getvalue())
+    if not isinstance(got, dict):
+        raise fail(f"postprocess returned {type(got).__name__}, not a dict of lists")
+    extra = sorted(str(k) for k in got if k not in script_variables)
+    if extra:
+        raise fail(f"returned {extra}, which are not among its script_variables {script_variables}")
+    values: dict[str, float] = {}
+    for var in script_variables:
+        if var not in got:
+            raise fail(f"script variable {var} not in its results ({sorted(map(str, got))})")
+        val = got[var]
+        if isinstance(val, (str, bytes, dict)) or not hasattr(val, "__len__"):
+            raise fail(f"{var} is {val!r}, not a list of one value")
+        if len(val) != 1:
+            raise fail(f"{var} has {len(val)} values; a script gives one value per simulation")
+        item = val[0]
+        if isinstance(item, bool) or not isinstance(item, numbers.Real):
+            raise fail(f"{var} value {item!r} is not a number")
+        num = float(item)
+        if not math.isfinite(num):
+            raise fail(f"{var} value {num!r} is not finite")
+        values[var] = num
+    return values
+
+
+def script_records(parameter: str, values: dict[str, float], run_conditions: dict[str, Any],
+                   units: dict[str, str]) -> list[dict[str, Any]]:
+    """Records of a script's values for one simulation (run_script): one per script variable,
+    with the simulation's conditions, the value (SI) in the spec's unit."""
+    return [{"param": var, "parameter": parameter, "conditions": dict(run_conditions),
+             "value": values[var] / unit_factor(unit), "unit": unit} for var, unit in units.items()]
 
 
 # --------------------------------------------------------------------------

@@ -246,19 +246,79 @@ def result_units(ds: dict, pname: str) -> dict[str, str]:
     parameter's, else '' (a number without unit). A variable without an entry, or a unit
     this module does not convert, raises BenchError."""
     param = ds["parameters"][pname]
-    spec = param.get("spec") or {}
     conds = condition_names(ds, pname)
     out: dict[str, str] = {}
     for var in tool_config(param).get("variables") or []:
         if not var or var in conds:
             continue
-        if not isinstance(spec.get(var), dict):
-            raise BenchError(f"parameter {pname}: variable {var} has no entry under spec (a result "
-                             f"without limits needs one with display and unit)")
-        unit = spec[var].get("unit", param.get("unit")) or ""
-        unit_factor(unit)
-        out[var] = unit
+        out[var] = _spec_unit(ds, pname, var, "variable")
     return out
+
+
+def _spec_unit(ds: dict, pname: str, var: str, what: str) -> str:
+    param = ds["parameters"][pname]
+    spec = param.get("spec") or {}
+    if not isinstance(spec.get(var), dict):
+        raise BenchError(f"parameter {pname}: {what} {var} has no entry under spec (a result "
+                         f"without limits needs one with display and unit)")
+    unit = spec[var].get("unit", param.get("unit")) or ""
+    unit_factor(unit)
+    return unit
+
+
+def script_of(ds: dict, root: Path, pname: str) -> tuple[Path, list[str]] | None:
+    """(script file, named script variables) of bench parameter `pname`, or None without one.
+
+    CACE 2.13 (parameter_ngspice.py) loads the tool config's `script` from the datasheet's
+    `paths: scripts:` folder (default cace/scripts, under the block root), calls its
+    `postprocess(collated_values, condition_set)` once per simulation and records the returned
+    `script_variables` as results. Each named script variable needs its spec entry (as a
+    column's result does) and must not also name a column of `variables` or a condition. A
+    script without script_variables (its values would be recorded nowhere), script_variables
+    without a script (CACE 2.13 then fails with a NameError) or a script file that is missing
+    raise BenchError."""
+    cfg = tool_config(ds["parameters"][pname])
+    script, svars = cfg.get("script"), cfg.get("script_variables")
+    if not script and not svars:
+        return None
+    if not script:
+        raise BenchError(f"parameter {pname}: script_variables {svars} without a script")
+    if not isinstance(script, str):
+        raise BenchError(f"parameter {pname}: script must be a file name, not {script!r}")
+    if not isinstance(svars, list) or not [v for v in svars if v]:
+        raise BenchError(f"parameter {pname}: script {script} without script_variables (a list "
+                         f"of the results it returns)")
+    named = [v for v in svars if v]
+    if any(not isinstance(v, str) for v in named) or len(set(named)) != len(named):
+        raise BenchError(f"parameter {pname}: script_variables {svars} must be distinct names")
+    clash = sorted((set(named) & {v for v in cfg.get("variables") or [] if v})
+                   | (set(named) & condition_names(ds, pname)))
+    if clash:
+        raise BenchError(f"parameter {pname}: script variable(s) {clash} also name a data-file "
+                         f"column or a condition")
+    path = root / ds["paths"].get("scripts", "cace/scripts") / script
+    if not path.is_file():
+        raise BenchError(f"parameter {pname}: script not found: {path}")
+    return path, named
+
+
+def script_units(ds: dict, pname: str) -> dict[str, str]:
+    """{script variable: unit} of bench parameter `pname` (empty without a script); each
+    needs its spec entry, as result_units says for a column."""
+    svars = tool_config(ds["parameters"][pname]).get("script_variables") or []
+    return {v: _spec_unit(ds, pname, v, "script variable") for v in svars if v}
+
+
+def dut_filter_of(ds: dict, pname: str) -> str | None:
+    """The tool config's `dut_filter` ("module:function", a hook of the runner path that
+    writes the netlist a bench includes in place of the DUT), or None. A value of another
+    form raises BenchError."""
+    spec = tool_config(ds["parameters"][pname]).get("dut_filter")
+    if spec is None:
+        return None
+    if not isinstance(spec, str) or not re.fullmatch(r"[A-Za-z_][\w.]*:[A-Za-z_]\w*", spec):
+        raise BenchError(f"parameter {pname}: dut_filter {spec!r} is not 'module:function'")
+    return spec
 
 
 def limits_of(ds: dict) -> dict[str, dict[str, float | None]]:
@@ -353,8 +413,11 @@ def condition_specs(ds: dict, pname: str, names: list[str]) -> dict[str, dict]:
     return specs
 
 
-def condition_sets(conds: list[tuple[str, list[Any], str | None]]) -> list[dict[str, str | None]]:
-    """All combinations; the first condition varies fastest (CACE's run order)."""
+def condition_sets(conds: list[tuple[str, list[Any], str | None]],
+                   raw: bool = False) -> list[dict[str, Any]]:
+    """All combinations; the first condition varies fastest (CACE's run order). Each value as
+    the template gets it (CACE's text of the SI value), or with `raw` as the datasheet writes
+    it (its own unit, a number or a word)."""
     counts = [max(len(c[1]), 1) for c in conds]
     total = 1
     for c in counts:
@@ -366,7 +429,7 @@ def condition_sets(conds: list[tuple[str, list[Any], str | None]]) -> list[dict[
         for (name, values, unit), cnt in zip(conds, counts):
             i = rem % cnt
             rem //= cnt
-            pick[name] = None if not values else condition_string(values[i], unit)
+            pick[name] = None if not values else (values[i] if raw else condition_string(values[i], unit))
         ordered.append(pick)
     return ordered
 

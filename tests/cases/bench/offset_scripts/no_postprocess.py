@@ -1,0 +1,2 @@
+def post_process(collated_values, condition_set):
+    return {"vdiv_mean": [0.0], "rtop_seen": [0.0]}

@@ -1,0 +1,7 @@
+* self-written case for tests/test_tau.py: instances keep their netlist order, capacitors are read
+.subckt comparator inp inn clk rstn outp outn vdd vlat vss
+X3 latn latp sn vss sky130_fd_pr__nfet_01v8_lvt ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=0.35
++ nf=1
+C0 latp latn 0.84021f
+C1 latn vss 0.95f $ **FLOATING
+.ends

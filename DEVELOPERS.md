@@ -27,6 +27,15 @@ value of the condition; every other named column is a result and needs a `spec` 
 with or without limits). Both paths (CACE, and the plain-ngspice runner in `ufcimlatch.bench`) read
 every parameter the same way.
 
+A bench may post-process its lines as CACE 2.13 does: the tool config's `script` (a file in the
+datasheet's `paths: scripts:` folder, `comparator/cace/scripts/`) defines `postprocess(collated_values,
+condition_set)` and returns one value per `script_variables` entry and simulation (the offset bench's
+|mean| + 3σ, the noise bench's Q-function fit); `collate: <condition>` runs each condition set once per
+value of that condition and hands the script all their lines at once (the noise bench's seeds). A
+bench whose DUT must be changed for it (the noise bench's noise sources) names a `dut_filter:
+"module:function"`; the runner calls it per simulation and includes the netlist it writes in place of
+the DUT. CACE has no such step, so such a parameter runs on the runner path only, and the sign-off says so.
+
 A result named as a binding row of the specification (`delay`, `energy`, `kickback`, ...) is that row's
 figure: the one judge (`ufcimlatch.judge`) holds it against the row's limit, sense and unit from the
 specification's table, grouped by corner, temperature and input common mode, and refuses a record made
@@ -42,6 +51,20 @@ that the comparison catches a factor of 2, the other edge, the other output or s
 
 When a run first meets a row or passes a check, the unmet list fails and prints the line to add to
 `records/met.yaml`; from then on a miss fails CI. Entries are never removed.
+
+## The sign-off's two forms
+
+`make characterise` and `make signoff` run every bench at every condition of the datasheet (form
+`full`); the tests' sign-off (`make test`, CI) runs form `ci`, which differs only where
+`ufcimlatch.signoff.CI_FORM` says (the noise bench at tt 27 °C, ss −40 °C and ff 85 °C). A row
+condition that the CI form does not measure stays on the unmet list as not measured.
+
+## A failing test case
+
+A test case that fails stays in: list it in `records/misses.yaml` with the text its failure must
+contain and why it stays; the unmet list prints it and does not fail CI for it while it fails for
+that reason, and fails CI when it fails otherwise, passes or does not run. Every other failed test
+fails CI.
 
 ## Claiming an item of the specification
 

@@ -8,13 +8,17 @@ it is there); every limit comes from it.
 
 Built so far (see the unmet list for everything else): the comparator on SKY130 in a first-cut
 sizing: xschem schematic and symbol; a CACE datasheet driving xschem benches of decision delay,
-energy per decision, kickback, and the curves of delay against overdrive and supply and of the
-output difference against the reset delay t_dR, each run at every corner and temperature of the
-specification and at both ends and the middle of the stated input common-mode range (0.70 to
-1.00 V), through CACE or, where CACE fails, a plain-ngspice runner; one judge for every row; a
-hand-written independent deck for each figure; a Magic layout drawn from the kit's device
-generators, DRC on Magic's full deck, LVS with netgen, parasitic extraction and every bench re-run
-on the extracted netlist; LEF and area; the written datasheet `comparator/doc/datasheet.md`.
+energy per decision, kickback, the offset by a 40-sample fixed-seed Monte Carlo with input
+bisection, the input-referred noise by a Q-function fit to decision probability versus input (with
+transient noise sources sized from .noise and checked against .noise on a static case), and the
+curves of delay against overdrive and supply and of the output difference against the reset delay
+t_dR, each run at every corner and temperature of the specification and across the stated input
+common-mode range (0.70 to 1.00 V), through CACE or, where CACE cannot, a plain-ngspice runner; one
+judge for every row; a hand-written independent deck for each figure; the regeneration time
+constant τ two ways (operating point and transient) and the metastability rate; a Magic layout
+drawn from the kit's device generators, DRC on Magic's full deck, LVS with netgen, parasitic
+extraction and every bench re-run on the extracted netlist; LEF and area; the written datasheet
+`comparator/doc/datasheet.md`; the specification's two schematic faults planted in copies.
 
 ## Set-up and the two commands
 

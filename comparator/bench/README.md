@@ -463,3 +463,864 @@ Run on the working tree of commit 2cb85d2 plus uncommitted changes of issue 6, w
 `independent.run(figure, view, dut, "sky130A", points, cond, workdir, 2)`. One ngspice process took
 13–18 s for one condition (about 10 s of it loading the model library) and 17–42 s for two or
 three conditions (energy the longest, 120 ns per condition), with other runs sharing the 8 cores.
+
+## Offset bench: `comparator/xschem/tb_offset.sch` (datasheet parameter `offset`)
+
+All figures below are from runs on 2026-12-17 on this machine, one ngspice thread per process, at most
+2 ngspice processes at once, tree = commit b03d668 plus the issue-7 working changes (the bench as committed
+here: 13 steps, ±409.6 mV, `tran 50p`, `.option reltol=1e-5`).
+
+### What the bench drives
+
+- The same drivers as `tb_delay.sch`: `Vdd` = vdd, `Vlat` = vlat, `Vdrv` = vlat on the two `clkbuf`
+  instances (no 0 V ammeters here: the buffer outputs go straight to the `clk` and `rstn` pins),
+  `Vclk`: ideal pulse 0 → vlat at the clk buffer's input, period 1/fclk (20 ns), 50 ps edges, first rising
+  edge at td0 = 1 ns; `Vrst`: the same delayed by t_dR (100 ps); `cload` (10 fF) on each output.
+- Inputs: DC sources `Vinp` = vcm + vid/2, `Vinn` = vcm − vid/2, set per step with `alter vinp dc = ...`.
+- Models: `.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice CACE{corner}_mm` (mismatch on,
+  MC_MM_SWITCH = 1), `.temp CACE{temperature}`, DUT by `.include CACE{DUT_path}`, `.option reltol=1e-5`.
+
+### What it measures (inside `.control`)
+
+Per sample i = 0 .. samples−1: `setseed seed+i`, `mc_source` (no `.option seed` in the deck). Then a
+bisection of vid: start at vid = 0, bracket [−409.6, +409.6] mV, 13 steps. Each step is one
+`tran 50p (td0 + tper/2)` = 11 ns from the DC reset operating point (clk low at t = 0) through the first
+rising clk edge to the end of that evaluation half-period (clk at the buffer input starts falling there;
+the pin is still high). Decision: sign of v(outp) − v(outn) at the last time point; outp high → the trip
+point is below vid (hi = vid, vid −= step), else lo = vid, vid += step; step halves. After 13 steps the
+bracket is 819.2 mV / 2^13 = 0.1 mV; trip = (lo + hi)/2.
+
+- `inrange` = 1 when both outputs won at least once in the sample's 13 decisions, else 0 (the trip point
+  lies outside ±409.6 mV; its trip is then ±409.55 mV, the last bracket at the range's end).
+- `undecided` = count of the sample's decisions with |v(outp) − v(outn)| < vdd/2 at the read-out (its
+  sign is still used for the bisection).
+- A transient whose last time point is more than 1 ps short of its stop time spoils the sample: no data
+  line, a message `tb_offset: seed N: a transient stopped ...`; the script then refuses the file (a
+  missing sample), or, with no line at all, the data file is missing. Tested with a copy whose transients
+  stop at half time.
+- All control-loop vectors are made before the first analysis (plot const); `let` then updates them in
+  place, and every transient's plot is destroyed after its decision is read (measured: a vector first made
+  after a `tran` lives in that tran plot and disappears with it).
+
+Data file `tb_offset_N.data`: one line per sample, `seed trip lo hi inrange undecided` (SI). `seed` is a
+datasheet condition, so each sample's records carry their own seed (1..40); the independent offset check matches samples by it.
+
+Script `comparator/cace/scripts/offset.py`: `postprocess(collated, conditions)` → `offset` = |mean| +
+3·std (ddof = 1) of the trip points, `offset_mean` (signed), `offset_sigma`, one value each per
+simulation, records with the simulation's conditions (samples = 40, seed = 1, corner, temperature, vcm,
+vdd, vlat, fclk, ...). It refuses a file whose seeds are not seed .. seed+samples−1 in order (missing,
+doubled or stray sample) and fewer than 2 samples.
+
+Sign: the trip point is the vid at which the decision changes from outn to outp, so a positive offset
+needs inp above inn to balance. The quarter-W XM1 (the inp device) gives a positive offset (below).
+
+Datasheet: conditions `samples` (default_conditions: typical 40; the parameter: enumerate [40]) and `seed`
+(parameter only: enumerate [1]; the datasheet text says the seeds are 1 to 40), vcm [0.70, 1.00],
+corner [tt, ss, ff] × temperature [−40, 27, 85], vdd = vlat = 1.2, fclk 50 MHz. Limits: `offset` ≤ 30 mV
+(the row), checks `inrange` ≥ 1 and `undecided` ≤ 0.
+
+### Range and step: why ±409.6 mV and 13 steps (not ±204.8 mV, 12 steps)
+
+The quarter-W input device (XM1 W 6 → 1.5 µm, `a copy of the schematic netlist with XM1 at W 1.5 µm`) through this bench, 8 samples
+(seeds 1–8) at every corner × temperature: mean trip point 77–118 mV at vcm 0.70 V and 169–232 mV at
+vcm 1.00 V; the largest |trip| 244 mV (ff, 85 °C, vcm 1.00 V); `inrange` 1 everywhere, row figure 95–255
+mV (fails the 30 mV row at all 18 points). With ±204.8 mV, at vcm 1.00 V, 6 of the 9 corner ×
+temperature points have a sample past 204.8 mV among these 8 (tt 27/85, ss 85, ff −40/27/85 °C); a first
+4-sample run at ±204.8 mV, tt 27 °C, flagged seed 3 out of range. ±409.6 mV
+with 13 steps keeps the 0.1 mV bracket for one more transient per sample (+8 %). At vid = ±409.6 mV the
+inputs reach vcm ± 204.8 mV (1.2048 V at vcm 1.00 V: 5 mV above the supply, from ideal bench sources).
+Command: `python3 -m ufcimlatch.bench runner -p offset --cond samples=8 --cond corner=tt,ss,ff
+--cond temperature=-40,27,85 --dut <scratch folder> --workdir <scratch folder> -j 2` (129 s wall).
+
+### Transient accuracy: 50 ps steps with reltol 1e-5 (not `tran 20p` at the default tolerance)
+
+The decision hangs on a differential signal of a fraction of a mV on nodes near 1 V; reltol 1e-3 lets
+the truncation error eat it. Trip points (mV) of the same samples:
+
+| condition, seeds | 20 ps, reltol 1e-3 | 10 ps | 5 ps | 2 ps | 5 ps, reltol 1e-5 | 50 ps, reltol 1e-5 | 100 ps, reltol 1e-5 |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| tt 27 °C, vcm 1.00, seeds 25–27 | 26.85 14.65 22.55 | 25.85 13.15 22.35 | 25.75 12.95 22.35 | 25.75 12.95 22.35 | 25.75 12.95 22.35 | 25.65 12.85 22.25 | 25.65 12.85 22.25 |
+
+8 samples (seeds 1–8), vcm 1.00 V, 50 ps at reltol 1e-5 against 5 ps at reltol 1e-5: ff 85 °C one sample
+0.1 mV apart, ss −40 °C one sample 0.1 mV apart, tt 27 °C all equal; the default tolerance at 20 ps was up
+to 0.4 mV off at ss −40 °C. At ss −40 °C, vcm 0.70 V (8 samples) 20 ps and 5 ps gave equal trip points.
+Other variants tried and dropped (tt 27 °C, vcm 1.00 V, seeds 25–27): `trtol=1` (20 ps: up to 0.7 mV off), `method=gear` (20 ps: up to 1.6 mV
+off), reltol 1e-4 at 20 ps (0.5 mV off). Cost, 3 samples at tt 27 °C incl. ~6 s start-up: 20 ps 8.6 s,
+5 ps 19.4 s, 5 ps reltol 1e-5 15.4 s, 50 ps reltol 1e-5 about 8 s. (The first full run, made at 20 ps and
+the default tolerance, gave the row figure 31.2 mV at tt 27 °C vcm 1.00 V where the final bench gives
+30.0 mV.)
+
+### Cost (measured, runner path)
+
+One ngspice process per condition set: ~6 s to load, then 40 samples × 13 transients. Wall clock of one
+`runner -p offset --corner C --temperature T -j 2` (its two vcm simulations side by side on 2 cores):
+
+| view | tt 27 °C | ss −40 °C | ff 85 °C |
+| --- | --- | --- | --- |
+| schematic | 46.0 s | 48.9 s | 51.5 s |
+| extracted (`make pex OUT=<OUT>`, comparator.pex.spice) | 56.7 s | 59.6 s | 55.5 s |
+
+So about 48 s (schematic) and 57 s (extracted) per simulation, i.e. ~1.05 / 1.3 s per sample after
+start-up. Full row: 18 simulations per view, 36 ngspice runs, 18 × 40 × 13 = 9360 transients per view;
+about 864 + 1026 core-seconds ≈ 32 core-minutes, ≈ 4 min wall on 8 cores if the runs fill them. A CI short
+form at 8 samples costs ~14 s per simulation (measured: 18 simulations × 8 samples, 129 s wall at -j 2).
+
+Measured alternative (hand decks in a scratch folder): a successive-approximation source inside one
+transient (a bench-side integrating source updating vid from the previous decision, one transient for all
+steps) cost about 5 s per sample at a 5 ps step and stalled at a 20 ps step, against ~1 s per sample here;
+the bisection with one short `tran` per step from the reset state was kept. (Our step/tolerance study
+above says a fixed 5 ps step at the default tolerance is accurate too, at ~4.5 s per sample.)
+
+### Results (runner path, samples 40, seeds 1–40, combined library)
+
+Command per corner: `python3 -m ufcimlatch.bench runner -p offset --corner C --temperature T [--dut
+<OUT>/steps/sky130A/layout/comparator.pex.spice] --workdir <scratch folder> -j 2`.
+offset / mean / sigma in mV; inrange 1 and undecided 0 on all 40 samples everywhere.
+
+| view | condition | vcm 0.70 V | vcm 1.00 V |
+| --- | --- | --- | --- |
+| schematic | tt 27 °C | 16.11 / +1.23 / 4.96 | 29.99 / +3.50 / 8.83 |
+| schematic | ss −40 °C | 15.53 / +1.06 / 4.82 | 27.69 / +3.29 / 8.13 |
+| schematic | ff 85 °C | 17.11 / +1.49 / 5.21 | **34.98** / +3.96 / 10.34 |
+| extracted | tt 27 °C | 15.75 / +0.76 / 5.00 | **32.88** / +0.09 / 10.93 |
+| extracted | ss −40 °C | 14.94 / +0.75 / 4.73 | 29.97 / −0.04 / 9.98 |
+| extracted | ff 85 °C | 16.92 / +0.89 / 5.34 | **37.58** / +0.55 / 12.34 |
+
+The row (≤ 30 mV) is met at vcm 0.70 V everywhere and missed at vcm 1.00 V (ff 85 °C on both views,
+tt 27 °C extracted; tt 27 °C schematic at 29.99 mV is on the limit). σ nearly doubles from vcm 0.70 to
+1.00 V on the same seeds. Offset of this comparator type depending strongly on the input common mode is
+reported in Comparators in Nanometer CMOS Technology, Chapter 3 (State of the Art: a latch-type sense
+amplifier with σ_OS 8.5 mV at 1.05 V and 19 mV at 1.5 V common mode); offset as the input difference at
+the switching point is the book's definition, Section 2.4.1. A likely cause here (not measured): at the
+higher common mode the input pair discharges sn/sp faster, so less input-pair gain accumulates before the
+latch fires and the latch devices' mismatch weighs more. Not run: the other six corner × temperature
+points (the full sign-off runs them).
+
+CACE path: `python3 -m ufcimlatch.bench cace -p offset --corner tt --temperature 27 --workdir
+<scratch folder> -j 2` works (CACE 2.13 runs the script itself; 46.6 s wall, exit 0, summary Pass); its 406
+records equal the runner's at tt 27 °C bit for bit (same data files, the script re-run on CACE's data and
+held against CACE's simulation_summary.csv).
+
+### Library: combined against libs.tech/ngspice (tt 27 °C, seeds 1–40, schematic, by hand)
+
+The runner's two tt 27 °C netlists with `libs.tech/combined/sky130.lib.spice` replaced by
+`libs.tech/ngspice/sky130.lib.spice` (section tt_mm), run with ngspice in <scratch folder> (66 s and 60 s):
+
+| vcm | combined: offset / mean / σ | ngspice lib: offset / mean / σ | σ ratio |
+| --- | --- | --- | --- |
+| 0.70 V | 16.11 / +1.23 / 4.96 mV | 16.53 / −0.75 / 5.26 mV | 1.06 |
+| 1.00 V | 29.99 / +3.50 / 8.83 mV | 34.04 / −2.38 / 10.55 mV | 1.19 |
+
+(Per-sample correlation 0.06 and −0.51: the libraries draw other device parameters from the same seeds.)
+The conservative figure is the larger: at vcm 1.00 V tt 27 °C the ngspice library's 34.0 mV is past the row.
+
+### Runner support added (ufcimlatch/bench)
+
+- Tool config `script` + `script_variables` (CACE 2.13): the script from the datasheet's `paths: scripts:`
+  (added `scripts: cace/scripts` to the datasheet) is loaded afresh and `postprocess(collated, conditions)`
+  called once per simulation after all simulations ran; `collated` = the named columns (condition columns
+  too), `conditions` = the condition set as the template got it (CACE's text of the SI values, reserved
+  names filled), as CACE passes it. Each script variable must come back as a list of exactly one finite
+  number; the records get the simulation's conditions. Refused (BenchError naming parameter, data file and
+  script): load error (with line), no postprocess, exception (with line), not a dict, missing variable,
+  extra key, list length ≠ 1, non-number, NaN/inf; before any run: script without script_variables,
+  script_variables without script, script variable also a column or condition, no spec entry, missing
+  script file. CACE path: same config checks, script variables required in summary.md and read from the
+  simulation_summary.csv header after the columns, the script re-run on CACE's data file + its
+  conditions.yaml and held against CACE's shown values; records from that.
+- Tool config `dut_filter: "module:function"` (runner only): imported before any simulation; called per
+  simulation as `f(dut, rdir, conditions, env)` with the conditions **in the datasheet's units as the
+  datasheet writes them** (vcm 0.7, fclk 50, t_dR 100, corner 'tt', temperature 27, seed 1) and the
+  reserved names (PDK, PDK_ROOT, DUT_path, N, random, ...) as the template gets them; `env` a copy of the
+  tools' environment. The returned path (relative → to rdir) must be a file with `.subckt comparator`
+  and the symbol's pins in order; it replaces CACE{DUT_path}/CACE{include_DUT}. Simulations with
+  different dut_filter are not shared. The CACE path refuses: "parameter P runs on the runner path only:
+  ... dut_filter ...".
+
+## Independent offset check: `comparator/bench/ind_offset.spice` (figure "offset" in `ufcimlatch/independent.py`)
+
+For comparator/bench/README.md, section "Independent checks" (a subsection "Independent offset check"; the
+constants' comments in `ufcimlatch/independent.py` point there). All figures: runs on 2026-12-17 on this
+machine, one ngspice thread per process, at most 2 ngspice processes at once (8 cores shared with other
+jobs), tree = commit b03d668 plus the issue-7 working changes (`tb_offset.sch` at 13 steps, ±409.6 mV,
+`tran 50p`, `.option reltol=1e-5`), models `libs.tech/combined/sky130.lib.spice <corner>_mm`, extracted
+netlist from `make pex OUT=<OUT>`.
+
+### Method (another one than the datasheet bench's)
+
+The datasheet bench bisects vid per Monte Carlo sample, each step one transient from the reset operating
+point (DC, clk low). The independent deck clocks the comparator continuously at fclk (50 MHz) and moves vid
+along a slow linear ramp, one decision per clock period; the trip point is the midpoint of the two vids
+between which the decision flips from outn to outp. Per sample the ramp is centred on the bench's trip
+point of that sample: 1 settling decision (the first starts from the DC operating point and is not
+counted), then 11 decisions at centre − 1.5 mV … centre + 1.5 mV in 0.3 mV steps (12 periods, 240 ns).
+A trip point off by more than the window (a factor of 2, a sign error, a run-away bisection) shows as no
+flip inside it ("no flip inside the window: outp wins at every vid from … to … mV, the trip point lies
+below it").
+
+Deck: clk and rstn through two hand-written copies of `clkbuf.sch` (the same four devices, sizes and order)
+from ideal pulses (period 1/fclk, 50 ps edges, first rising edge at t1 = 2 ns, rstn t_dR later), cload on
+each output, vdd = vlat = vdrv. Inputs: two pulse sources whose rising edge is the ramp (altered per sample
+after `mc_source`, vcm ± vid/2). `.option reltol=1e-5`, `tran 50p`. Per decision the deck writes one row
+(`echo` to a file per sample): the clk pin's vlat/2 crossing, vid and the common mode there, the applied
+temperature, outp and outn at the end of the evaluation half period (t1 + (k−1)/fclk + 1/(2 fclk)), and at
+the end of the reset before it latp − latn, sp − sn and the tail voltage; then `end <seed> <last time>`.
+Python (`read_offset_rows`, `offset_trip`) refuses a missing, empty, garbled, truncated or stopped-early
+file, a value the deck could not measure (each is set to 1e30 before its `meas`), a temperature, vcm or vid
+not applied, an undecided decision (outputs not one ≥ 0.9 vdd and one ≤ 0.1 vdd), a decision falling as vid
+rises (inputs or outputs swapped), more than one flip, and no flip.
+
+### The same samples
+
+ngspice draws each instance's mismatch (`AGAUSS` in the kit's `delvto`) in the order it instantiates the
+devices: the deck instantiates the DUT x1, then the clk buffer, then the rstn buffer, as the xschem netlist
+of `tb_offset.sch` does, and redraws per sample with `setseed <seed>; mc_source` (no `.option seed`); the
+temperature is set after `mc_source` (`option temp=`, which `mc_source` forgets; measured: device vth and
+id at ss −40 °C equal to a deck with `.temp -40`). Seeds come from the bench's records (each trip record
+carries its seed). `tests/test_independent_offset.py` runs the bench (runner path, seeds 3–4) and prints
+`delvto` of all 14 DUT devices and the 8 buffer devices at seed 4 in the bench's netlist and in this deck:
+equal; with the DUT moved after the buffers, the first devices' draws differ. The extracted netlist
+(X0..X17, nf=2 devices as two instances) draws other samples than the schematic on the same seeds (seed 2,
+tt 27 °C, 0.70 V: −3.35 mV schematic, +9.15 mV extracted); both decks include the same DUT, so each view
+compares its own samples.
+
+### Numerics
+
+- `reltol=1e-5` as in the bench (the offset bench's notes measured the default 1e-3 moving trip points by up to 1.7 mV). With
+  it, this deck's trip points (0.025 mV ramp step, seeds 25–27, tt 27 °C, 1.00 V, schematic) at 50 ps /
+  20 ps / 5 ps steps: 25.3125 / 25.3125 / 25.3625, 12.7375 / 12.6875 / 12.7125, 21.8875 / 21.8875 /
+  21.9125 mV (≤ 0.05 mV apart; 22 s, 37 s, 97 s for the 3 samples of 42 decisions).
+- ngspice stopped with "Timestep too small … trouble with node vin_n#branch" at the last clock falling edge
+  (831.975 ns) in 118 of 120 samples of a 42-decision run (10 ps steps, default reltol) when the ramp's edge
+  ended at the last decision; shifting t1 by 1.3 ps or ending the ramp after the stop time both ran. The deck ends the
+  ramp one period after the stop time (the input sources have one breakpoint in the run). A run that still
+  stops early is refused (its end line's time is short), never read as a figure. None of the 1200 samples run since (below) stopped.
+
+### What continuous clocking adds (measured)
+
+- Memory of the previous decision: up and down ramps (0.01 mV steps) on the same samples flip at the same vid
+  within one step: tt 27 °C 0.70 V schematic seeds 1, 2, 7 and tt 27 °C 1.00 V extracted seeds 5, 8, 10:
+  differences 0, 0, 0, 0, 0, 0.01 mV. At the end of the 10 ns reset, latp − latn stays within 12 µV and
+  sp − sn within 0.2 mV, both the same (within ~2 µV) before and after the flip: a static mismatch residue,
+  not the previous decision.
+- Memory of the previous cycle: the tail node has no reset device; in continuous clocking it is at
+  0.32 V (tt 27 °C, 0.70 V) / 0.58 V (1.00 V) at the clock edge, against 0.60 / 0.85 V at the DC operating
+  point the bench starts every step from (0.24 / 0.50 V against 0.47–0.48 / 0.72–0.73 V at ss −40 °C). The first
+  decision after reset and a decision in continuous clocking therefore trip at different vids. With a
+  0.025 mV ramp (10 seeds × 12 points below, 120 samples): continuous − bench at vcm 0.70 V −0.06 to +0.11 mV
+  (incl. the bench's ±0.05 mV bracket), at 1.00 V −0.31 to +0.49 mV (mean +0.07, standard deviation 0.17 mV;
+  correlation with the trip point −0.5, about −1 % of it, the rest scattered).
+  For the datasheet: the bench's trip points are those of a first decision from reset; in continuous
+  operation a sample trips up to ~0.75 mV elsewhere at vcm 1.00 V, and the population figure moves by at
+  most 0.44 mV (1.5 %, table below).
+
+### Window, step, tolerances (derived)
+
+- Per sample: |independent − reported| ≤ 1.4 mV = 0.05 mV (half the bench's 0.1 mV bracket) + 0.15 mV (half
+  this deck's 0.3 mV step; the ramp moves 0.015 mV during the ~1 ns between the clk edge and the decision,
+  counted in it) + 1.2 mV for the cycle memory above (largest measured 0.70 mV at 0.2 mV steps / 0.75 mV at
+  0.3 mV steps over 480 samples; standard deviation ≤ 0.29 mV at vcm 1.00 V: 1.2 mV ≈ 4 of them). The
+  window ±1.5 mV holds every correct flip (≤ 1.25 mV from the centre); a flip inside it but past 1.4 mV
+  fails as "differ by … past ±1.4 mV".
+- Population (n samples; e_i = independent − reported): mean moves by mean(e), σ (n − 1) by at most std(e),
+  |mean| + 3σ by at most |mean(e)| + 3 std(e). Measured over 40 samples at each of 12 points: |mean(e)| ≤
+  0.11 mV, |Δσ| ≤ 0.15 mV; tolerances 0.3 mV on the signed mean, 0.5 mV on σ, 1.8 mV on the figure, each
+  capped by what the per-sample tolerance bounds (1.4 mV, 1.42 mV, 5.65 mV for n = 40;
+  `offset_bounds`, tested on 2000 random cases).
+- What they catch: a factor 2 on the figure (smallest figure 12 mV: 6 mV ≫ 1.8 mV), σ without its factor 3
+  (2σ ≥ 8 mV), a sign flip of the mean when |mean| > 0.15 mV (the measured 40-sample means: +0.74 to +3.96 mV
+  except extracted tt 27 / ss −40 / ff 85 °C at 1.00 V: +0.09, −0.04, +0.55 mV; below 0.15 mV a flipped sign
+  moves the figure by less than 0.3 mV). Per sample a factor of 2 fails when |trip| > 1.4 mV and a sign error
+  when |trip| > 0.7 mV. The σ tolerance was measured with n = 40; with n < 8 the sample std(e) is noisier.
+
+### Validation (runner path for the bench, `independent.run` + `compare` + `agreement_check`)
+
+40 samples (seeds 1–40) at the CI conditions, both views: `run_runner(comparator.yaml, …, corner, temperature,
+params=["offset"], conditions={"samples": [40]})` per corner (and `--dut` the extracted netlist), then
+`independent.run("offset", view, dut, "sky130A", points, {vdd, vlat, t_dR, cload, fclk, samples:
+offset_samples(records)}, wd, 2)`, `compare`, `agreement_check` (scripts <scratch folder>, full_ind.py):
+all 480 samples and all 36 population figures pass.
+
+| view | point | max \|e\| | figure bench / independent | mean bench / ind. | σ bench / ind. (mV) |
+| --- | --- | --- | --- | --- | --- |
+| schematic | tt 27 °C 0.70 V | 0.15 | 16.11 / 16.14 | +1.23 / +1.27 | 4.96 / 4.96 |
+| schematic | tt 27 °C 1.00 V | 0.75 | 29.99 / 29.55 | +3.50 / +3.47 | 8.83 / 8.69 |
+| schematic | ss −40 °C 0.70 V | 0.15 | 15.53 / 15.54 | +1.06 / +1.08 | 4.82 / 4.82 |
+| schematic | ss −40 °C 1.00 V | 0.75 | 27.69 / 27.38 | +3.29 / +3.30 | 8.13 / 8.03 |
+| schematic | ff 85 °C 0.70 V | 0.15 | 17.11 / 17.11 | +1.49 / +1.50 | 5.21 / 5.20 |
+| schematic | ff 85 °C 1.00 V | 0.45 | 34.98 / 34.62 | +3.96 / +3.93 | 10.34 / 10.23 |
+| extracted | tt 27 °C 0.70 V | 0.15 | 15.75 / 15.78 | +0.76 / +0.76 | 5.00 / 5.01 |
+| extracted | tt 27 °C 1.00 V | 0.45 | 32.88 / 32.54 | +0.09 / +0.20 | 10.93 / 10.78 |
+| extracted | ss −40 °C 0.70 V | 0.15 | 14.94 / 14.88 | +0.75 / +0.75 | 4.73 / 4.71 |
+| extracted | ss −40 °C 1.00 V | 0.45 | 29.97 / 29.74 | −0.04 / +0.04 | 9.98 / 9.90 |
+| extracted | ff 85 °C 0.70 V | 0.15 | 16.92 / 16.89 | +0.89 / +0.89 | 5.34 / 5.33 |
+| extracted | ff 85 °C 1.00 V | 0.45 | 37.58 / 37.41 | +0.55 / +0.63 | 12.34 / 12.26 |
+
+(The independent figure is 0.2–0.4 mV lower at 1.00 V: the ~1 % smaller trip points of continuous clocking.)
+
+### Cost
+
+Per point one ngspice process (library load ~3 s, then per sample `mc_source` ~0.6 s and one 242 ns
+transient). Measured at the 12 points above, 40 samples each: 52–62 s per process schematic, 63–74 s
+extracted, i.e. 1.3–1.5 / 1.6–1.8 s per sample; 12 processes, 166 s + 209 s wall at 2 at once (≈ 730
+core-seconds). The bench itself on the same points: 117 s + 141 s wall at -j 2. Full characterisation (18
+points × 2 views × 40 samples): 36 processes, about 2200 core-seconds (estimate from the per-sample cost).
+All 40 samples in CI; not run here: the six other corner × temperature points.
+
+### Planted bench faults (tests/test_offset_faults.py; tt 27 °C, 0.70 V, seeds 1–4, 64 s wall)
+
+Each patch to a copy of comparator/, the bench through the runner, the check centred on the copy's trip
+points; the unpatched copy passes (4 samples, figure 15.34 / 15.30 mV, mean −0.325 / −0.325 mV).
+
+| patch | bench writes | caught by |
+| --- | --- | --- |
+| offset_step_direction (vid stepped the wrong way) | trips ±0.05 mV | every sample: no flip inside the window |
+| offset_step_not_halved | trips ±102.4 mV | every sample: no flip |
+| offset_inputs_swapped (Vinp on inn, Vinn on inp) | ±409.55 mV (the bisection runs to its range end) | every sample: no flip |
+| offset_trip_sign (trip = −(lo + hi)/2) | −trip | every sample: no flip; the mean |
+| offset_sigma_without_3 (script: \|mean\| + σ) | figure 5.33 mV | figure only: differs by +9.97 mV past ±1.8 mV |
+| offset_mean_sign_dropped (script: \|mean\|) | mean +0.325 mV | mean only: opposite signs, past ±0.3 mV |
+
+### Tests
+
+`tests/test_independent_offset.py`: levels; reading the bench's records; the deck's files (good.txt the
+deck's own output, 11 damaged copies in tests/cases/offset_ind/); the trip point (flip, no flip either side,
+two flips, falling flip, undecided and full decisions with outp/outn in both orders, values not measured or
+not applied); compare on written records: each per-sample and population tolerance just past on each side
+fails and just inside passes, factor 2, lost factor 3, lost sign, missing/doubled/None/garbled records,
+condition and centre mismatch, a sample without independent trip point fails it and the population; the
+summary's largest difference with unequal inputs in both orders; with ngspice: the same draws as the bench
+and agreement on 2 samples (~30 s).
+
+## τ, the regeneration time constant, two ways (issue 7)
+
+Files: `ufcimlatch/tau.py`, `comparator/bench/tau_latch.spice`, `tests/test_tau.py`, `tests/cases/tau/*`,
+`tests/faults/sky130_comparator_tau_{half_gm,c_of_sn}.patch`. No CACE parameter and no draft datasheet: the figure comes
+from a hand-written deck run by `ufcimlatch.tau.run` (like the independent decks), for the sign-off to call.
+
+Reference: Comparators in Nanometer CMOS Technology, Section 2.1 (eq. 2.1–2.3: dΔu/dt = Δu (gm − 1/r)/C,
+t_d = τ ln(ΔV_end/ΔV_0)), Section 2.2 (eq. 2.16, the latch below/above an input pair regenerates as in 2.2),
+Section 2.4.2.1 (eq. 2.28–2.29, metastability).
+
+### The deck `comparator/bench/tau_latch.spice` (one ngspice process per corner, every (temperature, vcm) in it)
+
+Ideal clk and rstn at the pins (0 → vlat, 100 ps edges, clk at 0.2 ns, rstn t_dR = 100 ps later), vdd = vlat = 1.2 V,
+10 fF on each output, models `libs.tech/combined/sky130.lib.spice <corner>` (no mismatch; nothing random, no seed).
+Per condition:
+1. **Trip point**: 14 transients (to 6 ns after the clk edge) bisect vid in ±8 mV (resolution 0.98 µV); each
+   step's vid, latp − latn at the end and the run's end time go to a file that Python replays (the steps must be
+   the rule's, each run must reach its stop time, the trip must not sit at the range end).
+2. **Growth**: transients at vid = trip ± 0.1 mV and trip ± 1 mV (2 ps steps, 8 ns), latp − latn written with
+   `wrdata` with probes of temperature, vcm, inp, inn, vlat (checked against the condition asked for).
+3. **Metastable operating point**: `op` with clk = rstn = vlat (the sources' DC values), inp = inn = vcm and
+   `.nodeset v(x1.latn)=v(x1.latp)=vlat/2`, which starts Newton on the unstable equilibrium (ngspice found the same
+   point without it at tt, 27 °C on the schematic and on the wider-XM3 copy; the nodeset keeps it there, and a
+   decided state is refused below). Balance stated per record (`parts.balance` = latp − latn): **exactly 0**
+   in both views at all 27 conditions (the halves are equal at DC; the extracted netlist's asymmetry is in its wiring
+   capacitance only). A copy with XM3 5 % wider (tests/cases/tau/comparator_xm3_wider.spice) sits at −3.1 mV, still
+   the saddle (trip −0.58 mV, agreement passes). A point with |latp − latn| > 5 % of vlat is refused as a decided
+   state. The input is not moved to force latn = latp on an unequal latch: at DC the input pair is in triode
+   (sn ≈ 16 mV) and a secant search needed 0.16 V of vid to cancel 3.1 mV, which moves the point itself.
+4. **Admittance** (the bookkeeping check): `ac` at 100 MHz with sn, sp, outp, outn at ac ground (1 F, altered
+   from 1e-24 F), a unit current into latn, then into latp → the 2×2 Z matrix → Y = Z⁻¹; per node
+   C_ac = Im(Y_nn − Y_no)/ω and (gm − 1/r)_ac = −Re(Y_nn − Y_no). With every other node grounded this is exactly
+   the op model's G + jωC, assembled by ngspice itself.
+5. **Poles**: `pz` (poles only) of the whole circuit linearised there; its single right-half-plane pole is 1/τ_pz
+   (sn, sp, outputs free). Recorded, no part of the check; it splits the op-vs-transient difference (below).
+
+### View 1: τ_op = C/(gm − 1/r) from the operating point (`op_values`)
+
+- gm (node latn) = gm of the two devices with gate latp and channel on latn (XM3 nfet + XM5 pfet, or their
+  extracted fingers), as BSIM4 reports it; 1/r = gds of every device with its channel on latn (XM3, XM5 and the
+  reset pfet XM7). Record: mean of the latn and latp values.
+- C (node latn) = dQ(latn)/dV(latn) − dQ(latn)/dV(latp) over all 18/15 devices and all netlist capacitors (a capacitor
+  latn–latp counts twice, one to any other node once): the drains of XM3/XM5/XM7, the gates of XM4/XM6 and of the
+  output inverter XM11/XM12, the extracted wiring C (4.79 fF per node in the extracted netlist, of which
+  latn–latp 0.84 fF ×2, latn–vlat 1.09, latn–vss 0.95, latn–vdd 0.45, latn–sn 0.25). outp, sn held still.
+- BSIM4 in ngspice 45 (measured on one device written both ways round, same bias): the intrinsic cXY
+  (cgg, cgd, …, 16 of them) are given in the direction the device conducts (reported vds < 0 = conducts from the
+  netlist's source: then d and s swap); cgso/cgdo/cgbo and capbd/capbs follow the netlist's terminals.
+  `tests/test_tau.py::test_the_capacitance_comes_from_the_right_terminals` keeps this (and charge conservation).
+- The reported gm is the intrinsic one: with the combined library's source/drain resistance (nrs, nrd × rsh) a single
+  nfet's terminal gm (finite difference of id, and ac) was 87.60 µS against 89.05 µS reported (−1.6 %; 89.97 = 89.97
+  with nrd = nrs = 0). The bookkeeping check therefore allows each point (gm + gmbs + gds)(Rs + Rd) of its worst
+  latch device, Rs + Rd from the drop between the terminal vds and the reported one (0.5–4.8 % over the 54 points)
+  + 0.5 %. Measured deviations: gm − 1/r at most 0.51 of that bound, C at most 0.16 of it.
+
+### View 2: τ from the transient
+
+- **Fit** (`fit_growth`): least-squares line of ln|latp − latn| against t between the first passage (after the clk
+  pin's 50 % crossing) through 2 % and then 15 % of vlat (24 → 180 mV), at vid = trip ± 0.1 mV; τ_fit = mean of the
+  two signs. Refused: no passage through the window (no growth, or decay), < 10 samples in it (a step), a sign change,
+  a slope ≤ 0, a residual > 0.05 in ln (not an exponential). Window chosen from the local growth rate
+  d ln|Δ|/dt (Δ = latp − latn) at vid = trip + 0.1 mV, all 54 points, as local τ / τ_fit:
+
+  | \|Δ\| / vlat | 0.5 % | 1 % | 2 % | 5 % | 10 % | 15 % | 25 % | 40 % |
+  | :-- | --: | --: | --: | --: | --: | --: | --: | --: |
+  | least | 0.557 | 0.748 | 0.912 | 0.997 | 0.972 | 0.917 | 0.794 | 0.658 |
+  | greatest | 1.032 | 1.009 | 1.009 | 1.015 | 1.009 | 1.028 | 1.097 | 1.352 |
+
+  Below 2 % the common mode of latn/latp is still falling to the metastable point (slowest at ss, −40 °C: 0.696 V at
+  1.2 %, 0.654 V at 4.8 %, the op 0.644 V); above 15 % the inverters leave their linear range (at ss, −40 °C, near
+  threshold, the growth even speeds up). Largest fit residual in the window: 0.019 (ss, −40 °C); ≥ 105 samples.
+  At ±1 mV the cold conditions regenerate during the common-mode fall and the fit fails (recorded, not used).
+- **Delay slope** (`slope_tau`): delay = first time |Δ| reaches vlat/2 after the clk crossing; τ_slope = (t(0.1 mV) −
+  t(1 mV))/ln 10 per sign, mean of the signs.
+- **Datasheet curves** (`curve_tau`, `curves_from_records`): least squares of delay_od against ln(1/|vid|) over
+  |vid| ≤ 0.5 mV. Run: `python3 -m ufcimlatch.bench runner -p overdrive_typ -p overdrive_slow --workdir <scratch folder> -j 2`
+  (b03d668, schematic, 12 ngspice runs, 42 s wall). Delay per interval 0.1–0.5 / 0.5–1 / 1–5 mV: 119.3 / 115.7 /
+  110.0 ps (tt, 27 °C, 0.85 V), 281.2 / 246.0 / 191.3 ps (ss, −40 °C, 0.70 V): the law holds to 0.5 mV; at 1 mV the
+  slow curve is already 12 % off. τ_curve = 119.3 ps (τ_op 115.0, ρ 1.037) and 281.2 ps (τ_op 283.3, ρ 0.993).
+
+### Measured
+
+2026-12-17, b03d668 plus this work: `python3 -m ufcimlatch.tau --workdir W <27 × --cond c,T,vcm> -j 2 --json J`;
+schematic = comparator/netlist/comparator.spice; extracted = `make pex OUT=<OUT>` → comparator.pex.spice, with
+`--view extracted --dut`; 8 shared cores, 2 ngspice processes at once. Every point passes the check.
+
+| view | corner | T (°C) | vcm (V) | tau_op (ps) | tau_fit (ps) | tau_slope (ps) | tau_pz (ps) | fit/op | slope/op | pz/op | gm (µS) | 1/r (µS) | C (fF) | of it netlist C (fF) | C_ac (fF) | trip (mV) |
+| :-- | :-- | --: | --: | --: | --: | --: | --: | --: | --: | --: | --: | --: | --: | --: | --: | --: |
+| schematic | tt | -40 | 0.70 | 139.9 | 158.5 | 156.3 | 154.0 | 1.133 | 1.117 | 1.101 | 97.6 | 3.72 | 13.14 | 0.00 | 13.11 | +0.000 |
+| schematic | tt | -40 | 0.85 | 137.6 | 150.3 | 149.3 | 146.7 | 1.092 | 1.085 | 1.066 | 99.7 | 3.79 | 13.19 | 0.00 | 13.16 | -0.000 |
+| schematic | tt | -40 | 1.00 | 137.0 | 148.2 | 148.1 | 144.6 | 1.082 | 1.082 | 1.056 | 100.2 | 3.82 | 13.21 | 0.00 | 13.17 | -0.000 |
+| schematic | tt | 27 | 0.70 | 117.3 | 137.5 | 137.3 | 134.0 | 1.173 | 1.171 | 1.143 | 137.3 | 6.00 | 15.39 | 0.00 | 15.32 | +0.000 |
+| schematic | tt | 27 | 0.85 | 115.0 | 128.9 | 129.2 | 125.9 | 1.121 | 1.123 | 1.095 | 140.5 | 6.15 | 15.45 | 0.00 | 15.38 | -0.000 |
+| schematic | tt | 27 | 1.00 | 114.3 | 125.9 | 126.3 | 123.2 | 1.102 | 1.105 | 1.078 | 141.6 | 6.20 | 15.47 | 0.00 | 15.40 | +0.000 |
+| schematic | tt | 85 | 0.70 | 113.7 | 135.9 | 135.5 | 134.3 | 1.195 | 1.192 | 1.182 | 153.5 | 8.24 | 16.51 | 0.00 | 16.42 | -0.000 |
+| schematic | tt | 85 | 0.85 | 110.8 | 126.4 | 126.5 | 124.0 | 1.141 | 1.141 | 1.118 | 157.3 | 8.46 | 16.50 | 0.00 | 16.40 | -0.000 |
+| schematic | tt | 85 | 1.00 | 109.9 | 122.9 | 123.1 | 120.5 | 1.118 | 1.119 | 1.096 | 158.7 | 8.54 | 16.50 | 0.00 | 16.41 | -0.000 |
+| schematic | ss | -40 | 0.70 | 283.3 | 294.6 | 284.7 | 301.1 | 1.040 | 1.005 | 1.063 | 41.4 | 1.52 | 11.31 | 0.00 | 11.30 | +0.000 |
+| schematic | ss | -40 | 0.85 | 279.7 | 285.8 | 279.4 | 291.5 | 1.022 | 0.999 | 1.042 | 42.0 | 1.54 | 11.32 | 0.00 | 11.31 | -0.000 |
+| schematic | ss | -40 | 1.00 | 278.8 | 288.2 | 287.9 | 289.1 | 1.034 | 1.033 | 1.037 | 42.2 | 1.54 | 11.32 | 0.00 | 11.32 | -0.000 |
+| schematic | ss | 27 | 0.70 | 164.0 | 186.8 | 185.3 | 181.2 | 1.139 | 1.130 | 1.105 | 86.4 | 3.33 | 13.62 | 0.00 | 13.59 | -0.000 |
+| schematic | ss | 27 | 0.85 | 161.1 | 176.9 | 176.6 | 172.4 | 1.098 | 1.096 | 1.070 | 88.3 | 3.40 | 13.67 | 0.00 | 13.64 | -0.000 |
+| schematic | ss | 27 | 1.00 | 160.3 | 173.9 | 174.3 | 169.6 | 1.085 | 1.088 | 1.058 | 88.8 | 3.42 | 13.69 | 0.00 | 13.66 | +0.000 |
+| schematic | ss | 85 | 0.70 | 141.4 | 165.2 | 164.6 | 160.9 | 1.169 | 1.164 | 1.138 | 112.3 | 4.87 | 15.19 | 0.00 | 15.14 | -0.000 |
+| schematic | ss | 85 | 0.85 | 138.4 | 155.0 | 155.1 | 151.1 | 1.120 | 1.121 | 1.092 | 115.1 | 4.99 | 15.23 | 0.00 | 15.17 | -0.000 |
+| schematic | ss | 85 | 1.00 | 137.4 | 151.4 | 151.8 | 147.8 | 1.102 | 1.104 | 1.075 | 116.0 | 5.04 | 15.25 | 0.00 | 15.19 | +0.000 |
+| schematic | ff | -40 | 0.70 | 97.3 | 114.1 | 114.0 | 111.3 | 1.172 | 1.172 | 1.143 | 165.8 | 7.04 | 15.44 | 0.00 | 15.36 | -0.000 |
+| schematic | ff | -40 | 0.85 | 95.6 | 106.7 | 107.1 | 104.5 | 1.117 | 1.120 | 1.094 | 169.6 | 7.21 | 15.52 | 0.00 | 15.43 | +0.000 |
+| schematic | ff | -40 | 1.00 | 95.1 | 104.5 | 105.0 | 102.4 | 1.099 | 1.104 | 1.077 | 170.8 | 7.26 | 15.55 | 0.00 | 15.46 | +0.000 |
+| schematic | ff | 27 | 0.70 | 95.0 | 114.2 | 114.1 | 112.7 | 1.202 | 1.201 | 1.186 | 187.2 | 9.99 | 16.84 | 0.00 | 16.72 | +0.000 |
+| schematic | ff | 27 | 0.85 | 92.8 | 106.0 | 106.2 | 104.0 | 1.142 | 1.145 | 1.121 | 191.7 | 10.24 | 16.84 | 0.00 | 16.72 | -0.000 |
+| schematic | ff | 27 | 1.00 | 92.1 | 103.1 | 103.3 | 101.2 | 1.119 | 1.122 | 1.098 | 193.2 | 10.34 | 16.85 | 0.00 | 16.73 | +0.000 |
+| schematic | ff | 85 | 0.70 | 98.2 | 120.4 | 120.0 | 119.7 | 1.226 | 1.222 | 1.219 | 191.4 | 13.74 | 17.45 | 0.00 | 17.33 | -0.000 |
+| schematic | ff | 85 | 0.85 | 95.6 | 111.0 | 110.9 | 109.7 | 1.162 | 1.161 | 1.148 | 196.3 | 14.06 | 17.41 | 0.00 | 17.29 | -0.000 |
+| schematic | ff | 85 | 1.00 | 94.6 | 107.5 | 106.8 | 105.9 | 1.136 | 1.129 | 1.119 | 198.1 | 14.19 | 17.40 | 0.00 | 17.27 | -0.000 |
+| extracted | tt | -40 | 0.70 | 190.0 | 213.8 | 211.8 | 210.6 | 1.125 | 1.115 | 1.108 | 98.2 | 3.74 | 17.95 | 4.79 | 17.93 | -0.214 |
+| extracted | tt | -40 | 0.85 | 186.6 | 202.4 | 201.9 | 199.7 | 1.085 | 1.082 | 1.070 | 100.3 | 3.82 | 18.00 | 4.79 | 17.99 | -0.807 |
+| extracted | tt | -40 | 1.00 | 185.7 | 199.5 | 200.0 | 196.5 | 1.074 | 1.077 | 1.059 | 100.9 | 3.84 | 18.02 | 4.79 | 18.00 | -2.271 |
+| extracted | tt | 27 | 0.70 | 152.9 | 178.6 | 178.4 | 175.8 | 1.168 | 1.167 | 1.150 | 138.2 | 6.04 | 20.21 | 4.79 | 20.18 | -0.283 |
+| extracted | tt | 27 | 0.85 | 149.8 | 167.1 | 167.4 | 164.6 | 1.115 | 1.118 | 1.099 | 141.5 | 6.19 | 20.27 | 4.79 | 20.23 | -0.960 |
+| extracted | tt | 27 | 1.00 | 148.8 | 163.2 | 163.5 | 160.8 | 1.097 | 1.099 | 1.081 | 142.6 | 6.24 | 20.29 | 4.79 | 20.26 | -2.467 |
+| extracted | tt | 85 | 0.70 | 145.7 | 173.7 | 173.3 | 172.6 | 1.192 | 1.189 | 1.185 | 154.6 | 8.29 | 21.32 | 4.79 | 21.27 | -0.320 |
+| extracted | tt | 85 | 0.85 | 142.1 | 161.4 | 161.4 | 159.3 | 1.136 | 1.136 | 1.121 | 158.5 | 8.51 | 21.31 | 4.79 | 21.26 | -1.029 |
+| extracted | tt | 85 | 1.00 | 140.9 | 156.9 | 156.9 | 154.8 | 1.113 | 1.113 | 1.098 | 159.9 | 8.59 | 21.32 | 4.79 | 21.27 | -2.506 |
+| extracted | ss | -40 | 0.70 | 402.4 | 417.3 | 405.7 | 430.4 | 1.037 | 1.008 | 1.070 | 41.5 | 1.52 | 16.10 | 4.79 | 16.10 | -0.190 |
+| extracted | ss | -40 | 0.85 | 396.9 | 405.5 | 400.7 | 415.8 | 1.022 | 1.009 | 1.047 | 42.1 | 1.54 | 16.12 | 4.79 | 16.11 | -0.748 |
+| extracted | ss | -40 | 1.00 | 395.6 | 406.7 | 411.1 | 412.0 | 1.028 | 1.039 | 1.041 | 42.3 | 1.55 | 16.12 | 4.79 | 16.12 | -2.291 |
+| extracted | ss | 27 | 0.70 | 220.8 | 250.2 | 248.9 | 245.8 | 1.133 | 1.127 | 1.113 | 86.8 | 3.35 | 18.43 | 4.79 | 18.41 | -0.258 |
+| extracted | ss | 27 | 0.85 | 216.6 | 236.4 | 236.6 | 232.9 | 1.091 | 1.092 | 1.075 | 88.7 | 3.42 | 18.48 | 4.79 | 18.46 | -0.912 |
+| extracted | ss | 27 | 1.00 | 215.4 | 232.3 | 233.2 | 228.8 | 1.079 | 1.083 | 1.062 | 89.3 | 3.44 | 18.49 | 4.79 | 18.48 | -2.484 |
+| extracted | ss | 85 | 0.70 | 185.1 | 215.6 | 215.0 | 212.1 | 1.165 | 1.162 | 1.146 | 112.9 | 4.89 | 20.00 | 4.79 | 19.97 | -0.308 |
+| extracted | ss | 85 | 0.85 | 181.0 | 201.8 | 202.0 | 198.6 | 1.115 | 1.116 | 1.097 | 115.8 | 5.02 | 20.04 | 4.79 | 20.01 | -1.003 |
+| extracted | ss | 85 | 1.00 | 179.7 | 197.1 | 196.9 | 194.0 | 1.097 | 1.096 | 1.079 | 116.7 | 5.06 | 20.06 | 4.79 | 20.03 | -2.563 |
+| extracted | ff | -40 | 0.70 | 126.6 | 147.7 | 147.7 | 145.5 | 1.167 | 1.166 | 1.149 | 167.2 | 7.09 | 20.27 | 4.79 | 20.23 | -0.240 |
+| extracted | ff | -40 | 0.85 | 124.2 | 138.0 | 138.4 | 136.1 | 1.111 | 1.114 | 1.096 | 171.1 | 7.27 | 20.35 | 4.79 | 20.31 | -0.845 |
+| extracted | ff | -40 | 1.00 | 123.5 | 135.0 | 135.4 | 133.2 | 1.093 | 1.096 | 1.078 | 172.3 | 7.32 | 20.38 | 4.79 | 20.33 | -2.176 |
+| extracted | ff | 27 | 0.70 | 121.1 | 144.9 | 144.9 | 143.9 | 1.197 | 1.196 | 1.188 | 188.9 | 10.06 | 21.65 | 4.79 | 21.59 | -0.298 |
+| extracted | ff | 27 | 0.85 | 118.3 | 134.5 | 134.7 | 132.8 | 1.137 | 1.138 | 1.123 | 193.4 | 10.32 | 21.66 | 4.79 | 21.60 | -0.982 |
+| extracted | ff | 27 | 1.00 | 117.4 | 130.7 | 130.8 | 129.1 | 1.113 | 1.114 | 1.099 | 195.0 | 10.41 | 21.67 | 4.79 | 21.61 | -2.387 |
+| extracted | ff | 85 | 0.70 | 124.1 | 151.6 | 151.1 | 151.0 | 1.222 | 1.218 | 1.217 | 193.2 | 13.79 | 22.25 | 4.79 | 22.20 | -0.308 |
+| extracted | ff | 85 | 0.85 | 120.8 | 139.7 | 140.1 | 138.5 | 1.156 | 1.160 | 1.147 | 198.0 | 14.12 | 22.22 | 4.79 | 22.16 | -1.017 |
+| extracted | ff | 85 | 1.00 | 119.6 | 135.2 | 134.9 | 133.8 | 1.130 | 1.128 | 1.118 | 199.9 | 14.24 | 22.21 | 4.79 | 22.14 | -2.412 |
+
+trip = the transient trip point (vid at which the decision flips, ideal clk/rstn): 0 within the 0.98 µV resolution in the
+schematic; −0.19 to −2.56 mV in the extracted netlist, growing with vcm (about −0.25, −0.9, −2.4 mV at 0.70, 0.85,
+1.00 V) — the layout's systematic (capacitive) offset, seen by this deck without any mismatch model.
+
+### The agreement and its tolerance (`agreement(records, tol=TOL)`)
+
+ρ = τ_transient / τ_op (τ_fit, τ_slope, and τ_curve where a curve is given) must lie in 1/(1 + 0.11) … 1 + 0.35
+(0.901 … 1.350); and per node the op's C and gm − 1/r must match the admittance within the point's series bound + 0.5 %.
+Derivation: ρ = (τ_pz/τ_op) · (τ_fit/τ_pz).
+- τ_pz/τ_op = 1.037 … 1.219: what the op model of the book holds still. sn/sp are not ac ground (XM3/XM4 are
+  degenerated by the triode input pair: worst at vcm 0.70 V, hot and fast, where the pair carries least current);
+  the output inverter's Miller capacitance (its output moves, with 10 fF load); the series resistance above. All of
+  these slow the real latch: τ_pz > τ_op at every point.
+- τ_fit/τ_pz = 0.969 … 1.031: the large signal (the common mode still settling, the inverters' curvature;
+  faster than linear near threshold at ss, −40 °C, hence ρ slightly below the small-signal value there).
+- τ_slope/τ_fit = 0.966 … 1.011; τ_curve/τ_op 0.993 and 1.037.
+Over all 54 points and the two curves, ρ runs from 0.993 (τ_curve, ss, −40 °C, 0.70 V) to 1.226 (τ_fit, ff, 85 °C,
+0.70 V, schematic). Band = that spread with 10 % margin each side, rounded outwards (0.903 → 1/1.11, 1.349 → 1.35).
+Asymmetric because every effect left out slows the latch except the near-threshold curvature (≤ 3 %).
+What it catches, both views: half gm → τ_op ×2.1–2.2, ρ 0.50–0.57; a planted C from the wrong node (below).
+
+### Planted errors (patches to a copy of ufcimlatch/tau.py, run on the same simulation files as the unpatched copy)
+
+- `sky130_comparator_tau_half_gm`: gm of the cross-coupled pair halved. tt, 27 °C: τ_op 115.0 → 241 ps, ρ_fit 0.535,
+  ρ_slope 0.536, gm − 1/r −51.5 % off the admittance (allowed ±3.8 %); ss, −40 °C, 0.70 V: ρ 0.500 / 0.483, −51.7 %
+  (±1.5 %). Both parts of the check fail, the test asserts both reasons.
+- `sky130_comparator_tau_c_of_sn`: C summed on sn/sp instead of latn/latp. C(sn) 17.19 fF against C_ac(latn) 15.38 fF
+  at tt, 27 °C (+11.8 %, past ±3.8 %); 16.69 against 11.30 fF at ss, −40 °C, 0.70 V (+47.7 %, and ρ_fit 1.040 →
+  0.704, past 0.901). Limit: on this design C(sn) is close to C(latn) at some conditions (input pair W 6 µm in
+  triode on sn; latch devices W 1–2 µm on latn): C(sn)/C(latn) runs from 0.89 (ff, 85 °C, 0.70 V, extracted) to 1.56
+  (ss, −40 °C, 1.00 V, schematic). At 12 of the 54 points (ff at 27/85 °C and at −40 °C 0.70 V, tt at 85 °C, tt 27 °C
+  0.70 V extracted) the wrong C is within both the bookkeeping tolerance and the τ band; the τ band alone catches it at 12
+  points (ss −40 °C in both views, tt −40 °C and ss 27 °C in the schematic, ff 85 °C 0.70 V extracted), the bookkeeping
+  check at 42. Over the 9 or 27 conditions of a view, and at the test's two conditions, the check fails as it must.
+- Test: `tests/test_tau.py` runs the deck once (schematic, tt 27 °C 0.85 V and ss −40 °C 0.70 V), then
+  `tau.run(..., simulate=False)` from a patched and an unpatched copy of the package (subprocess, PYTHONPATH = the copy).
+
+### Metastability (`metastability(tau, delay, sigma_offset, sigma_noise, fclk=50e6, v_delay=5e-3, mean_offset=0)`)
+
+Law: t_d(v) = t_d(5 mV) + τ ln(5 mV/|v|) (eq. 2.3, the slope measured above). Time left t_left = 1/(2 fclk) − t_d(5 mV);
+a decision is not complete in the evaluation half-period when |v| < v_m = 5 mV · exp(−t_left/τ).
+Input model: v (input relative to the trip point) Gaussian, mean −mean_offset, σ = √(σ_offset² + σ_noise²) (offset row's
+sample σ, not its |mean| + 3σ figure; noise row's σ); P = Φ((v_m − μ)/σ) − Φ((−v_m − μ)/σ) ≈ 2 v_m φ(μ/σ)/σ. Rate =
+fclk · P. Also returned: the uniform-input form of eq. 2.29, P_u = 2 v_m / v_range (v_range default 1.2 V), and the
+book's own exp(−T/(2τ)) (no delay term). Everything is also given as log10 (v_m underflows at tt).
+Illustration only (σ_offset 5 mV, σ_noise 0.5 mV are placeholders until the offset and noise rows exist; τ = the
+larger of τ_fit, τ_slope, τ_op; delay from the datasheet's delay row at b03d668):
+
+| view | condition | τ (ps) | t_d(5 mV) (ns) | t_left (ns) | v_m (V) | P per decision | rate (1/s) | P uniform 1.2 V | book exp(−T/2τ) |
+| :-- | :-- | --: | --: | --: | --: | --: | --: | --: | --: |
+| schematic | tt, 27 °C, 0.85 V | 129.2 | 0.673 | 9.327 | 1e−33.7 | 1e−31.5 | 1e−23.8 | 1e−33.4 | 1e−33.6 |
+| schematic | ss, −40 °C, 0.70 V | 294.6 | 1.037 | 8.963 | 1e−15.5 | 1e−13.3 | 1e−5.6 | 1e−15.3 | 1e−14.7 |
+| extracted | tt, 27 °C, 0.85 V | 167.4 | 0.855 | 9.145 | 1e−26.0 | 1e−23.8 | 1e−16.1 | 1e−25.8 | 1e−25.9 |
+| extracted | ss, −40 °C, 0.70 V | 417.3 | 1.384 | 8.616 | 1e−11.3 | 1e−9.1 | 1e−1.4 | 1e−11.0 | 1e−10.4 |
+
+At the slowest extracted condition that is one unfinished decision in ~1.2e9 (about one every 23 s at 50 MHz) for
+σ = 5 mV; P scales as 1/σ. The delay row's figure at each condition (the sign-off has it) is the one to plug in.
+
+### Cost (measured on this machine, 8 shared cores, one thread per ngspice, 2 processes at once)
+
+- Per process: ~6 s library load; per condition 14 + 4 transients, 1 op, 2 ac, 1 pz: 3.3 s (schematic), 4–5 s (extracted).
+- All 27 conditions, schematic: 3 processes (tt, ss, ff; 35.6 / 41.3 / 34.6 s), 72.3 s wall. Extracted: 41.6 / 46.4 /
+  55.5 s, 99.2 s wall. 9 conditions at one vcm: about a third of that per process, same process count.
+- `tests/test_tau.py`: 54 tests, 3 ngspice processes (schematic tt and ss, the wider-XM3 copy at tt), 19–25 s wall.
+
+
+### Not done / open
+
+- No CACE parameter for τ: a hand-written deck that the sign-off runs (like the independent decks).
+- The metastability numbers above use placeholder σ values; the sign-off computes the rate from the measured rows (the datasheet's Metastability section).
+- `pz` is recorded but not gated; if a future netlist makes `pz` fail, τ_pz is None and nothing else changes.
+- Supply variation (vdd/vlat 1.08–1.32 V) and mismatch samples were not run through the τ deck; the band's lower
+  margin (the near-threshold side) is the one such runs would test first.
+
+### Noise sources: `ufcimlatch/noise.py`, `comparator/bench/noise_*.spice`
+
+(Runs of 2026-12-17 on the working tree over commit b03d668,
+8 cores shared, at most 2 ngspice processes at once, one thread each; `.spiceinit` as comparator/bench/spiceinit.)
+
+ngspice adds no device noise in a transient, so the noise bench runs a copy of the DUT with one added noise
+current per device, sized from `.noise` (the approach of Comparators in Nanometer CMOS Technology,
+Section 2.4.1: thermal and 1/f noise of each MOS device, combined to an input-referred Gaussian).
+
+#### Sizing (`noise.size`, deck `noise_size.spice`, one ngspice process per condition, 6 to 7 s)
+
+- Operating points, DUT at DC, vdd = vlat = 1.2 V, inp = inn = vcm:
+  - evaluation devices (tail, input pair, latch nfets and pfets): clk = rstn = vlat, at the balanced point:
+    a `.nodeset` starts latn and latp at vlat/2 and the DC solution found is the symmetric one. |latp − latn| and
+    |sp − sn| were 0 to the 9 digits `wrdata` prints at all 54 sizings (27 conditions × 2 views); the limit is
+    1 mV (`BAL_TOL`), and a DUT with XM3 at twice the W of XM4 is refused (test);
+  - reset pfets: clk = rstn = 0 (Vds = 0, about 1 pA).
+- Each sized device is copied (its own instance line: model, W, L, nf, m and every other parameter) and held at
+  its terminal voltages by ideal sources; the copy's current must equal the device's in the DUT within 1 %
+  (+1 nA), else the sizing fails. The drain goes through a 0 V ammeter into a noiseless 1 Ω CCVS: `.noise` of its
+  output is the short-circuit drain-current PSD (A²/Hz). A noiseless 1 Ω resistor load (`noisy=0`) read through
+  its AC impedance gives the same within 0.1 % (test `test_ccvs_reading_equals_the_noiseless_resistor_reading`).
+- ngspice's per-device vectors separate the 1/f part (`...1overf`); the source carries the white part (total − 1/f)
+  at 1 GHz. A ~1 ns decision sees 0.1 to 3 GHz: the white part varies by at most 1.0 % over that band (schematic,
+  ss; extracted 0.5 %). It rises above 10 GHz (reset pfets ×1.09 at 10 GHz, ×1.9 at 30 GHz), outside the band.
+- 1/f: share of a decision's variance = ∫ S_1/f sinc²(π f T) df from 1/T_obs over S_white/(2T), T = 1 ns,
+  T_obs = 10 µs (500 decisions at 50 MHz). Largest 3.1 % (latch pfets, ff −40 °C, both views), latch nfets
+  ≤ 0.3 %, tail and input pair ≤ 0.02 %. Corners (1/f = white): latch pfets about 0.9 MHz, latch nfets 0.16 MHz,
+  tail 22 kHz, input pair 9 kHz (tt 27 °C). Not modelled in the transient.
+- The four output inverters get no source: they switch after latn/latp have regenerated and their drains feed
+  nothing back into the latch.
+
+PSD per device (A²/Hz, white at 1 GHz; extracted: the two fingers of a device summed; reset: each device):
+
+| view, corner, temp, vcm | latn = latp, sn | I per side | tail | input | latch n | latch p | reset |
+| :-- | :-- | --: | --: | --: | --: | --: | --: |
+| schematic tt 27 °C 0.85 V | 0.6899 V, 15.7 mV | 6.92 µA | 2.42e-23 | 1.41e-23 | 2.62e-24 | 6.56e-25 | 1.66e-24 |
+| schematic ss −40 °C 0.70 V | 0.6443 V, 3.7 mV | 1.09 µA | 2.17e-23 | 4.72e-24 | 4.49e-25 | 1.13e-25 | 1.15e-24 |
+| schematic ff 85 °C 1.00 V | 0.7281 V, 33.4 mV | 15.4 µA | 2.65e-23 | 2.18e-23 | 4.66e-24 | 1.10e-24 | 2.15e-24 |
+| extracted tt 27 °C 0.85 V | 0.6896 V, 15.2 mV | 7.00 µA | 2.59e-23 | 1.45e-23 | 2.68e-24 | 6.72e-25 | 1.79e-24 |
+| extracted ss −40 °C 0.70 V | 0.6442 V, 3.6 mV | 1.10 µA | 2.35e-23 | 4.75e-24 | 4.53e-25 | 1.14e-25 | 1.22e-24 |
+| extracted ff 85 °C 1.00 V | 0.7273 V, 32.3 mV | 15.7 µA | 2.84e-23 | 2.27e-23 | 4.81e-24 | 1.13e-24 | 2.33e-24 |
+
+At the balanced point the input pair and the tail are in triode (sn 2 to 50 mV): their PSD is about the channel's
+4kT·g_ds. The reset pfets at Vds = 0: 0.70 × 4kT·g_ds (tt 27 °C, the model's value). All 54 sizings:
+`N.size(dut, {"corner": c, "temperature": t, "vcm": v, "vlat": 1.2}, workdir)` for c in tt ss ff, t in −40 27 85,
+v in 0.70 0.85 1.00, schematic (comparator/netlist/comparator.spice) and extracted (`make pex OUT=<OUT>`,
+comparator.pex.spice): 194 s wall, 2 at once.
+
+#### Noisy DUT (`noise.noisy_netlist`, `noise.bench_dut`)
+
+Per sized device, inside a copy of `.subckt comparator` (same pins):
+`vnz_<dev> nz_<dev> vss dc 0 trrandom(2 ts 0.382·ts 1 0)` and
+`bnz_<dev> <d> <s> I = sqrt(PSD/(2 ts)) · v(nz_<dev>,vss) · gate`, gate `v(clk)/v(vlat)` (evaluation devices) or
+`1 − v(rstn)/v(vlat)` (reset pfets); `.option seed=<seed>` after `.ends`. ts = 10 ps (sinc² 0.97 at 10 GHz).
+A Gaussian sequence of variance σ² held for ts has the one-sided PSD 2σ²ts·sinc²(π f ts) (test with numpy draws,
+within 5 %), hence σ = sqrt(PSD/(2 ts)). Measured on trrandom: 4 × 10⁵ draws per stream at seeds 1, 2, 3, 7:
+variance 0.998 to 1.002, lag-1 correlation and cross-correlation under 0.003; bit-identical reruns.
+Found while building it: a stream step on the same instant as a pulse corner stopped a transient ("timestep too
+small" at a clk edge at 1 ns with steps at multiples of 10 ps), hence the 0.382·ts offset; a clipped gate
+(max/min) made the transient 18 % slower (40 s against 34 s on the probe below), hence the linear gate.
+Cost (probe, tt 27 °C, inp = inn, ideal clk/rstn pulses, 50 MHz, 20 decisions, `tran 5p 401n`): noiseless 19.3 s
+(80.7k points), noisy 33.9 s (201k points). The bench hook: first call at a condition 7.5 s, cached 0.5 s.
+
+#### Static-case check (`noise.static_check`, deck `noise_static.spice`)
+
+Every sized device alone at its operating point with the source lines `noisy_netlist` writes (the same function),
+its drain on a noiseless R_L = 2 kΩ to a source at V_d + I_d·R_L and C_L = 150 ps·(1/R_L + g_ds) (band about
+1.06 GHz). Transient 2 µs (held streams, seed 1, no device noise) against `.noise` of the same node: variance
+ratio var_tran / ∫ S_out,white(f)·sinc²(π f ts) df. The samples (linearize) fall every 1.618·ts, no multiple of
+ts: samples at one phase of the holds read 4 to 6 % low on the fast nodes. Tolerance ±10 % = 4 statistical
+errors (each 1.0 to 1.5 %, from 40 batch variances; above 2 % the device is undecided and fails) + 3.5 % for the
+rise of `.noise`'s PSD above 10 GHz that the white source does not carry (at most 3.3 %, reported per device as
+`above_band`) + 0.5 %. A source of twice the PSD (tests/faults/sky130_comparator_noise_source_twice.patch:
+sqrt(PSD/ts)) gives ratios 1.934 to 2.027 and fails; the unpatched copy 0.967 to 1.014 (tt 27 °C, schematic).
+
+| view, condition | devices | ratio min..max | stat. error max | above_band max | hold sinc² factor | wall |
+| :-- | --: | :-- | --: | --: | :-- | --: |
+| schematic tt 27 °C 0.85 V | 11 | 0.967..1.014 | 1.5 % | 2.4 % | 0.96..0.98 | 105 s |
+| schematic ss −40 °C 0.70 V | 11 | 0.963..1.014 | 1.5 % | 3.3 % | 0.945..0.985 | 102 s |
+| schematic ff 85 °C 1.00 V | 11 | 0.969..1.013 | 1.5 % | 2.2 % | 0.964..0.984 | 80 s |
+| extracted tt 27 °C 0.85 V | 14 | 0.976..1.024 | 1.5 % | 1.2 % | 0.971..0.985 | 123 s |
+| extracted ss −40 °C 0.70 V | 14 | 0.962..1.024 | 1.5 % | 1.8 % | 0.963..0.985 | 110 s |
+| extracted ff 85 °C 1.00 V | 14 | 0.977..1.024 | 1.5 % | 1.1 % | 0.972..0.985 | 190 s |
+
+Command per row: `N.static_check(dut, {"corner": c, "temperature": t, "vcm": v, "vlat": 1.2}, workdir,
+view=view, seed=1)` (sizing + static deck: 2 ngspice processes; the wall times include other jobs on the machine).
+
+#### Where the DC sizing is off (`noise.trajectory`, decks `noise_traj.spice`, `noise_points.spice`)
+
+A balanced noiseless evaluation (inp = inn, ideal 50 ps clk edge, rstn 100 ps later) and copies of the
+evaluation devices at its node voltages: PSD / DC-sized PSD at times after the clk edge (schematic):
+
+| condition | device | 100 ps | 150 | 200 | 300 | 400 | 600 | 1000 ps |
+| :-- | :-- | --: | --: | --: | --: | --: | --: | --: |
+| tt 27 °C 0.85 V | input pair | 1.30 | 1.14 | 0.89 | 0.92 | 0.97 | 1.00 | 1.00 |
+| | tail | 1.07 | 1.06 | 1.05 | 1.02 | 1.01 | 1.00 | 1.00 |
+| | latch nfets | 0 | 1.82 | 1.87 | 1.49 | 1.24 | 1.06 | 1.01 |
+| | latch pfets | 0 | 0 | 0.01 | 0.36 | 0.73 | 0.95 | 0.99 |
+| ss −40 °C 0.70 V | input pair | 1.51 | 1.53 | 1.52 | 1.47 | 1.40 | 1.03 | 1.00 |
+| | tail | 1.02 | 1.02 | 1.02 | 1.02 | 1.02 | 1.01 | 1.00 |
+| | latch nfets | 0 | 0 | 0 | 4.83 | 6.63 | 4.92 | 1.66 |
+| | latch pfets | 0 | 0 | 0 | 0 | 0.00 | 0.03 | 0.61 |
+| ff 85 °C 1.00 V | input pair | 1.10 | 0.80 | 0.86 | 0.95 | 0.98 | 1.00 | 1.00 |
+| | latch nfets | 0.17 | 1.30 | 1.25 | 1.13 | 1.06 | 1.01 | 1.00 |
+
+Command: `N.trajectory(dut, cond, workdir, sizing=sz)` (2 ngspice processes, 16 to 19 s). The phase gate keeps
+every evaluation source on from the clk edge, so the latch sources run while those devices are still off, and at
+ss −40 °C the input pair carries 1.5× the DC value for its whole integration (400 ps). `bench_dut` with the
+condition `noise_point: trajectory_max` (`noise.peak_sizing`) sizes each evaluation device at the largest of
+these (an upper bound along that evaluation; ss −40 °C 0.70 V: input pair ×1.53, latch nfets ×6.6, 16.8 s).
+The two sizings bracket what a state-dependent source would give; no PSS/pnoise analysis was run.
+
+#### Not run
+the static check at the other 48 of 54 condition sets; the trajectory
+on the extracted netlist; 1/f noise in the transient.
+
+#### Tests (`tests/test_noise_sources.py`, 29 tests, 2 min 15 s, 2 ngspice at once)
+Held-sequence PSD (numpy), amplitude, 1/f share against a quad integral; the sizing read from committed outputs
+(tests/cases/noise/size_tt27/, the deck's outputs at tt 27 °C 0.85 V for tests/cases/noise/comparator.spice) and
+their garbled forms (unbalanced point, copy current 2 % off, missing file, missing vector, garbled number, a 1/f part
+above the total, a zero PSD, a cut file, another output's spectrum, another sweep); the noisy netlist (pins, one
+gated source per device, none for the inverters, amplitude, seed; refused without a seed or for another netlist's
+sizing); binary raw reading (missing, cut, NaN, no vector, text); live: static check on a copy and on the patched
+copy, an unbalanced DUT refused, bench_dut through the runner's `call_dut_filter` (and its cache, and no seed
+refused), the CCVS against the resistor reading, the trajectory at tt 27 °C, peak sizing both orders.
+
+### Noise bench: `comparator/xschem/tb_noise.sch` + `comparator/cace/scripts/noise_fit.py`
+
+(Runs of 2026-12-17 on the working tree over commit b03d668
+with the runner (script, dut_filter, collate) and `ufcimlatch/noise.py` as they stood that afternoon;
+8 cores shared with other runs, at most 2 of these ngspice processes at once, one
+thread each. Datasheet parameter `noise` in the draft comparator/cace/noise_draft.yaml.)
+
+The row: input-referred noise σ (Comparators in Nanometer CMOS Technology, Section 2.4.2.2, eq. 2.30–2.32:
+with Gaussian input-referred noise of standard deviation σ, P(outp wins) at input vid is
+1 − Q((vid − μ)/σ) = Φ((vid − μ)/σ)).
+
+#### What the bench drives
+
+The same DUT symbol, `clkbuf` drivers on `Vdrv` = vlat, ammeters, supplies and `cload` as tb_delay.sch. Differences:
+- DUT: the netlist the runner's DUT hook writes, `dut_filter: "ufcimlatch.noise_check:bench_dut"`: ufcimlatch.noise's
+  `ufcimlatch.noise.bench_dut` (one trrandom noise current per device, sized from .noise, `.option seed` = the
+  `seed` condition), with every source scaled by a global `.param noise_en` (1 = on) by
+  `noise_check.with_noise_switch` (a netlist that already has the switch on every source is left as it is). The
+  CACE path refuses a parameter with a dut_filter (runner path only).
+- Clock: period `t_period` = 7 ns, clk high (evaluation) for `t_eval` = 4.5 ns, reset 2.5 ns; rstn the same pulse
+  t_dR later. Edges 50 ps at the buffer inputs, first rising edge at td0 = 1.0037 ns: every bench time is an odd
+  offset, because a noise stream's step on the same instant as a pulse corner or the tran stop time stops ngspice
+  ("Timestep too small"; seen here with ts = 10 ps, td0 = 1 ns and with tstop = 16 ns).
+- Inputs: inp = vcm + v(s3)/2, inn = vcm − v(s3)/2 (ideal VCVS), v(s3) = Vmu (DC, the noiseless trip point, set by
+  `alter` from .control) + Epre (1 during decision 1 only, gain ±10 mV in stage 1, 0 after) + Egrid (a repeating
+  PWL of 9 levels −4..4, stepping in the middle of each reset phase; gain = the grid step). Decision c (the c-th
+  rising clk edge) sees level ((c − 1) mod 9) − 4.
+
+#### What it measures (.control; one ngspice process per seed)
+
+- Stage 1, noise off (`alterparam noise_en=0`, `reset`): bisection of vid (12 steps over ±4 mV: 1.95 µV) for
+  decision 2, each step one transient from the reset operating point to the end of decision 2's evaluation, twice:
+  after decision 1 forced to outp (+10 mV) and to outn (−10 mV). mu0 = the mean of the two trip points (rounded to
+  10 nV), `hyst` = trip(after outp) − trip(after outn) (the reset's memory: an incomplete reset gives hysteresis,
+  Comparators in Nanometer CMOS Technology, Section 2.4.1.3), `vres` = the largest |v − vlat| of latn, latp, sn,
+  sp 0.2 ns before decision 2's clk edge (both directions).
+- Stage 2, noise on (`alterparam noise_en=1`, `reset`). Pilot: `setseed 7919` (the same random sequence in every
+  seed's run, so every run gets the same grid), 27 decisions at 9 values 0.4 mV apart; the count of decisions
+  against the sign of their offset gives σ_p (bisection of n·Σ 2Q(k·0.4 mV/σ) = count, Q(z) ≈ 1/(1+e^{1.702z}));
+  grid step = 0.6·σ_p within 0.08..1.2 mV. Counted: `setseed <seed>`, 1 + 9·ndec decisions continuously clocked;
+  decision 1 (from the operating point) is only the previous decision of decision 2.
+- Read-out 0.15 ns before clk falls: outp > vdd/2 and outn < vdd/2 → dec_p = 1; the reverse → dec_n = 1; else both 0
+  (undecided). Data file: one line per counted decision, `vid dec_p dec_n prev_p hyst vres` (SI). A transient short
+  of its stop time, or a measurement that failed, writes no data file (message `tb_noise: ...`).
+
+#### Fit (`noise_fit.py`, `postprocess` as CACE 2.13 calls it; the runner collates the seeds' runs, `collate: seed`)
+
+- Probit regression P = Φ(a + b·vid) by maximum likelihood over the counts (Newton with step halving; the
+  log-likelihood is concave), σ = 1/b, μ = −a/b. Checked against scipy's Nelder–Mead on the same likelihood (test).
+- σ's interval: profile likelihood at 95 % (2·(ℓ_max − ℓ_p(b)) = χ²₁(0.95) = 3.841), ends `noise_lo`, `noise_hi`.
+- Errors, never a figure: a missing/garbled column, a value neither 0 nor 1, an input value without exactly ndec
+  decisions per seed, fewer than 7 values, fewer than 2 values with 0 < P < 1, P falling with vid (the other
+  output, or vid's sign), no convergence, an interval without an upper end.
+- Fisher information of this design (9 levels, step r·σ): relative standard error of σ = k/√N with k = 1.62–2.0
+  for r = 0.35–1.0 (the pilot keeps r in that range); N = 288 decisions → about ±11 % (1 s.e.), N = 576 → ±7.5 %.
+
+#### Reset check (the clock period is 7 ns, not 20 ns, only because of it)
+
+Datasheet checks (limits in the draft): `noise_hyst` = |hyst|/σ ≤ 0.1 (a memory of a tenth of σ moves the
+conditional trip points by ±0.05σ); `noise_memory` = z-score of the trip point's shift with the previous noisy
+decision (P = Φ(a + b·vid + c·s), s = ±1, h = c/b, z = h/se(h), Fisher) within ±4 (±1e6 when the shift is too large
+to resolve); `noise_undecided` ≤ 1 %. `vres` is recorded (no limit: at the chosen period its ~2.4 mV is the sn/sp
+common-mode sag from the input pair's leakage into the floating tail, 0.35 mV at a 20 ns period, and carries no
+memory). `ufcimlatch.noise_check.reset_check` holds the three against the datasheet's limits per point.
+How the reset length was chosen (stage 1 of the bench, noiseless; the sources with the noise_en switch of ufcimlatch.noise_check):
+
+| view, condition | reset | trip after outp / after outn | hyst | vres |
+| :-- | --: | :-- | --: | --: |
+| schematic tt 27 °C 0.85 V | 2.4 ns (5 ns period) | +3.9 / +3.9 µV | 0 | 2.45 mV |
+| schematic tt 27 °C 0.85 V | 2.0 ns | −3.9 / +3.9 µV | −7.8 µV (1 step) | 3.39 mV |
+| schematic tt 27 °C 0.85 V | 1.5 ns | −3.9 / +3.9 µV | −7.8 µV (1 step) | 5.49 mV |
+| schematic tt 27 °C 0.85 V | 1.0 ns | −441 / +441 µV | −0.88 mV | 25.7 mV |
+| extracted ss −40 °C 0.70 V | 2.25 ns | −175.8 / −175.8 µV | 0 | 2.30 mV |
+| extracted ss −40 °C 0.70 V | 1.5 ns | −214.8 / −136.7 µV | −78 µV | 4.25 mV |
+
+(7.8 µV bisection steps at the time; now 1.95 µV.) The evaluation time: at a 5 ns period with 50 % duty (2.35 ns to
+the read-out) 50 of 225 decisions were undecided at ss −40 °C 0.70 V extracted; 4 ns evaluation 2 of 225; 4.5 ns
+(the bench) 1 of 288 (0.35 %).
+
+#### Figures (runner, `-p noise`, seeds 101 and 102, ndec 16: 288 decisions per point, 2 ngspice runs, -j 2)
+
+`python3 -m ufcimlatch.bench runner --datasheet comparator/cace/noise_draft.yaml -p noise --corner C
+--temperature T --cond vcm=V --cond seed=101,102 --cond ndec=16 [--dut <pex>] --workdir W -j 2`
+(extracted: `make pex OUT=<OUT>`). Estimate: `ufcimlatch.noise_check.run` (below).
+
+| view | corner, temp, vcm | σ (95 % interval) | μ | hyst/σ | memory z | undecided | estimate | σ/estimate | wall |
+| :-- | :-- | :-- | --: | --: | --: | --: | --: | --: | --: |
+| schematic | tt 27 °C 0.85 V | 0.794 (0.638–0.995) mV | −0.087 mV | 0.0025 | −0.19 | 0 | 0.540 mV | 1.47 FAIL | 147 s |
+| schematic | tt 27 °C 1.00 V | 1.168 (0.973–1.421) mV | | | −0.11 | 0 | 0.586 mV | 1.99 FAIL | 166 s |
+| schematic | ss −40 °C 0.70 V | 0.338 (0.279–0.413) mV | +0.031 mV | 0 | −2.75 | 0 | 0.342 mV | 0.99 pass | 159 s |
+| schematic | ff 85 °C 1.00 V | 1.421 (1.183–1.729) mV | −0.058 mV | 0.0014 | −0.32 | 0 | 0.679 mV | 2.09 FAIL | 164 s |
+| extracted | tt 27 °C 1.00 V | 0.885 (0.684–1.157) mV | | | −0.24 | 0 | 0.523 mV | 1.69 FAIL | 188 s |
+| extracted | ss −40 °C 0.70 V | 0.279 (0.233–0.340) mV | −0.168 mV | 0 | −1.56 | 0.35 % | 0.290 mV | 0.96 pass | 185 s |
+| extracted | ff 85 °C 1.00 V | 1.092 (0.868–1.386) mV | −2.002 mV | | −1.26 | 0 | 0.610 mV | 1.79 FAIL | 201 s |
+
+The extracted netlist's noiseless trip point at ff 85 °C 1.00 V is −2.11 mV (the grid is centred on it).
+σ at ff 85 °C 1.00 V schematic (1.42 mV, interval up to 1.73 mV) is near the specification's 1.5 mV.
+
+#### Independent check: the kT/C-type estimate (`ufcimlatch/noise_check.py`, decks `comparator/bench/ind_noise.spice`, `ind_noise_psd.spice`)
+
+Written apart from the bench: the DUT netlist without noise sources, its own drivers (two kit inverters each),
+DC inputs (vid = 50 µV), one noiseless transient per point (2 ns + period + evaluation), then one .noise deck.
+Derivation (Comparators in Nanometer CMOS Technology, Section 2.4.1.1, eq. 2.20: the thermal noise of a MOS
+channel; Section 2.4.2.2 for the Gaussian input-referred noise):
+- At the clk edge (t = 0, the clk pin's 50 % crossing of decision 2) sn and sp start at vlat; each input device
+  discharges its node (capacitance C_s) until the latch nfets turn on (v(latp) − v(sn) reaches the latch nfet's
+  threshold, time t_A). An input vid moves the differential charge by vid·G, G = ∫₀^{t_A} gm dt (one side).
+- White drain-current noise of one-sided PSD S(t) per device adds a charge of variance ½∫S dt per side, ∫S dt for
+  the pair. Referred to the input: σ_int² = ∫S dt / G² = 4kTγ/G for S = 4kTγ·gm; with G = gm·t_A and
+  t_A = C_s·ΔV/I_D this is σ_int² = (kT/C_s)·4γ/A_v, A_v = G/C_s = (gm/I_D)·ΔV: the kT/C-type form.
+- The reset leaves kT/C_s on each of sn, sp: 2kT/C_s differential, over the gain: σ_rst² = 2kT·C_s/G².
+- Phase-1 form (the decision taken at t_A): σ_A² = (∫₀^{t_A}S dt + 2kT·C_s)/G². After t_A the input pair keeps
+  adding charge while the latch regenerates; a charge after t_A counts with weight w = e^{−(t−t_A)/τ}, τ the
+  regeneration time constant (fit of ln|latp − latn| from 10 to 200 mV in the same transient). The estimate:
+  σ_est² = (∫₀^{t_A}S dt + 4kTγ∫_{t_A} gm w² dt + 2kT·C_s) / (G + ∫_{t_A} gm w dt)², gm(t) from the transient.
+- S: .noise of a copy of each input device (its own instance line) at the bias (v(sn), v(tail), vcm) of the
+  midpoints of 10 equal parts of [0, t_A], at 1 GHz (the input devices' 1/f corner is near 10 kHz); γ = ∫S dt/(4kT·G)
+  is 1.54–1.77 here (the model's channel noise, against the book's 2/3 of eq. 2.20 with R ≈ 3/(2gm)).
+  C_s = ∫₀^{t_A} I_D dt / (vlat − v_sn(t_A)).
+
+| view, point | t_A | τ | C_s | γ | σ_A (phase 1) | σ_est | 2 ngspice runs |
+| :-- | --: | --: | --: | --: | --: | --: | --: |
+| schematic tt 27 °C 0.85 V | 132 ps | 129 ps | 8.6 fF | 1.71 | 0.774 mV | 0.540 mV | 11 s |
+| schematic ss −40 °C 0.70 V | 270 ps | 298 ps | 6.4 fF | 1.54 | 0.526 mV | 0.342 mV | 13 s |
+| schematic ff 85 °C 1.00 V | 107 ps | 107 ps | 10.0 fF | 1.76 | 0.952 mV | 0.679 mV | 12 s |
+| schematic tt 27 °C 1.00 V | | 126 ps | | 1.67 | 0.798 mV | 0.586 mV | 10 s |
+| extracted tt 27 °C 0.85 V | 158 ps | 164 ps | 12.1 fF | 1.73 | 0.667 mV | 0.471 mV | 10 s |
+| extracted tt 27 °C 1.00 V | | 156 ps | | 1.69 | 0.709 mV | 0.523 mV | 10 s |
+| extracted ss −40 °C 0.70 V | 382 ps | 358 ps | 10.0 fF | 1.57 | 0.424 mV | 0.290 mV | 10 s |
+| extracted ff 85 °C 1.00 V | 123 ps | 135 ps | 13.8 fF | 1.77 | 0.840 mV | 0.610 mV | 9 s |
+
+Agreement band: BAND = (0.73, 1.45) for σ_fit/σ_est, hi/lo = 1.99 < 2, so a σ reported ×2 or ×½ cannot pass
+wherever the true one passes (test). Lower end: the estimate's error for the input pair, measured with the bench
+run with the input pair's sources only (the sources' sizing, other sources multiplied by 0, seed 11, 225 decisions,
+schematic): σ 0.586 / 0.274 / 0.77 mV at tt 27 °C 0.85 V / ss −40 °C 0.70 V / ff 85 °C 1.00 V (the last at a 5 ns
+period), σ/σ_est = 1.085 / 0.80 / 1.13, i.e. −20 % … +13 %; with the fit's 95 % error ±15 %: 1/(1.2·1.15) = 0.73.
+Upper end: 2× the lower end, minus a margin: it admits +13 % model error, +15 % statistics and other devices' noise
+up to (1.45/1.13/1.15)² − 1 = 24 % of the input pair's variance.
+
+**What the check finds (not a bench fault):** with the sources as ufcimlatch.noise sizes them the bench's σ is 1.5–2.1× the
+estimate at tt and ff (table above). The decomposition at tt 27 °C 0.85 V schematic (7 ns bench, 225 decisions,
+seed 11): input pair only 0.586 mV, latch devices (M3–M6) only 0.448 mV, all 0.79 mV; at ff 85 °C 1.00 V: input
+pair only 0.77 mV, all but the tail 1.33 mV, all 1.42–1.44 mV. The sources are sized at the static balanced DC
+point (input pair and tail in triode; sn 2–50 mV) and the evaluation devices' sources follow v(clk) from the clk
+edge, while the latch devices are off until t_A (107–382 ps above); at vcm 1.00 V the input pair's PSD at that
+point is 2.02e-23 A²/Hz against 1.41e-23 at 0.85 V (tt), which takes σ from 0.79 to 1.17 mV, where the estimate
+moves from 0.540 to 0.586 mV. An experiment (not a product change: a copy of the ff 85 °C 1.00 V
+noisy netlist with each latch device's source also multiplied by a smooth step of its own |Vgs| − |Vth|, i.e.
+off until the device conducts; 225 decisions, seed 11) gave σ 1.24 mV against 1.42–1.44 mV: the latch devices'
+noise during regeneration stays large in this model (their PSD sized at the balanced point). So the kT/C-type
+estimate, which by its definition counts the input pair (and the reset's kT/C), cannot agree within a band that
+catches a factor 2 at tt 1.00 V and ff 1.00 V with these sources; it agrees at ss −40 °C 0.70 V (both views),
+where the input pair dominates (input pair only 0.274 mV of 0.307 mV).
+
+#### Cost
+
+Per counted decision about 0.85 s of one core at 7 ns (a time point every ~2 ps: the noise streams step every
+10 ps and ngspice cuts its step after each); per run ≈ 6 s model load + 17 s stage 1 (24 short transients) + 24 s
+pilot + 0.85 s × 9·ndec; the sizing 7.5 s once per condition (cached). Measured: 2 seeds × ndec 16 = 288 decisions
+per point, 2 ngspice runs at once: 147–201 s wall per point (load on the machine from other jobs). 4 seeds × 16
+(576 decisions, the draft's default) ≈ 4 × 170 s = 11 CPU-min per point, ~3 min wall with 4 at once.
+CI short form (suggested): tt 27 °C, ss −40 °C 0.70 V, ff 85 °C 1.00 V × 2 views, seeds 101 102, ndec 16:
+12 ngspice runs, ≈ 34 CPU-min, ≈ 9 min wall on 4 cores. make characterise (draft: 9 corner/temp at vcm 1.00 V,
+4 seeds): 18 points × 4 runs = 72 ngspice runs ≈ 200 CPU-min ≈ 25 min on 8 cores — too much next to the other
+benches; 2 seeds: ≈ 100 CPU-min. Estimate: 2 ngspice runs, 9–13 s per point.
+
+#### Tests and planted faults (`tests/test_noise_bench.py`, 35 tests, 212–232 s with 2 ngspice at once)
+
+Fit on synthetic decisions (numpy, fixed seeds): recovers σ and μ (within 5 % / 0.03 mV at 5400 decisions, the
+interval containing the truth, its width as the count predicts); equals scipy's general optimiser; the same result
+for ascending, descending and shuffled line order; noise_lo < noise < noise_hi for grids listed both ways; 7 values
+fit, 6 fail; 2 values with 0 < P < 1 fit, 1 fails, all at 0/1 fails; falling P fails; unresolved σ fails; garbled
+data (missing column, text, NaN, a 2, short column, a missing line, ndec 2.5) fail; memory ±0.3σ gives |z| > 4 and
+none |z| < 4; undecided decisions counted and left out; hyst relative to σ. Check: band hi/lo < 2 and ×2/×½ never
+pass; just inside/past each end; one failing point among passing ones; missing/doubled/failed points fail; the
+reset check just inside/past each limit, a missing record fails; garbled .noise and waveform files fail.
+Planted faults (patches applied to a copy of comparator/, the unpatched copy through the same path passes):
+- `sky130_comparator_bench_noise_sigma_twice.patch` (the fit reports 2σ): on tests/cases/bench/noise_ss-40_0.70_schematic.data
+  (the ss schematic run above) 0.675 mV against the live estimate 0.342 mV: ratio 1.97, "past the band above";
+  unpatched 0.99.
+- `sky130_comparator_bench_noise_reset_short.patch` (reset ≈ 1 ns): runner, tt 27 °C 0.85 V, seed 101, ndec 10:
+  noise_hyst 1.61, noise_memory 1e6 (the decisions repeat), σ 0.547 mV (falsely small); the reset check fails;
+  unpatched passes.
+- `sky130_comparator_bench_noise_other_output.patch` (dec_p counts outn): "P(outp wins) falls as vid rises", no σ.
+
+Not run: CACE's own path (the parameter has a dut_filter: the runner path only); the 4-seed form at any point;
+make characterise's 9 conditions; vcm 0.70 V except ss; the tail's own contribution apart; sky130 `_mm` sections
+(no mismatch in this bench).

@@ -9,6 +9,7 @@ CASES = REPO / "tests" / "cases"
 BUILD = Path(os.environ.get("UFCIMLATCH_BUILD") or REPO / "build").resolve()
 
 import shutil  # noqa: E402
+import subprocess  # noqa: E402
 
 import pytest  # noqa: E402
 
@@ -38,3 +39,20 @@ def signoff_sky130():
     R = signoff("sky130A", SIGNOFF_OUT, form="ci")
     print(table(R))
     return R
+
+
+FAULTS = REPO / "tests" / "faults"
+
+
+def comparator_copy(root: Path, patch: str | None = None) -> Path:
+    """A copy of comparator/ under `root`, with the planted fault tests/faults/<patch>.patch applied
+    when given (its first lines must say that it is a deliberate test bug); returns the copy's
+    datasheet. The one way the tests put a planted fault into a copy."""
+    shutil.copytree(REPO / "comparator", root / "comparator", ignore=shutil.ignore_patterns("runs"))
+    if patch:
+        text = (FAULTS / f"{patch}.patch").read_text()
+        assert "deliberate test bug" in "\n".join(text.splitlines()[:3]).lower(), patch
+        p = subprocess.run(["patch", "-p1", "--no-backup-if-mismatch"], input=text, cwd=root,
+                           capture_output=True, text=True, timeout=60)
+        assert p.returncode == 0, f"patch {patch} does not apply: {p.stdout}{p.stderr}"
+    return root / "comparator" / "cace" / "comparator.yaml"

@@ -6,15 +6,13 @@ the reason the fault gives. The unpatched copy goes through the same path and pa
 
 The independent figures are run once (one ngspice process per figure); the bench copies run two
 at a time."""
-import shutil
-import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
 import yaml
 
-from conftest import REPO
+from conftest import REPO, comparator_copy
 from ufcimlatch import independent as I
 from ufcimlatch.bench import run_runner
 
@@ -53,14 +51,7 @@ def datasheet_conditions() -> dict:
 
 def bench_copy(root: Path, patch: str | None) -> Path:
     """A copy of comparator/ (patched when `patch` is given); returns the copy's datasheet."""
-    shutil.copytree(REPO / "comparator", root / "comparator", ignore=shutil.ignore_patterns("runs"))
-    if patch:
-        text = (FAULTS / f"sky130_comparator_bench_{patch}.patch").read_text()
-        assert "deliberate test bug" in "\n".join(text.splitlines()[:3]).lower()
-        p = subprocess.run(["patch", "-p1", "--no-backup-if-mismatch"], input=text, cwd=root,
-                           capture_output=True, text=True, timeout=60)
-        assert p.returncode == 0, f"patch {patch} does not apply: {p.stdout}{p.stderr}"
-    return root / "comparator" / "cace" / "comparator.yaml"
+    return comparator_copy(root, f"sky130_comparator_bench_{patch}" if patch else None)
 
 
 @pytest.fixture(scope="module")

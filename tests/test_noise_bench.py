@@ -345,7 +345,7 @@ from ufcimlatch.bench import run_runner  # noqa: E402
 
 FAULTS = REPO / "tests" / "faults"
 DUT = REPO / "comparator" / "netlist" / "comparator.spice"
-# the datasheet that carries the `noise` parameter (a draft until the lead merges it into comparator.yaml)
+# the datasheet that carries the `noise` parameter
 DATASHEET = "comparator.yaml"
 VARS = ["vid", "dec_p", "dec_n", "prev_p", "hyst", "vres"]
 CASE_SS = REPO / "tests" / "cases" / "bench" / "noise_ss-40_0.70_schematic.data"

@@ -12,14 +12,12 @@ runner path, the schematic exported from the copy) and the one judge as the sign
 Each test asserts the row, the corner and the figure past the limit, and runs the unpatched copy
 through the same path, which must pass. A fault that this design does not catch stays in as a
 listed miss (records/misses.yaml) with the figure it reached; the design is never made weaker."""
-import shutil
-import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
 
-from conftest import REPO
+from conftest import REPO, comparator_copy
 from ufcimlatch.bench import run_runner
 from ufcimlatch.judge import judge_records
 from ufcimlatch.signoff import jobs_default
@@ -34,19 +32,11 @@ CASES = {
 }
 
 
-FAULTS = REPO / "tests" / "faults"
 
 
 def tree_copy(root: Path, fault: str | None) -> Path:
     """A copy of comparator/ (with the fault's patch applied when given); returns its datasheet."""
-    shutil.copytree(REPO / "comparator", root / "comparator", ignore=shutil.ignore_patterns("runs"))
-    if fault:
-        text = (FAULTS / f"sky130_comparator_schematic_{fault}.patch").read_text()
-        assert "deliberate test bug" in "\n".join(text.splitlines()[:2]).lower()
-        p = subprocess.run(["patch", "-p1", "--no-backup-if-mismatch"], input=text, cwd=root,
-                           capture_output=True, text=True, timeout=60)
-        assert p.returncode == 0, f"patch {fault} does not apply: {p.stdout}{p.stderr}"
-    return root / "comparator" / "cace" / "comparator.yaml"
+    return comparator_copy(root, f"sky130_comparator_schematic_{fault}" if fault else None)
 
 
 def _run(wd, name, patch):

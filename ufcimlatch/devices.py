@@ -48,7 +48,7 @@ class Device:
         return "pfet" if "pfet" in self.model else "nfet"
 
 
-def _lines(text: str) -> list[str]:
+def _lines(text: str, where: Path | str = "netlist") -> list[str]:
     out: list[str] = []
     for raw in text.splitlines():
         line = raw.split("$", 1)[0].rstrip() if "$" in raw else raw.rstrip()
@@ -56,10 +56,34 @@ def _lines(text: str) -> list[str]:
             continue
         if line.lstrip().startswith("+"):
             if not out:
-                raise CheckError(f"netlist continuation line without a line before it: {raw!r}")
+                raise CheckError(f"{where}: continuation line without a line before it: {raw!r}")
             out[-1] += " " + line.lstrip()[1:]
         else:
             out.append(line.strip())
+    return out
+
+
+def subckt_lines(netlist: Path | str, cell: str = "comparator") -> list[str]:
+    """The element lines inside subcircuit `cell` of a SPICE netlist, continuation lines joined and
+    comments dropped (the one reader of a DUT netlist's lines for this module, ufcimlatch.noise and
+    ufcimlatch.tau). No file, or no such subcircuit, raises."""
+    p = Path(netlist)
+    if not p.is_file():
+        raise CheckError(f"no netlist at {p}")
+    inside = found = False
+    out: list[str] = []
+    for line in _lines(p.read_text(), p):
+        tok = line.split()
+        head = tok[0].lower()
+        if head == ".subckt":
+            inside = len(tok) > 1 and tok[1] == cell
+            found = found or inside
+        elif head == ".ends":
+            inside = False
+        elif inside:
+            out.append(line)
+    if not found:
+        raise CheckError(f"no subcircuit {cell} in {p}")
     return out
 
 
@@ -103,23 +127,10 @@ def _role(kind: str, d: str, g: str, s: str) -> str | None:
 def devices(netlist: Path | str, cell: str = "comparator") -> list[Device]:
     """The devices of subcircuit `cell` in `netlist`, each with its role (see the module's text)."""
     p = Path(netlist)
-    if not p.is_file():
-        raise CheckError(f"no netlist at {p}")
-    lines = _lines(p.read_text())
-    inside = False
-    found = False
     devs: list[Device] = []
-    for line in lines:
+    for line in subckt_lines(p, cell):
         tok = line.split()
-        head = tok[0].lower()
-        if head == ".subckt":
-            inside = len(tok) > 1 and tok[1] == cell
-            found = found or inside
-            continue
-        if head == ".ends":
-            inside = False
-            continue
-        if not inside or not head.startswith("x"):
+        if not tok[0].lower().startswith("x"):
             continue
         first = next((i for i, t in enumerate(tok) if "=" in t), len(tok))
         pos = tok[1:first]
@@ -152,8 +163,6 @@ def devices(netlist: Path | str, cell: str = "comparator") -> list[Device]:
         m = int(_value(line, "m", params)) if "m" in params else 1
         devs.append(Device(tok[0], model, d, g, s, b, _value(line, "w", params), _value(line, "l", params),
                            nf, m, role))
-    if not found:
-        raise CheckError(f"no subcircuit {cell} in {p}")
     missing = [r for r in NEEDED if not any(dv.role == r for dv in devs)]
     if missing:
         raise CheckError(f"{p}: no device for role(s) {', '.join(missing)}")

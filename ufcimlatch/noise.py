@@ -66,7 +66,7 @@ from pathlib import Path
 import numpy as np
 
 from . import REPO, CheckError
-from .devices import Device, devices, spice_path
+from .devices import Device, devices, spice_path, subckt_lines
 from .kits import get as get_kit
 
 BENCH_DIR = REPO / "comparator" / "bench"
@@ -231,41 +231,17 @@ def _num(x: float) -> str:
 # ------------------------------------------------------------------------------- netlist reading
 def instance_lines(netlist: Path, cell: str = CELL) -> dict[str, tuple[list[str], str, str]]:
     """{instance name: (its four nets in the netlist's order, model, parameter text)} of the
-    X lines inside `cell` (continuation lines joined, comments dropped)."""
+    X lines inside `cell` (read by ufcimlatch.devices.subckt_lines)."""
     p = Path(netlist)
-    if not p.is_file():
-        raise CheckError(f"no netlist at {p}")
-    joined: list[str] = []
-    for raw in p.read_text().splitlines():
-        line = raw.split("$", 1)[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.lstrip().startswith("+"):
-            if not joined:
-                raise CheckError(f"{p}: continuation line without a line before it: {raw!r}")
-            joined[-1] += " " + line.lstrip()[1:]
-        else:
-            joined.append(line.strip())
     out: dict[str, tuple[list[str], str, str]] = {}
-    inside = found = False
-    for line in joined:
+    for line in subckt_lines(p, cell):
         tok = line.split()
-        head = tok[0].lower()
-        if head == ".subckt":
-            inside = len(tok) > 1 and tok[1] == cell
-            found = found or inside
-            continue
-        if head == ".ends":
-            inside = False
-            continue
-        if inside and head.startswith("x"):
+        if tok[0].lower().startswith("x"):
             first = next((i for i, t in enumerate(tok) if "=" in t), len(tok))
             if first != 6:
                 raise CheckError(f"{p}: device line not of the form 'X d g s b model params': {line!r}")
             params = line.split(None, 6)[6] if len(line.split(None, 6)) > 6 else ""
             out[tok[0]] = (tok[1:5], tok[5], params)
-    if not found:
-        raise CheckError(f"no subcircuit {cell} in {p}")
     return out
 
 

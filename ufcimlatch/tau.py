@@ -47,7 +47,7 @@ from pathlib import Path
 import numpy as np
 
 from . import REPO, CheckError
-from .devices import devices, spice_path
+from .devices import devices, spice_path, subckt_lines
 from .independent import crossing, read_wave
 from .kits import get as get_kit
 
@@ -142,34 +142,11 @@ def netlist_parts(netlist: Path, cell: str = "comparator") -> tuple[dict[str, tu
     """The instances of subcircuit `cell` with their four nets in the netlist's own order
     (d, g, s, b), and its capacitors (name, net, net, farad)."""
     p = Path(netlist)
-    if not p.is_file():
-        raise CheckError(f"no netlist at {p}")
-    lines: list[str] = []
-    for raw in p.read_text().splitlines():
-        line = raw.split("$", 1)[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.lstrip().startswith("+"):
-            if not lines:
-                raise CheckError(f"{p}: continuation line without a line before it: {raw!r}")
-            lines[-1] += " " + line.lstrip()[1:]
-        else:
-            lines.append(line.strip())
-    inside, found = False, False
     terms: dict[str, tuple] = {}
     caps: list[tuple] = []
-    for line in lines:
+    for line in subckt_lines(p, cell):
         tok = line.split()
         head = tok[0].lower()
-        if head == ".subckt":
-            inside = len(tok) > 1 and tok[1] == cell
-            found = found or inside
-            continue
-        if head == ".ends":
-            inside = False
-            continue
-        if not inside:
-            continue
         if head.startswith("x"):
             if len(tok) < 6:
                 raise CheckError(f"{p}: instance line too short: {line!r}")
@@ -181,8 +158,6 @@ def netlist_parts(netlist: Path, cell: str = "comparator") -> tuple[dict[str, tu
             caps.append((tok[0], pos[0], pos[1], spice_number(pos[2])))
         else:
             raise CheckError(f"{p}: element {tok[0]} inside {cell} is neither a transistor nor a capacitor")
-    if not found:
-        raise CheckError(f"no subcircuit {cell} in {p}")
     return terms, caps
 
 

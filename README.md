@@ -81,39 +81,50 @@ when a results file was made at another commit, tree state or specification.
 
 ## Measured so far (SKY130 comparator, first-cut sizing)
 
-From `make characterise DOC=comparator/doc` at commit 5e605df (clean tree, 8 cores, 8 jobs; no
-Monte Carlo, so no seed), vdd = vlat = 1.2 V, ±5 mV input (both signs in every run), reset delay
-t_dR 100 ps, 10 fF on each output, 50 MHz clock, clk and rstn through the benches' buffer of kit
-devices, models from `libs.tech/combined/sky130.lib.spice`, at tt, ss, ff × −40, 27, 85 °C and
-input common mode 0.70, 0.85 and 1.00 V. Worst figure over all of them (every condition, limit,
-margin and path: `comparator/doc/datasheet.md`):
+From `make characterise DOC=comparator/doc OUT=<dir>` at commit 232bcc2 (clean tree, 8 cores, 8 jobs,
+form full), vdd = vlat = 1.2 V, reset delay t_dR 100 ps, 10 fF on each output, 50 MHz clock, clk and
+rstn through the benches' buffer of kit devices, models from `libs.tech/combined/sky130.lib.spice`,
+at tt, ss, ff × −40, 27, 85 °C. Delay, energy and kickback at ±5 mV and input common mode 0.70,
+0.85 and 1.00 V; offset from 40 Monte Carlo samples (seeds 1 to 40, the `_mm` sections) at 0.70 and
+1.00 V; noise from 288 counted decisions (noise-source seeds 101 and 102) at 1.00 V. Worst figure
+over all of them (every condition, limit, margin and path: `comparator/doc/datasheet.md`):
 
-| row (specification) | schematic (CACE) | extracted, parasitic C (runner) | limit |
+| row (specification) | schematic (CACE; noise: runner) | extracted, parasitic C (runner) | limit |
 |---|---|---|---|
+| \|mean offset\| + 3σ, 40-sample Monte Carlo | **34.98 mV (ff, 85 °C, 1.00 V): missed at 4 of 9 conditions** | **37.58 mV (ff, 85 °C, 1.00 V): missed at 8 of 9** | ≤ 30 mV |
+| input-referred noise σ | 1.421 mV (ff, 85 °C, 1.00 V) | 1.092 mV (ff, 85 °C, 1.00 V) | ≤ 1.5 mV |
 | decision delay at 5 mV input | 1.037 ns (ss, −40 °C, 0.70 V) | 1.384 ns (ss, −40 °C, 0.70 V) | ≤ 3 ns |
 | energy per decision at 50 MHz | 163.1 fJ (ff, 85 °C, 1.00 V) | 192.4 fJ (ff, 85 °C, 1.00 V) | ≤ 250 fJ |
 | kickback onto a 1 pF input node | 14.73 mV (ff, 85 °C, 1.00 V) | **15.21 mV (ff, 85 °C, 1.00 V): missed** | ≤ 15 mV |
 | layout area | 272.12 µm² (LEF SIZE 11.56 × 23.54 µm) | | ≤ 800 µm² |
 
-The kickback row misses on the extracted netlist at ff, 85 °C, vcm 1.00 V (every other condition is
-met, the next highest 14.64 mV at tt, 85 °C, 1.00 V); it stands on the unmet list with its figure.
-The circuit is not resized in this issue; the kickback window includes the reset edge after each
-decision (comparator/bench/README.md, "Kickback bench"). Energy excludes the benches' clock and
-reset buffers (reported beside, 190 to 330 fJ) and the input sources. CACE 2.13 does not scale fJ
-(it knows no joule), so its own Pass for the energy limit in its summary is meaningless; the
-project's judge reads the values and the specification's limit.
+The offset row is met at the low end of the input range everywhere (14.9 to 17.1 mV) and missed at
+the top end where the sample σ grows to 8 to 12 mV: at 1.00 V the input pair's overdrive is larger,
+its gm/I_D smaller, and the latch's mismatch counts more at the input. The schematic at tt, 27 °C
+(29.99 mV) and the extracted netlist at ss, −40 °C (29.97 mV) meet it by a few hundredths of a mV.
+The figures use the combined library's mismatch; `libs.tech/ngspice`'s gives 16.53 / 34.04 mV at
+tt, 27 °C, 0.70 / 1.00 V against 16.11 / 29.99 mV here (a run by hand, written in
+comparator/bench/README.md): the larger is the conservative figure, and it misses too. These rows
+stand on the unmet list with their figures; re-sizing is issue 8's. Kickback as before: missed on
+the extracted netlist at ff, 85 °C, 1.00 V only.
 
-Every figure agreed with its independent deck (delay and energy within 5 %, kickback 5 %, output
-difference 10 %) at every point and sign in both views; the delay-against-overdrive and the
-output-difference-against-t_dR curves too. DRC (`drc(full)`) 0 on the cell and on the GDS read
-back; netgen "Circuits match uniquely." with 15 devices compared on each side; every LEF pin
-reachable; every decision's sign right. The extracted netlist gives no right decision at −0.1 mV
-(and at −0.5 mV at tt, 27 °C) in both benches: a systematic offset of the layout under 1 mV, for the
-offset work of the next issue.
+Noise: the bench's σ comes from transient noise currents sized per device from `.noise` (checked
+against `.noise` on a static case, within ±10 % on every device) and a Q-function fit; the
+independent kT/C-type estimate agrees at ss, −40 °C but the bench's σ is 1.5 to 2.1 times the estimate
+at tt and ff (the estimate counts the input pair's noise only; the bench's sources also carry the
+latch devices' noise from the clock edge on), so that check fails and is listed as partial in
+records/coverage.yaml. τ two ways agrees at every condition in both views (τ_transient/τ_op 0.99 to
+1.23); the metastability probability per decision is at most 10^−9.4 (extracted, ss, −40 °C; τ 417 ps,
+delay 1.38 ns), 10^−13.5 on the schematic. The offset's independent check (continuous 50 MHz ramp per
+sample) agrees at every condition in both views. The specification's fault "latch tail at quarter W"
+is planted but not caught (the ss delay rises to 1.65 ns, inside 3 ns): a listed miss.
 
-What that run cost: 242 datasheet-bench simulations (121 per view; one ngspice process each, about
-10 s of each spent loading the model library on this machine) and 32 independent-deck processes,
-749 s for the sign-off, 12 min 35 s for `make characterise` in all, on 8 cores. CI (`make test`)
-runs the same sign-off in full, at all nine conditions and both views, plus the planted faults:
-`make test` took 20 min 42 s on 8 cores at the issue's working tree (commit 2cb85d2 plus its
-changes). On 2 cores the simulations alone would take about four times as long.
+What that run cost: 2642 s for the sign-off (44 min in all) on 8 cores: the schematic's benches 757 s
+(CACE, and the noise bench on the runner at nine conditions), the extracted benches 1138 s, the
+offset's independent check 759 / 685 s. The offset bench is one ngspice run per condition (40 samples
+× 13 transients, about 48 s schematic, 57 s extracted); the noise bench two runs per condition (one
+per seed, about 0.85 s of one core per counted decision, 3 to 4 core-minutes per run). CI (`make
+test`) runs the same sign-off in its CI form (the noise bench at tt 27 °C, ss −40 °C and ff 85 °C
+only: the other noise conditions stay on the unmet list as not measured in CI), plus the planted
+faults: 34 min 26 s on 8 cores at the issue's working tree. On 2 cores the simulations alone would
+take about four times as long, past CI's 60 minutes.

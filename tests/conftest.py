@@ -32,7 +32,8 @@ def pytest_collection_modifyitems(config, items):
 @pytest.fixture(scope="session")
 def signoff_sky130():
     """The sign-off of the comparator on sky130A in its CI form (ufcimlatch.signoff.CI_FORM: every
-    bench at every condition, the noise bench at tt 27 °C, ss -40 °C and ff 85 °C), run once per
+    bench at every condition, the noise bench and the offset's independent check at tt 27 °C,
+    ss -40 °C and ff 85 °C only; signoff.CI_FORM_CHECKS), run once per
     test session, from scratch (the folder is emptied first, so no earlier run's files can stand in)."""
     from ufcimlatch.signoff import signoff, table
     shutil.rmtree(SIGNOFF_OUT, ignore_errors=True)

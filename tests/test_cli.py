@@ -129,6 +129,43 @@ def test_ctrl_c_keeps_what_was_there_before(tmp_path):
     assert not (tmp_path / "a").exists()
 
 
+def test_stop_is_lifted_only_by_the_caller_that_set_it(tmp_path):
+    # an inner handler (the runner's, a nested wait) must not lift the stop of an interrupt that an
+    # outer one handles: tools started after it would run on; the layout's tools obey it too
+    from ufcimlatch import layout_flow
+    from ufcimlatch.bench import tools
+    from ufcimlatch.bench.result import BenchError
+    try:
+        assert tools.abort_tools() is True
+        assert tools.abort_tools() is False
+        with pytest.raises(BenchError, match="not started: the run was interrupted"):
+            tools.run(["true"], tmp_path, dict(os.environ), 10, "true")
+        with pytest.raises(layout_flow.LayoutFlowError, match="magic not started"):
+            layout_flow._run(["magic", "-dnull", "-noconsole"], tmp_path, "x.log")
+    finally:
+        tools.reset_abort()
+    assert tools.run(["true"], tmp_path, dict(os.environ), 10, "true").returncode == 0
+
+
+def test_an_error_in_one_step_lets_the_others_finish(tmp_path):
+    # sign-off's wait: the first error is raised after the steps beside it have finished, and no
+    # tool of theirs is stopped (a stop is for Ctrl-C only)
+    from concurrent.futures import ThreadPoolExecutor
+    from ufcimlatch.bench import tools
+    from ufcimlatch.signoff import _wait
+
+    def bad():
+        raise ValueError("first")
+
+    def slow():
+        return tools.run(["sleep", "1"], tmp_path, dict(os.environ), 10, "sleep").returncode
+    with ThreadPoolExecutor(max_workers=2) as ex:
+        futs = [ex.submit(bad), ex.submit(slow)]
+        with pytest.raises(ValueError, match="first"):
+            _wait(ex, futs)
+        assert futs[1].done() and futs[1].result() == 0
+
+
 def test_runs_from_any_folder(tmp_path):
     env = {k: v for k, v in os.environ.items() if k != "PYTHONPATH"}
     where = subprocess.run([sys.executable, "-c", "import ufcimlatch; print(ufcimlatch.__file__)"],

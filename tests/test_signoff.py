@@ -170,9 +170,11 @@ def test_rows_keep_each_point(signoff_sky130):
 
 def test_cace_path_ran_and_is_reported(signoff_sky130):
     bp = signoff_sky130["bench_path"]
-    assert bp["schematic"] == "cace", f"CACE did not run the datasheet: {bp.get('fallback_reason')}"
+    # CACE ran the datasheet; the noise bench (a dut_filter, which CACE cannot run) took the runner
+    assert bp["schematic"] == "cace+runner", f"CACE did not run the datasheet: {bp.get('fallback_reason')}"
+    assert not bp.get("fallback_reason")
     assert bp["extracted"] == "runner"
-    assert "bench path: schematic=cace" in table(signoff_sky130)
+    assert "bench path: schematic=cace+runner" in table(signoff_sky130)
 
 
 @pytest.mark.proves('sky130A/comparator: Milestone 1: Hand-over: LEF, a Verilog-A model compiled by OpenVAF, and a datasheet.')
@@ -401,6 +403,25 @@ def test_offset_row_at_every_condition_and_each_end_of_the_input_range_both_view
         trips = [v for v in signoff_sky130["values"][view] if v["param"] == "trip"
                  and (v["conditions"]["corner"], float(v["conditions"]["temperature"]), float(v["conditions"]["vcm"])) == (c, t, m)]
         assert sorted(v["conditions"]["seed"] for v in trips) == list(range(1, 41))
+
+
+def test_offset_independent_check_runs_its_ci_form_on_both_views(signoff_sky130):
+    """The offset's independent check (40 samples clocked continuously at each point) in the CI
+    form: at the CI pairs only (signoff.CI_FORM_CHECKS), at both ends of the input common-mode
+    range, every sample of each point compared, the detail saying so; make characterise runs it at
+    every point (form full)."""
+    want = set(S.CI_FORM_CHECKS["offset"])
+    assert want == {("tt", 27.0), ("ss", -40.0), ("ff", 85.0)}
+    for view in VIEWS_:
+        c = _check(signoff_sky130, f"offset independent {view}")
+        assert c["passed"], c["detail"]
+        assert "sign-off form ci: at tt 27 °C, ss -40 °C, ff 85 °C only" in c["detail"]
+        pts = {(p["corner"], float(p["temp"]), float(p["vcm"])) for p in c["pairs"]}
+        assert {(a, b) for a, b, _ in pts} == want and sorted({m for *_, m in pts}) == [0.70, 1.00]
+        for pt in pts:
+            seeds = {p["seed"] for p in c["pairs"] if (p["corner"], float(p["temp"]), float(p["vcm"])) == pt
+                     and p["quantity"] == "trip"}
+            assert seeds == set(range(1, 41)), pt
 
 
 @pytest.mark.proves('sky130A/comparator: Milestone 1: Benches: noise, by fitting the Q-function to decision probability versus input; trnoise sources are sized from .noise and checked against .noise on a static case')

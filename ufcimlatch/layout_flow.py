@@ -2,7 +2,8 @@
 
 Steps: :func:`draw` (comparator.tcl), :func:`drc` (drc.tcl), :func:`drc_gds`
 (drc_gds.tcl), :func:`extract` (extract.tcl), :func:`lef` (lef.tcl), :func:`lvs`
-(netgen).  Each step runs one tool (Magic or netgen) with :mod:`subprocess`, saves its
+(netgen).  Each step runs one tool (Magic or netgen) in its own process group
+(ufcimlatch.bench.tools.run), saves its
 stdout/stderr to a ``.log`` file in the output folder and returns the path(s)
 of the file(s) it was run for.  A missing tool, a crash, a time-out, a Tcl
 error in a Magic script or a missing output file raises
@@ -90,26 +91,19 @@ def _run(cmd: list[str], out: Path, log_name: str, env: dict[str, str] | None = 
     run_env = dict(os.environ)
     if env:
         run_env.update(env)
+    # through the bench package's tool runner: its own process group, stopped (and none started)
+    # when the run is interrupted, as the simulations are
+    from .bench import tools
+    from .bench.result import BenchError
     try:
-        proc = subprocess.run(cmd, cwd=out, env=run_env, stdin=subprocess.DEVNULL,
-                              capture_output=True, text=True, timeout=timeout)
-    except subprocess.TimeoutExpired as exc:
-        log.write_text(_as_text(exc.stdout) + "\n--- stderr ---\n" + _as_text(exc.stderr))
-        raise LayoutFlowError(f"{cmd[0]} timed out after {timeout} s (log: {log})") from exc
-    except OSError as exc:
-        raise LayoutFlowError(f"{cmd[0]} could not be started: {exc}") from exc
+        proc = tools.run(cmd, out, run_env, timeout, cmd[0])
+    except BenchError as exc:
+        log.write_text(f"$ {' '.join(cmd)}\n{exc}\n")
+        raise LayoutFlowError(f"{exc} (log: {log})") from exc
     log.write_text(f"$ {' '.join(cmd)}\n" + proc.stdout + "\n--- stderr ---\n" + proc.stderr)
     if proc.returncode != 0:
         raise LayoutFlowError(f"{cmd[0]} exited with status {proc.returncode} (log: {log})")
     return proc
-
-
-def _as_text(data: str | bytes | None) -> str:
-    if data is None:
-        return ""
-    if isinstance(data, bytes):
-        return data.decode(errors="replace")
-    return data
 
 
 def _magic(script: str, out: Path, script_dir: Path | None, log_name: str) -> None:

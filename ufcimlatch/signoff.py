@@ -46,9 +46,21 @@ RUN_OUTPUTS = ("results.json", "bench_schematic", "bench_extracted", "layout", "
 # condition its datasheet enumerates. "ci" (the tests' sign-off: make test, CI) runs the same, except
 # the benches named here, which run only at the (corner, temperature) pairs given: the specification's
 # CI paragraph asks for the typical and at least two extreme corners; the noise bench costs about
-# 6 core-minutes per condition and view.
-CI_FORM = {"noise": (("tt", 27.0), ("ss", -40.0), ("ff", 85.0))}
+# 6 core-minutes per condition and view. CI_FORM_CHECKS names the independent checks that run at
+# those pairs only in the "ci" form: the offset's (40 samples clocked continuously at each point,
+# about 12 minutes per view for its 18 points with 4 processes); the offset bench itself runs at
+# every condition in both forms.
+CI_PAIRS = (("tt", 27.0), ("ss", -40.0), ("ff", 85.0))
+CI_FORM = {"noise": CI_PAIRS}
+CI_FORM_CHECKS = {"offset": CI_PAIRS}
 FORMS = ("full", "ci")
+
+
+def _float(x) -> float | None:
+    try:
+        return float(x)
+    except (TypeError, ValueError):
+        return None
 
 
 def jobs_default() -> int:
@@ -267,17 +279,26 @@ def clear_outputs(out: Path) -> None:
 
 
 def _wait(ex: ThreadPoolExecutor, futures: list) -> None:
-    """Wait for the steps running beside each other. On Ctrl-C (or any exit) stop every tool the
-    steps started, start no queued one, and wait for the workers before the exit goes on."""
+    """Wait for the steps running beside each other. An error in one step lets the others finish,
+    then raises (the first). On Ctrl-C (or another exit of the process) stop every tool the steps
+    started, start no queued one, and wait for the workers before the exit goes on; the stop is
+    lifted only by the caller that set it."""
     from .bench import tools
+    first_error = None
     try:
         for f in futures:
-            f.result()
+            try:
+                f.result()
+            except Exception as e:
+                first_error = first_error or e
     except BaseException:
-        tools.abort_tools()
+        first = tools.abort_tools()
         ex.shutdown(wait=True, cancel_futures=True)
-        tools.reset_abort()
+        if first:
+            tools.reset_abort()
         raise
+    if first_error is not None:
+        raise first_error
 
 
 def run_view_benches(workdir: Path, path: str, jobs: int, dut_netlist: Path | None, form: str):
@@ -429,15 +450,24 @@ def signoff(kit: str, out: Path, path: str = "cace", jobs: int | None = None,
             raise CheckError(f"no {view} netlist for the independent bench ({net})")
         ic = independent_conditions(spec, kit, (figure,))
         cond = ic["cond"]
-        if figure in independent.MC_FIGURES:
-            # each sample's ramp is centred on that sample's trip point from this view's bench
-            cond = {**cond, "samples": independent.offset_samples(benches[view].values)}
-        ind = independent.run(figure, view, net, kit, ic["points"][figure], cond,
-                              out / "independent" / view / figure, n_jobs)
         # all the view's records: compare() takes the figure's own, and for kickback also the two
         # inputs' peaks, of which the figure must be the greater
-        recs = benches[view].values
-        R["checks"].append(independent.agreement_check(figure, view, kit, independent.compare(figure, recs, ind)))
+        recs, pts, where = benches[view].values, ic["points"][figure], ""
+        if form == "ci" and figure in CI_FORM_CHECKS:
+            pairs = CI_FORM_CHECKS[figure]
+            pts = [p for p in pts if (p[0], float(p[1])) in pairs]
+            recs = [r for r in recs if (str((r.get("conditions") or {}).get("corner")),
+                                        _float((r.get("conditions") or {}).get("temperature"))) in pairs]
+            if not pts:
+                raise CheckError(f"the {figure} check's CI form has no point of the datasheet's")
+            where = " (sign-off form ci: at " + ", ".join(f"{c} {t:g} °C" for c, t in pairs) + " only)"
+        if figure in independent.MC_FIGURES:
+            # each sample's ramp is centred on that sample's trip point from this view's bench
+            cond = {**cond, "samples": independent.offset_samples(recs)}
+        ind = independent.run(figure, view, net, kit, pts, cond, out / "independent" / view / figure, n_jobs)
+        c = independent.agreement_check(figure, view, kit, independent.compare(figure, recs, ind))
+        c["detail"] = c.get("detail", "") + where
+        R["checks"].append(c)
         for result, sweep, pts, values in curve_sweeps(figure):
             ind = independent.run(figure, view, net, kit, pts, {**ic["cond"], sweep: values},
                                   out / "independent" / view / result, n_jobs)

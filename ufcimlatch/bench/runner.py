@@ -179,12 +179,16 @@ def run_runner(datasheet: Path, workdir: Path, jobs: int, dut_netlist: Path | No
                 fut.result()
             except (BenchError, OSError) as exc:
                 errors.append(str(exc))
+            except Exception as exc:  # a fault of this package in one simulation: the others go on
+                errors.append(f"{type(exc).__name__}: {exc}")
     except BaseException:
-        # Ctrl-C (or any other exit): stop the running tools, start no queued run, and wait
-        # for the workers to return, so that none writes into the run folder afterwards.
-        tools.abort_tools()
+        # Ctrl-C (or another exit of the process): stop the running tools, start no queued run, and
+        # wait for the workers to return, so that none writes into the run folder afterwards. The
+        # stop is lifted only by the caller that set it (an interrupt handled further out keeps it).
+        first = tools.abort_tools()
         pool.shutdown(wait=True, cancel_futures=True)
-        tools.reset_abort()
+        if first:
+            tools.reset_abort()
         raise
     pool.shutdown(wait=True)
     if errors:

@@ -81,12 +81,16 @@ def _kill_group(proc: subprocess.Popen) -> None:
         pass
 
 
-def abort_tools() -> None:
-    """Stop every tool this package started and refuse new ones (used on Ctrl-C)."""
+def abort_tools() -> bool:
+    """Stop every tool this package started and refuse new ones (used on Ctrl-C). True if this
+    call set the stop (the caller then lifts it with reset_abort once its workers have returned);
+    False if a stop was already in force (an outer caller lifts it)."""
     with _LIVE_LOCK:
+        first = not _ABORT.is_set()
         _ABORT.set()
         for proc in list(_LIVE):
             _kill_group(proc)
+    return first
 
 
 def reset_abort() -> None:

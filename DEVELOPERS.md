@@ -56,7 +56,9 @@ When a run first meets a row or passes a check, the unmet list fails and prints 
 
 `make characterise` and `make signoff` run every bench at every condition of the datasheet (form
 `full`); the tests' sign-off (`make test`, CI) runs form `ci`, which differs only where
-`ufcimlatch.signoff.CI_FORM` says (the noise bench at tt 27 °C, ss −40 °C and ff 85 °C). A row
+`ufcimlatch.signoff.CI_FORM` says (the noise bench at tt 27 °C, ss −40 °C and ff 85 °C) and where
+`CI_FORM_CHECKS` says (the offset's independent check at the same three pairs, both ends of the
+input common-mode range; the offset bench itself runs at all nine conditions in both forms). A row
 condition that the CI form does not measure stays on the unmet list as not measured.
 
 ## A failing test case

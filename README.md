@@ -124,7 +124,7 @@ What that run cost: 2642 s for the sign-off (44 min in all) on 8 cores: the sche
 offset's independent check 759 / 685 s. The offset bench is one ngspice run per condition (40 samples
 × 13 transients, about 48 s schematic, 57 s extracted); the noise bench two runs per condition (one
 per seed, about 0.85 s of one core per counted decision, 3 to 4 core-minutes per run). CI (`make
-test`) runs the same sign-off in its CI form (the noise bench at tt 27 °C, ss −40 °C and ff 85 °C
-only: the other noise conditions stay on the unmet list as not measured in CI), plus the planted
-faults: 34 min 26 s on 8 cores at the issue's working tree. On 2 cores the simulations alone would
+test`) runs the same sign-off in its CI form (the noise bench and the offset's independent check at
+tt 27 °C, ss −40 °C and ff 85 °C only: the other noise conditions stay on the unmet list as not
+measured in CI), plus the planted faults. On 2 cores the simulations alone would
 take about four times as long, past CI's 60 minutes.

@@ -87,9 +87,13 @@ def _procs_in(folder: Path) -> list[int]:
 
 def test_ctrl_c_exits_130_and_removes_the_runs_outputs(tmp_path):
     out = tmp_path / "out"
+    # started as a foreground shell starts a command, with Ctrl-C at its default: a test run that was
+    # itself started in the background of a non-interactive shell inherits SIGINT ignored, and the
+    # command would never see the interrupt
     p = subprocess.Popen([sys.executable, "-m", "ufcimlatch", "characterise", "--kit", "sky130A",
                           "--path", "runner", "--jobs", "2", "--out", str(out)], cwd=REPO,
-                         stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True, stdin=subprocess.DEVNULL)
+                         stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True, stdin=subprocess.DEVNULL,
+                         preexec_fn=lambda: signal.signal(signal.SIGINT, signal.SIG_DFL))
     try:
         deadline = time.monotonic() + 300
         # wait until a bench netlist is written: the simulations are starting

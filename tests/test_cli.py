@@ -151,6 +151,55 @@ def test_stop_is_lifted_only_by_the_caller_that_set_it(tmp_path):
     assert tools.run(["true"], tmp_path, dict(os.environ), 10, "true").returncode == 0
 
 
+def test_parallel_limit_holds_the_processes_that_run_at_once(tmp_path):
+    # eight workers start ngspice-like runs under a limit of 3: never more than 3 run at once, all
+    # run, and a run that takes 2 slots (as CACE with -j 2) counts twice
+    import threading
+    from concurrent.futures import ThreadPoolExecutor
+    from ufcimlatch.bench import tools
+    seen, live, lock = [], [0], threading.Lock()
+    exe = tmp_path / "ngspice"  # a stand-in that sleeps; its name takes one slot by default
+    exe.write_text("#!/bin/sh\nsleep 0.3\n")
+    exe.chmod(0o755)
+
+    class _Watch(tools.Slots):
+        def acquire(self, n, what):
+            got = super().acquire(n, what)
+            with lock:
+                live[0] += got
+                seen.append(live[0])
+            return got
+
+        def release(self, n):
+            with lock:
+                live[0] -= n
+            super().release(n)
+    with tools.parallel_limit(3):
+        tools._SLOTS = _Watch(3)
+        with ThreadPoolExecutor(max_workers=8) as ex:
+            futs = [ex.submit(tools.run, [str(exe)], tmp_path, dict(os.environ), 30, "ngspice") for _ in range(8)]
+            futs.append(ex.submit(tools.run, ["sleep", "0.3"], tmp_path, dict(os.environ), 30, "cace", None, 2))
+            assert all(f.result().returncode == 0 for f in futs)
+    assert tools._SLOTS is None  # the limit ends with its block
+    assert max(seen) == 3 and len(seen) == 9 and live[0] == 0
+
+
+def test_a_wait_for_slots_ends_on_interrupt(tmp_path):
+    from ufcimlatch.bench import tools
+    from ufcimlatch.bench.result import BenchError
+    with tools.parallel_limit(1) as slots:
+        slots.acquire(1, "first")
+        try:
+            tools.abort_tools()
+            with pytest.raises(BenchError, match="ngspice not started: the run was interrupted"):
+                tools.run(["ngspice", "-v"], tmp_path, dict(os.environ), 10, "ngspice")
+        finally:
+            tools.reset_abort()
+            slots.release(1)
+    with pytest.raises(BenchError, match="slot count of 0"):
+        tools.Slots(0)
+
+
 def test_an_error_in_one_step_lets_the_others_finish(tmp_path):
     # sign-off's wait: the first error is raised after the steps beside it have finished, and no
     # tool of theirs is stopped (a stop is for Ctrl-C only)

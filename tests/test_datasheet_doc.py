@@ -17,6 +17,7 @@ from PIL import Image
 
 from conftest import CASES, REPO
 from ufcimlatch import CheckError
+
 from ufcimlatch import datasheet_doc as dd
 from ufcimlatch.spec import parse
 
@@ -332,3 +333,37 @@ def test_write_with_the_project_datasheet(R, tmp_path):
     assert cv["supply_typ"].x == "vdd" and cv["supply_typ"].lines == ["vlat"]
     assert cv["tdr_slow"].x == "t_dR"
     assert cv["overdrive_slow"].fixed["corner"] == "ss" and cv["overdrive_slow"].fixed["vcm"] == 0.7
+
+
+# ----------------------------------------------------------------- the droop section (issue 9)
+def _droop_recs(dds, glitches, wrongs, vid=5e-3):
+    """dd/glitch/wrong records of one droop case (vdd and vlat drooped, vcm 0.70, fixed inputs) at
+    unequal values, one decision each."""
+    out = []
+    for i, (dd, gl, w) in enumerate(zip(dds, glitches, wrongs)):
+        c = {"corner": ("ss", "ff", "tt")[i % 3], "temperature": -40.0, "vcm": 0.70, "vid": vid,
+             "t_s": 1e-10 * i, "droop_vdd": 15, "droop_vlat": 15, "vcm_follow": 0}
+        out += [{"param": "dd_step", "conditions": c, "value": dd, "unit": "ns"},
+                {"param": "glitch_step", "conditions": c, "value": gl, "unit": ""},
+                {"param": "wrong_step", "conditions": c, "value": w, "unit": ""}]
+    return out
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_droop_rows_give_the_greatest_delay_and_glitch_in_both_orders(order):
+    recs = _droop_recs([1.2, 2.7], [0.05, 0.31], [0, 1])
+    if order:
+        recs = recs[3:] + recs[:3]
+    (row,) = dd.droop_rows({"values": {"schematic": recs}})
+    assert row[:7] == ["schematic", "step", "vdd and vlat", "0.7", "no", "2", "1"]
+    assert row[7] == "2.7" and row[8] == "ff −40 °C, t_s 0.1 ns, vid 5 mV"
+    assert row[9] == "-"  # no 1 mV record
+    assert row[10] == "0.31" and row[11].startswith("ff −40 °C")
+
+
+def test_droop_rows_keep_the_1mv_delay_apart_and_name_the_rails():
+    recs = _droop_recs([2.9], [0.1], [0], vid=-1e-3)
+    for r in recs:
+        r["conditions"] = {**r["conditions"], "droop_vdd": 0}
+    (row,) = dd.droop_rows({"values": {"extracted": recs}})
+    assert row[2] == "vlat" and row[7] == "-" and row[9] == "2.9"

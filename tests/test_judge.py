@@ -201,3 +201,19 @@ def test_a_curve_is_recorded_not_judged():
     rec = {"param": "delay_od", "parameter": "overdrive_typ", "conditions": {"vid": 1e-4}, "value": 2.5,
            "unit": "ns"}
     assert judge_records(SPEC, KIT, [rec], {"delay_od": {"min": None, "max": None}}, "schematic", "x") == ([], [])
+
+
+@pytest.mark.parametrize("order", [0, 1])
+@pytest.mark.parametrize("side", ["max", "min"])
+def test_a_failing_checks_detail_names_the_record_farthest_past_in_both_orders(side, order):
+    # two records past the limit by unequal amounts: the detail names the farther one, whatever
+    # the order (the greatest past a maximum, the least past a minimum)
+    lim = {"x": {"min": 1.0 if side == "min" else None, "max": 3.0 if side == "max" else None}}
+    vals = [3.2, 3.9] if side == "max" else [0.8, 0.1]
+    worst = vals[1]
+    recs = [{"param": "x", "parameter": "p", "conditions": {"corner": c}, "value": v, "unit": ""}
+            for c, v in zip(("ss", "ff"), vals)]
+    recs.append({"param": "x", "parameter": "p", "conditions": {"corner": "tt"}, "value": 2.0, "unit": ""})
+    _, checks = judge_records(SPEC, KIT, recs if order == 0 else recs[::-1], lim, "schematic", "runner")
+    assert not checks[0]["passed"]
+    assert checks[0]["detail"].endswith(f"2 past it, worst {worst:g} at {{'corner': 'ff'}}")

@@ -187,7 +187,7 @@ def test_out_of_range_sample_fails_the_check_and_the_row():
     lines = datafile.read_data_file(CASES / "offset_out_of_range.data", VARS)
     rows, checks = _judge(_records(lines))
     c = {c["check"]: c for c in checks}
-    assert not c["inrange schematic"]["passed"] and "1 past it, first 0" in c["inrange schematic"]["detail"]
+    assert not c["inrange schematic"]["passed"] and "1 past it, worst 0" in c["inrange schematic"]["detail"]
     assert "'seed': 21.0" in c["inrange schematic"]["detail"]
     assert c["undecided schematic"]["passed"]
     # a sample at the range's end is past the row's limit as well
@@ -199,7 +199,7 @@ def test_undecided_decision_fails_its_check():
     _, checks = _judge(_records(lines))
     c = {c["check"]: c for c in checks}
     assert c["inrange schematic"]["passed"] and not c["undecided schematic"]["passed"]
-    assert "first 1 at" in c["undecided schematic"]["detail"]
+    assert "worst 1 at" in c["undecided schematic"]["detail"]
 
 
 @pytest.mark.parametrize("figure_mv,passed", [(29.99, True), (30.01, False), (30.0, True)])

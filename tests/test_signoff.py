@@ -457,3 +457,61 @@ def test_metastability_is_stated_where_its_inputs_were_measured(signoff_sky130):
     for e in done:
         assert 0 <= e["p"] <= 1 and e["t_left"] > 0 and e["sigma"] >= e["sigma_offset"]
     assert all(e["missing"] == ["sigma_noise"] for e in m if e.get("missing"))
+
+
+# ----------------------------------------------------------------- supply droop (issue 9)
+DROOP_PARAMS = ("droop_step", "droop_step_1mv", "droop_ripple", "droop_ripple_1mv")
+
+
+def test_droop_benches_run_their_ci_form_on_both_views(signoff_sky130):
+    """The droop benches in the CI form (signoff.CI_FORM): at tt 27 °C, ss -40 °C and ff 85 °C, vdd
+    and vlat drooped together, both ends of the input range, inputs fixed and following vdd, every
+    t_s (step) or phase (ripple) with both signs of vid; each run's decision count met; the droop
+    offset shift at the same three pairs and both ends, 40 samples from seed 1."""
+    pairs = set(S.CI_PAIRS)
+    assert pairs == {("tt", 27.0), ("ss", -40.0), ("ff", 85.0)}
+    for p in DROOP_PARAMS + ("droop_offset",):
+        assert S.CI_FORM[p][0] == S.CI_PAIRS
+    for view in VIEWS_:
+        vals = signoff_sky130["values"][view]
+        for kind, n in (("step", 10), ("ripple", 16)):
+            for dd in (f"dd_{kind}", f"dd1_{kind}"):
+                recs = [v["conditions"] for v in vals if v["param"] == dd]
+                assert {(c["corner"], float(c["temperature"])) for c in recs} == pairs, (view, dd)
+                assert {(float(c["droop_vdd"]), float(c["droop_vlat"])) for c in recs} == {(15.0, 15.0)}
+                assert sorted({float(c["vcm"]) for c in recs}) == [0.70, 1.00]
+                assert {float(c["vcm_follow"]) for c in recs} == {0.0, 1.0}
+                assert {round(abs(float(c["vid"])) * 1e3, 6) for c in recs} == {5.0 if dd.startswith("dd_") else 1.0}
+                assert len(recs) == n * 3 * 2 * 2  # decisions x pairs x vcm x follow
+            assert _check(signoff_sky130, f"decisions_{kind} {view}")["passed"]
+        shifts = [v["conditions"] for v in vals if v["param"] == "droop_shift"]
+        assert {(c["corner"], float(c["temperature"])) for c in shifts} == pairs
+        assert sorted({float(c["vcm"]) for c in shifts}) == [0.70, 1.00]
+        assert sorted({int(c["seed"]) for c in shifts}) == list(range(1, 41))
+        assert _check(signoff_sky130, f"droop_inrange {view}")["passed"]
+
+
+def test_droop_figures_are_checked_by_another_method_on_both_views(signoff_sky130):
+    """Each droop decision against the independent deck (the same pin droop from a current sink on
+    the pin behind rsup, its own drivers and reading), and the offset shift of a step before the clk
+    edge against the static offset at the drooped supply: both ran on both views with a pair per
+    decision and per sample. The schematic's agree (the extracted view's verdicts stand on the unmet
+    list when they fail)."""
+    for view in VIEWS_:
+        c = _check(signoff_sky130, f"droop independent {view}")
+        got = {(p["corner"], float(p["temp"]), float(p["vcm"])) for p in c["pairs"]}
+        assert {(a, b) for a, b, _ in got} == set(S.CI_PAIRS) and {m for *_, m in got} == {0.70, 1.00}
+        assert {p["quantity"] for p in c["pairs"]} >= {"dd", "wrong", "glitch"}
+        s = _check(signoff_sky130, f"droop offset static {view}")
+        seeds = {p["seed"] for p in s["pairs"] if p["quantity"] == "shift"}
+        assert seeds == set(range(1, 41))
+        # at tt 27 °C and ff 85 °C every sample and population figure agrees; at ss -40 °C the static
+        # deck leaves samples without a decision near their trip point (as the bench's droop_undecided
+        # check says): those pairs fail for that reason and the check stands on the unmet list
+        for p in s["pairs"]:
+            if (p["corner"], float(p["temp"])) != ("ss", -40.0):
+                assert p["passed"], p
+            elif not p["passed"]:
+                assert "undecided" in p["why"] or "samples without a" in p["why"], p
+        if view == "schematic":
+            assert c["passed"], c["detail"][:2000]

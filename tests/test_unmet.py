@@ -216,6 +216,20 @@ def test_missed_row_not_in_the_ledger_is_not_asked_for(tmp_path, capsys):
     assert "add under rows" not in capsys.readouterr().out
 
 
+def test_failing_check_never_met_is_listed_with_its_detail_and_gates_nothing(tmp_path, capsys):
+    bad = {"check": "dd_step extracted", "kit": "sky130A", "passed": False,
+           "detail": "30 values, limit ≤ 3; 1 past it, worst 3.2 at ss -40"}
+    assert run(tmp_path, [results(tmp_path, [row()], [DRC_OK, bad])], LEDGER) == 0
+    out = capsys.readouterr().out
+    assert "check   dd_step extracted sky130A comparator" in out
+    assert "failing: 30 values, limit ≤ 3; 1 past it, worst 3.2 at ss -40" in out
+    # once in the ledger, the same failure fails CI
+    led = {"rows": LEDGER["rows"], "checks": LEDGER["checks"] + [{"check": "dd_step extracted", "kit": "sky130A",
+                                                                   "block": "comparator"}]}
+    assert run(tmp_path, [results(tmp_path, [row()], [DRC_OK, bad])], led) == 1
+    assert "once passed, now failing: check dd_step extracted" in capsys.readouterr().out
+
+
 def test_ledger_row_outside_the_specification_fails(tmp_path):
     led = {"rows": [{"row": "delay", "kit": "sky130A", "corner": "sf", "temp": 27, "view": "schematic"}]}
     assert run(tmp_path, [], led) == 1

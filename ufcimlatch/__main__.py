@@ -36,7 +36,9 @@ def parser() -> argparse.ArgumentParser:
                        help="parallel simulations, at least 1 (default: cores, at most 8)")
         p.add_argument("--form", choices=("full", "ci"), default="full",
                        help="full: every bench at every condition; ci: the tests' short form "
-                       "(the noise bench at tt 27, ss -40 and ff 85 °C only)")
+                       "(the noise and droop benches and the offset's independent check at tt 27, ss -40 and "
+                       "ff 85 °C only, the droop benches with vdd and vlat drooped together; "
+                       "ufcimlatch.signoff.CI_FORM)")
     c.add_argument("--doc", type=Path, default=None,
                    help="folder for the written datasheet (datasheet.md and the curves' PNGs); "
                    "default OUT/doc")

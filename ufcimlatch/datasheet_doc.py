@@ -34,11 +34,11 @@ NO_DECISION_S = 1.0  # the benches' delay when no output crossed (issue 6 contra
 VIEWS = ("schematic", "extracted", "layout")
 # Scale to SI of every unit a figure or a condition may carry here ("" is a pure number).
 SCALE = {**UNITS, "": 1.0, "F": 1.0, "pF": 1e-12, "fF": 1e-15, "Hz": 1.0, "kHz": 1e3, "MHz": 1e6,
-         "GHz": 1e9, "°C": 1.0}
+         "GHz": 1e9, "°C": 1.0, "Ω": 1.0}
 # The quantity of each unit, so that a figure in a unit of another quantity than its row's raises.
 DIM = {"V": "V", "mV": "V", "µV": "V", "uV": "V", "s": "s", "ns": "s", "ps": "s", "J": "J",
        "pJ": "J", "fJ": "J", "µm²": "µm²", "um2": "µm²", "um^2": "µm²", "LSB": "LSB", "": "",
-       "F": "F", "pF": "F", "fF": "F", "Hz": "Hz", "kHz": "Hz", "MHz": "Hz", "GHz": "Hz", "°C": "°C"}
+       "F": "F", "pF": "F", "fF": "F", "Hz": "Hz", "kHz": "Hz", "MHz": "Hz", "GHz": "Hz", "°C": "°C", "Ω": "Ω"}
 # Units a figure of a check's pairs is printed in, by the check's figure.
 PAIR_UNIT = {"delay": "ns", "energy": "fJ", "kickback": "mV", "dv_out": "mV"}
 # The x axis of a curve over several conditions: the first of these it enumerates, else the first
@@ -545,6 +545,128 @@ def mc_rows(R: dict) -> list[list[str]]:
     return out
 
 
+# The droop benches (issue 9): a family's results are dd_<family>, wrong_<family>, glitch_<family>
+# (delay, wrong or missing decision, the losing output's peak / vdd), one record per decision.
+DROOP_FAMILIES = ("step", "ripple")
+DROOP_HEAD = ["view", "bench", "rails", "vcm V", "vcm follows vdd", "decisions", "wrong", "worst delay 5 mV ns",
+              "at", "worst delay 1 mV ns", "worst glitch / vdd", "at"]
+DROOP_OFFSET_HEAD = ["view", "corner", "T °C", "vcm V", "|mean| + 3σ of the shift mV", "mean mV", "σ mV",
+                     "samples", "seeds"]
+
+
+def _rails(c: dict) -> str:
+    dv, dl = float(c.get("droop_vdd", 0)), float(c.get("droop_vlat", 0))
+    return {(True, True): "vdd and vlat", (False, True): "vlat", (True, False): "vdd",
+            (False, False): "none (reference)"}[(dv != 0, dl != 0)]
+
+
+def _case_at(c: dict) -> str:
+    where = f"{c.get('corner')} {_g(float(c.get('temperature')))} °C"
+    if c.get("t_s") is not None:
+        where += f", t_s {_g(float(c['t_s']) * 1e9)} ns"
+    if c.get("phase") is not None:
+        where += f", phase {_g(float(c['phase']))}°"
+    return where + f", vid {_g(float(c.get('vid')) * 1e3)} mV"
+
+
+def droop_rows(R: dict) -> list[list[str]]:
+    """One row per view, droop bench, drooped rails, input common mode and vcm_follow, over every
+    corner, temperature, step time or ripple phase and vid: the decisions counted, the wrong or
+    missing ones, the greatest delay at |vid| 5 mV and at 1 mV, and the greatest glitch, each with
+    where it was."""
+    out = []
+    for view, vals in (R.get("values") or {}).items():
+        for fam in DROOP_FAMILIES:
+            by: dict[tuple, dict] = {}
+            for v in vals:
+                # dd_<family> at |vid| 5 mV, dd1_<family> at 1 mV (a figure without the row's limit)
+                kind = next((k for k in ("dd", "wrong", "glitch")
+                             if v.get("param") in (f"{k}_{fam}", f"{k}1_{fam}")), None)
+                if kind is None or v.get("value") is None:
+                    continue
+                c = v["conditions"]
+                key = (_rails(c), float(c["vcm"]), int(float(c.get("vcm_follow", 0))))
+                d = by.setdefault(key, {"n": 0, "wrong": 0, "dd5": None, "dd1": None, "gl": None})
+                x = float(v["value"]) * SCALE[v.get("unit") or ""]
+                if kind == "wrong":
+                    d["n"] += 1
+                    d["wrong"] += int(x != 0)
+                elif kind == "dd":
+                    slot = "dd5" if abs(abs(float(c["vid"])) - 5e-3) < 1e-9 else "dd1"
+                    if d[slot] is None or x > d[slot][0]:
+                        d[slot] = (x, c)
+                elif d["gl"] is None or x > d["gl"][0]:
+                    d["gl"] = (x, c)
+            for (rails, vcm, follow), d in sorted(by.items()):
+                out.append([view, fam, rails, _g(vcm), "yes" if follow else "no", str(d["n"]), str(d["wrong"]),
+                            _f(d["dd5"] and d["dd5"][0], 1e9), _case_at(d["dd5"][1]) if d["dd5"] else "-",
+                            _f(d["dd1"] and d["dd1"][0], 1e9), _f(d["gl"] and d["gl"][0], 1, 3),
+                            _case_at(d["gl"][1]) if d["gl"] else "-"])
+    return out
+
+
+def droop_offset_rows(R: dict) -> list[list[str]]:
+    """The offset shift under droop per view and condition (the droop_offset bench's script figures)."""
+    out = []
+    names = ("droop_offset", "droop_offset_mean", "droop_offset_sigma")
+    for view, vals in (R.get("values") or {}).items():
+        by: dict[tuple, dict] = {}
+        for v in vals:
+            if v.get("param") in names:
+                c = v["conditions"]
+                k = (str(c["corner"]), float(c["temperature"]), float(c["vcm"]))
+                by.setdefault(k, {"samples": c.get("samples"), "seed": c.get("seed")})[v["param"]] = \
+                    v["value"] * SCALE[v["unit"]]
+        for (corner, t, vcm), d in sorted(by.items()):
+            n, s0 = d.get("samples"), d.get("seed")
+            seeds = f"{int(s0)} to {int(s0) + int(n) - 1}" if n and s0 is not None else "-"
+            out.append([view, corner, _g(t), _g(vcm), _f(d.get(names[0]), 1e3), _f(d.get(names[1]), 1e3),
+                        _f(d.get(names[2]), 1e3), _f(n, 1, 3), seeds])
+    return out
+
+
+def sections(R: dict) -> list[tuple[str, str, list[str], list[list[str]]]]:
+    """The datasheet's tables beside the rows, checks and curves, each (title, text, head, rows),
+    those with rows only: the same in the printed table and the written datasheet."""
+    out = [
+        ("Offset Monte Carlo",
+         "The offset bench's population at each condition: |mean| + 3σ (the offset row's figure), the "
+         "signed mean and the sample σ (n − 1) of the trip points, the sample count and the seeds "
+         "(`setseed` per sample; models `libs.tech/combined/sky130.lib.spice <corner>_mm`).",
+         MC_HEAD, mc_rows(R)),
+        ("τ, the regeneration time constant",
+         "τ_op = C/(gm − 1/r) at the metastable operating point; τ_fit from an exponential fit to the "
+         "latch difference's growth in a transient; τ_slope from the slope of the delay against "
+         "ln(1/overdrive) of the same deck (ufcimlatch.tau; Comparators in Nanometer CMOS Technology, "
+         "Sections 2.1 and 2.2).",
+         TAU_HEAD, tau_rows(R)),
+        ("Metastability",
+         "The probability that a decision is not complete within the time left of the 50 MHz "
+         "evaluation half-period after the decision delay at 5 mV, for an input difference around the "
+         "trip point that is Gaussian with σ = √(σ_offset² + σ_noise²) (the offset bench's sample σ "
+         "and the noise row's figure), each input at its worst over the input common modes "
+         "(ufcimlatch.tau.metastability; Comparators in Nanometer CMOS Technology, Section 2.4.2.1).",
+         META_HEAD, meta_rows(R)),
+        ("Supply droop",
+         "The droop benches (droop_step, droop_ripple): each drooped rail comes from its own source through "
+         "rsup with cdec on the pin (the supply network a user must provide; see the conditions), the "
+         "clock and reset buffers on their own undrooped supply. A −15 % step with a 100 ps edge at each "
+         "t_s after the clk edge, or a 100 mV peak-to-peak ripple at fclk·17/16 whose phase walks across "
+         "the clk edge over 16 decisions, on the rails named; inputs fixed at vcm ± vid/2 or following the "
+         "vdd source (a column precharged from vdd). Each line is over the nine conditions (tt, ss, ff × "
+         "−40, 27, 85 °C), every t_s or phase and |vid| of 1 and 5 mV: the decisions counted, the wrong or "
+         "missing ones, the greatest decision delay (against the specification's delay limit at 5 mV) and "
+         "the greatest peak of the losing output as a fraction of vdd.",
+         DROOP_HEAD, droop_rows(R)),
+        ("Offset shift under droop",
+         "The droop_offset bench: per Monte Carlo sample (the offset bench's seeds and draws), the trip "
+         "point by the same bisection without and with vdd and vlat stepping down 15 % together at the "
+         "datasheet's t_s; |mean| + 3σ (n − 1) of the shifts, the signed mean shift and σ.",
+         DROOP_OFFSET_HEAD, droop_offset_rows(R)),
+    ]
+    return [sec for sec in out if sec[3]]
+
+
 def table(R: dict, spec: Spec, datasheet: Path | str = DATASHEET) -> str:
     """The datasheet table printed by `make characterise`: rows, checks and curves."""
     lines_ = row_lines(R, spec)
@@ -560,15 +682,9 @@ def table(R: dict, spec: Spec, datasheet: Path | str = DATASHEET) -> str:
         out.append(f"  {cells[0]}: {cells[1]}: {cells[2]}")
         if c.get("pairs"):
             out += _grid_text(PAIR_HEAD, [_pair_cells(c, p) for p in c["pairs"]], "    ")
-    if mc_rows(R):
-        out.append("offset Monte Carlo (the offset bench's population per condition):")
-        out += _grid_text(MC_HEAD, mc_rows(R), "  ")
-    if tau_rows(R):
-        out.append("tau, the regeneration time constant, two ways (ufcimlatch.tau):")
-        out += _grid_text(TAU_HEAD, tau_rows(R), "  ")
-    if meta_rows(R):
-        out.append("metastability (a decision not complete within the 50 MHz evaluation half-period):")
-        out += _grid_text(META_HEAD, meta_rows(R), "  ")
+    for title, _text, head, rows in sections(R):
+        out.append(f"{title}:")
+        out += _grid_text(head, rows, "  ")
     out.append("curves:")
     for cv in cvs:
         for view in cv.points:
@@ -682,27 +798,8 @@ def write(R: dict, datasheet_yaml: Path | str, outdir: Path | str, spec: Spec | 
             md += ["", f"{c['check']}:", ""] + _grid_md(PAIR_HEAD, [_pair_cells(c, p) for p in c["pairs"]])
     if R.get("errors"):
         md += ["", "Steps that could not run:", ""] + [f"- {e.get('step')}: {e.get('error')}" for e in R["errors"]]
-    if mc_rows(R):
-        md += ["", "## Offset Monte Carlo", "",
-               "The offset bench's population at each condition: |mean| + 3σ (the offset row's figure), the "
-               "signed mean and the sample σ (n − 1) of the trip points, the sample count and the seeds "
-               "(`setseed` per sample; models `libs.tech/combined/sky130.lib.spice <corner>_mm`).", ""]
-        md += _grid_md(MC_HEAD, mc_rows(R))
-    if tau_rows(R):
-        md += ["", "## τ, the regeneration time constant", "",
-               "τ_op = C/(gm − 1/r) at the metastable operating point; τ_fit from an exponential fit to the "
-               "latch difference's growth in a transient; τ_slope from the slope of the delay against "
-               "ln(1/overdrive) of the same deck (ufcimlatch.tau; Comparators in Nanometer CMOS Technology, "
-               "Sections 2.1 and 2.2).", ""]
-        md += _grid_md(TAU_HEAD, tau_rows(R))
-    if meta_rows(R):
-        md += ["", "## Metastability", "",
-               "The probability that a decision is not complete within the time left of the 50 MHz "
-               "evaluation half-period after the decision delay at 5 mV, for an input difference around the "
-               "trip point that is Gaussian with σ = √(σ_offset² + σ_noise²) (the offset bench's sample σ "
-               "and the noise row's figure), each input at its worst over the input common modes "
-               "(ufcimlatch.tau.metastability; Comparators in Nanometer CMOS Technology, Section 2.4.2.1).", ""]
-        md += _grid_md(META_HEAD, meta_rows(R))
+    for title, text, head, rows in sections(R):
+        md += ["", f"## {title}", "", text, ""] + _grid_md(head, rows)
     md += ["", "## Curves", ""]
     written = []
     for cv in cvs:

@@ -1,4 +1,4 @@
-"""Independent checks of the datasheet's figures (delay, energy, kickback, dv_out; offset).
+"""Independent checks of the datasheet's figures (delay, energy, kickback, dv_out; offset; droop).
 
 Each figure has its own hand-written deck, comparator/bench/ind_<figure>.spice, written apart from
 the datasheet benches (comparator/xschem/tb_*.sch): not netlisted by xschem, its own clock/reset
@@ -15,6 +15,13 @@ that did not reach its stop time): such a file never gives a figure.
 The offset (a Monte Carlo figure, MC_FIGURES) has its own deck and method: see the section
 "offset" below (continuous clocking and a slow vid ramp per sample, centred on the datasheet
 bench's trip point of the same sample; the bench bisects from the reset state).
+
+The droop (DROOP_FIGURES: figure "droop", the datasheet's droop_step records dd_step, wrong_step,
+glitch_step per decision) has its own deck and method too: see the section "droop" below (the same
+pin droop by another source model, a current sink on the pin behind the nominal source; its own
+drivers and t_s measured from its own clk pin), and beside it run_droop_static, the static offset
+shift at the drooped supply (the reference for the datasheet's droop_offset). "droop" is not in
+FIGURES or MC_FIGURES: the sign-off does not run it (yet).
 
 API (called by ufcimlatch.signoff):
   run(figure, view, dut_netlist, kit, points, cond, workdir, jobs)
@@ -270,7 +277,8 @@ def write_deck(figure: str, kit: str, corner: str, dut: Path, runs: list[dict], 
     """The deck of `figure` for one corner, its condition block written once per run (each run a
     dict of SI values: temp, vcm, vid, vdd, vlat, tdr, cload, per, cin, wave, tstop)."""
     k = get_kit(kit, "comparator")
-    file = DECKS[figure].file if figure in DECKS else OFFSET_DECK
+    file = (DECKS[figure].file if figure in DECKS else
+            {"offset": OFFSET_DECK, "droop": DROOP_DECK, "droop_static": DROOP_STATIC_DECK}[figure])
     src = (BENCH_DIR / file).read_text()
     m = re.search(r"^\* >>> condition\n(.*?)^\* <<< condition\n", src, re.M | re.S)
     if not m:
@@ -342,9 +350,12 @@ def run(figure: str, view: str, dut_netlist: Path, kit: str, points: list[tuple]
     Bad arguments (an unknown figure, a missing condition) raise CheckError.
 
     figure "offset": see run_offset (cond also carries the bench's samples; keys end in the seed).
+    figure "droop": see run_droop (cond carries the droop cases; keys end in the case, sign and t_s).
     """
     if figure in MC_FIGURES:
         return run_offset(view, dut_netlist, kit, points, cond, workdir, jobs)
+    if figure in DROOP_FIGURES:
+        return run_droop(view, dut_netlist, kit, points, cond, workdir, jobs)
     _fig(figure)
     get_kit(kit, "comparator")  # an unknown kit or a block not built on it raises here
     missing = [n for n in COND_NAMES if n not in cond]
@@ -443,9 +454,12 @@ def compare(figure: str, reported_records: list[dict], independent: dict[tuple, 
     a reported None or no-decision value, an independent error, a kickback that is not the greater
     of its bench's kb_inp and kb_inn.
 
-    figure "offset": see compare_offset."""
+    figure "offset": see compare_offset. figure "droop": see compare_droop (`param` names the
+    records' case, "step" unless given; `tol` a dict of droop_tolerances)."""
     if figure in MC_FIGURES:
         return compare_offset(reported_records, independent, tol)
+    if figure in DROOP_FIGURES:
+        return compare_droop(reported_records, independent, tol, param)
     _fig(figure)
     tol = TOL[figure] if tol is None else tol
     param = param or figure
@@ -595,6 +609,8 @@ def agreement_check(figure: str, view: str, kit: str, pairs: list[dict], tol: fl
     or when there is no pair."""
     if figure in MC_FIGURES:
         return offset_agreement_check(view, kit, pairs, tol)
+    if figure in DROOP_FIGURES:
+        return droop_agreement_check(view, kit, pairs, tol)
     _fig(figure)
     tol = TOL[figure] if tol is None else tol
     unit, scale = DISPLAY[figure]
@@ -1070,6 +1086,11 @@ def _near_point(pt: tuple, known) -> tuple:
     return pt
 
 
+# The per-sample quantity of a Monte Carlo comparison's pairs: the trip point (compare_offset) or its
+# shift under droop (compare_droop_static); the others are population figures.
+SAMPLE_QUANTITIES = ("trip", "shift")
+
+
 def offset_agreement_check(view: str, kit: str, pairs: list[dict], tol: float | None = None) -> dict:
     """One check "offset independent <view>": per point, the samples that agree in one summary
     (their count and the largest difference), every failing sample and each population quantity
@@ -1087,15 +1108,15 @@ def offset_agreement_check(view: str, kit: str, pairs: list[dict], tol: float | 
     parts: list[str] = []
     for pt in dict.fromkeys((p["corner"], p["temp"], p["vcm"]) for p in pairs):
         here = [p for p in pairs if (p["corner"], p["temp"], p["vcm"]) == pt]
-        good = [p for p in here if p["quantity"] == "trip" and p["passed"]]
+        good = [p for p in here if p["quantity"] in SAMPLE_QUANTITIES and p["passed"]]
         if good:
             worst = max(good, key=lambda p: abs(p["diff"]))
             parts.append(f"{where(here[0])}: {len(good)} samples agree (largest difference "
                          f"{worst['diff'] * 1e3:+.4f} mV, seed {worst['seed']})")
         for p in here:
-            if p["quantity"] == "trip" and p["passed"]:
+            if p["quantity"] in SAMPLE_QUANTITIES and p["passed"]:
                 continue
-            what = f"seed {p['seed']}" if p["quantity"] == "trip" else p["quantity"]
+            what = f"seed {p['seed']}" if p["quantity"] in SAMPLE_QUANTITIES else p["quantity"]
             parts.append(f"{where(p)} {what}: datasheet bench {mv(p['reported'])}, independent "
                          f"{mv(p['independent'])}: {'pass' if p['passed'] else 'FAIL'} ({p['why']})")
     return {"check": f"offset independent {view}", "kit": kit, "block": "comparator",
@@ -1104,3 +1125,664 @@ def offset_agreement_check(view: str, kit: str, pairs: list[dict], tol: float | 
                        + "; ".join(parts))
             if pairs else "no pair to compare",
             "pairs": pairs}
+
+
+# =============================================================================== droop
+# The datasheet's droop bench (comparator/xschem/tb_droop.sch, parameter droop_step) steps each
+# drooped rail's ideal source down by droop_vdd / droop_vlat percent (100 ps edge) behind rsup,
+# cdec on the pin, at t_s after the clk pin's rising 50 % crossing, one t_s per decision, both signs
+# of vid, and writes per decision the delay dd_step (1 s: none), wrong_step (1: wrong or missing at
+# the end of the evaluation half) and glitch_step (the losing output's peak during evaluation over
+# the nominal vdd). This check makes the same pin droop by another source model (comparator/bench/
+# ind_droop.spice: the rail's source held at its nominal value and a pulsed current sink on the pin,
+# the Norton equivalent), with its own drivers and timing (t_s measured from its own clk pin), and
+# reads each decision from the waveforms here. The tolerances are derived in comparator/bench/README.md
+# ("Independent droop check").
+DROOP_FIGURES = ("droop",)  # the figure of this section (dispatched by run, compare, agreement_check)
+DROOP_DECK = "ind_droop.spice"
+# conditions of every run (SI) and the case conditions (each a value or a list; runs are their product)
+DROOP_COND = ("vdd", "vlat", "t_dR", "cload", "fclk", "rsup", "cdec")
+DROOP_CASES = ("vcm_follow", "droop_vdd", "droop_vlat", "vid")  # droop_* in percent, vid its magnitude
+DROOP_TS = (-0.5e-9, 0.0, 100e-12, 300e-12, 1e-9)  # t_s of the datasheet (the contract of issue 9)
+DROOP_EDGE = 100e-12  # the step's edge, down and up
+DROOP_TREC = 1e-9  # the rail recovers this long after the drivers' input starts to fall (reset half)
+DROOP_AFTER = 0.5e-9  # the run stops this long after the last decision's evaluation half
+DROOP_TS_TOL = 2e-12  # |applied t_s - t_s| allowed (the applied one measured from the clk pin and s(t))
+DROOP_PROBES = ("v(c_temp)", "v(c_vcm)", "v(c_vid)", "v(c_tdr)", "v(c_dd)", "v(c_dl)", "v(c_fw)", "v(c_tck)")
+DROOP_COLUMNS = DROOP_PROBES + ("v(sh)", "v(vdd)", "v(vlat)", "v(clk)", "v(inp)", "v(inn)", "v(outp)", "v(outn)")
+# the bench's records are <quantity>_<case> (case "step"): the delay, the decision, the glitch, and the
+# lowest vdd and vlat pin voltages during evaluation (the droop both benches applied)
+DROOP_QUANTITIES = ("dd", "wrong", "glitch", "pin_vdd", "pin_vlat")
+# Agreement per decision (derived in comparator/bench/README.md, "Independent droop check"): the
+# delay within DROOP_TOL_DD of the reported one (relative), the glitch within DROOP_TOL_GLITCH
+# (relative) or DROOP_FLOOR_GLITCH (absolute, fraction of vdd), the lowest pin voltages within
+# DROOP_TOL_PIN, the decision (wrong) exactly. Measured against tb_droop.sch over 1280 decisions (tt 27,
+# ss -40, ff 85 °C x vcm 0.70 / 1.00 V schematic, tt 27 and ss -40 °C at 0.70 V extracted; every case):
+# delay at most 1.78 % apart (the step's time reference and the drivers' edges: where the step lands
+# while an output rises the delay moves by 2 to 2.5 ps per ps of t_s), glitch 0.0036 of vdd, pins
+# 0.030 mV, every decision the same. A factor of 2 on the delay is 20 tolerances; a swapped rail moves
+# each pin by 180 mV and, in 50 to 64 of the 64 swapped decisions before the late step at each point,
+# the delay or the glitch past its tolerance.
+DROOP_TOL_DD = 0.05
+DROOP_TOL_GLITCH = 0.10
+DROOP_FLOOR_GLITCH = 0.01
+DROOP_TOL_PIN = 1e-3  # V, |independent - reported| of the lowest pin voltages
+
+
+def droop_shape(ts: tuple, per: float, edge: float = DROOP_EDGE, trec: float = DROOP_TREC) -> str:
+    """The PWL points of s(t) for the deck (@shape@): decision 1 undrooped, then decision
+    k = 2 + 2j (vid < 0) and k = 3 + 2j (vid > 0) drooped from t1 + (k-1)*per + tck + ts[j] (tck:
+    the deck's parameter, the clk pin's delay) with an `edge` fall, held, and recovered with an
+    `edge` rise from t1 + (k-1)*per + per/2 + trec. Raises CheckError when the times would not
+    increase (a t_s too early or too late for the period)."""
+    pts = ["0 0"]
+    last = 0.0
+    for j, t_s in enumerate(ts):
+        for k in (2 + 2 * j, 3 + 2 * j):
+            tk = T1 + (k - 1) * per
+            a, b = tk + float(t_s), tk + per / 2 + trec
+            # tck lies between 0 and per/4 (checked on the waveforms): the bounds hold for any of it
+            if a <= last + edge or a + per / 4 + edge >= b:
+                raise CheckError(f"droop: t_s {t_s:g} s does not fit in the period {per:g} s "
+                                 f"(recovery {trec:g} s after the evaluation half, edges {edge:g} s)")
+            last = b + edge
+            pts += [f"{{{_num(a)}+tck}} 0", f"{{{_num(a + edge)}+tck}} 1", f"{_num(b)} 1", f"{_num(b + edge)} 0"]
+    return " ".join(pts)
+
+
+def droop_decisions(ts: tuple) -> dict[int, tuple[float, str]]:
+    """Decision k -> (t_s, sign of vid): the order of droop_shape."""
+    return {k: (float(t), s) for j, t in enumerate(ts) for k, s in ((2 + 2 * j, "-"), (3 + 2 * j, "+"))}
+
+
+def droop_tstop(ts: tuple, fclk: float) -> float:
+    return T1 + 2 * len(ts) / fclk + 0.5 / fclk + DROOP_AFTER
+
+
+def measure_droop(w: dict[str, np.ndarray], c: dict, ts: tuple) -> dict[tuple, dict]:
+    """Each measured decision of one condition's waveforms `w`: {(t_s, sign): {"value": delay (s)
+    or None, "wrong": 0/1 or None, "glitch": fraction of vdd or None, "error": reason or None,
+    "parts"}}. c: SI vdd, vlat, fclk. Per decision k: the clk pin's vlat/2 rising crossing tclk;
+    the applied t_s (s(t)'s start, its 50 % crossing less half the edge, minus tclk) must be t_s
+    within DROOP_TS_TOL; the evaluation half ends at tend = t1 + (k-1)*per + per/2 (the drivers'
+    inputs start to fall). delay: the expected output's first rising vdd/2 crossing in (tclk, tend]
+    minus tclk, none when it does not cross; wrong: 0 when at tend the expected output is above vdd/2
+    and the other below, else 1; glitch: the other output's peak over [tclk, tend] / vdd; pin_vdd,
+    pin_vlat: the lowest vdd and vlat pin voltages over [tclk, tend]."""
+    per = 1.0 / c["fclk"]
+    t = w["time"]
+    vh = c["vdd"] / 2
+    out: dict[tuple, dict] = {}
+    for k, (t_s, sgn) in droop_decisions(ts).items():
+        tk = _edge(k, per)
+        parts: dict = {}
+        try:
+            tclk = crossing(t, w["v(clk)"], c["vlat"] / 2, True, after=tk - per / 4)
+            if tclk > tk + per / 4:
+                raise CheckError(f"the clk pin crossed 50 % {tclk - tk:.4g} s after the edge of decision {k}")
+            t_on = crossing(t, w["v(sh)"], 0.5, True, after=tk - per / 4, before=tk + per / 2) - DROOP_EDGE / 2
+            parts = {"t_clk": tclk, "t_s_applied": t_on - tclk}
+            if abs(t_on - tclk - t_s) > DROOP_TS_TOL:
+                raise CheckError(f"the droop of decision {k} started {(t_on - tclk) * 1e12:.2f} ps after the clk "
+                                 f"pin's crossing, not t_s {t_s * 1e12:.2f} ps")
+            tend = tk + per / 2
+            right, other = ("v(outp)", "v(outn)") if sgn == "+" else ("v(outn)", "v(outp)")
+            m = (t >= tclk) & (t <= tend)
+            glitch = float(max(np.max(w[other][m]), np.interp(tclk, t, w[other]))) / c["vdd"]
+            r_end, o_end = float(np.interp(tend, t, w[right])), float(np.interp(tend, t, w[other]))
+            wrong = 0 if (r_end > vh and o_end < vh) else 1
+            parts.update({"right_end": r_end, "other_end": o_end,
+                          "vdd_min": float(np.min(w["v(vdd)"][m])), "vlat_min": float(np.min(w["v(vlat)"][m]))})
+            try:
+                delay, err = crossing(t, w[right], vh, True, after=tclk, before=tend) - tclk, None
+            except CheckError:
+                delay, err = None, (f"no decision: {right[2:-1]} did not cross vdd/2 after the clk pin in "
+                                    f"decision {k} (t_s {t_s * 1e12:g} ps, vid {sgn})")
+            out[(t_s, sgn)] = {"value": delay, "wrong": wrong, "glitch": glitch, "pin_vdd": parts["vdd_min"],
+                               "pin_vlat": parts["vlat_min"], "error": err, "parts": parts}
+        except CheckError as e:
+            out[(t_s, sgn)] = {"value": None, "wrong": None, "glitch": None, "pin_vdd": None, "pin_vlat": None,
+                               "error": str(e), "parts": parts}
+    return out
+
+
+def _check_droop_probes(w: dict, run: dict, path: Path) -> None:
+    want = {"v(c_temp)": (run["temp"], "temperature", 1e-6), "v(c_vcm)": (run["vcm"], "vcm", 1e-9),
+            "v(c_vid)": (run["vid"], "vid", 1e-12), "v(c_tdr)": (run["tdr"] * 1e9, "t_dR (ns)", 1e-6),
+            "v(c_dd)": (run["fdd"], "the vdd droop (fraction)", 1e-9),
+            "v(c_dl)": (run["fdl"], "the vlat droop (fraction)", 1e-9),
+            "v(c_fw)": (run["follow"], "vcm_follow", 1e-9)}
+    for col, (val, name, tol) in want.items():
+        got = w[col]
+        if np.max(np.abs(got - val)) > tol + 1e-6 * abs(val):
+            raise CheckError(f"waveform file {path}: the run applied {name} {got[0]:.6g}, not {val:.6g}")
+    tck = w["v(c_tck)"] * 1e-9
+    if np.ptp(tck) > 1e-15 or not (0 < tck[0] < 0.25 / run["fclk"]):
+        raise CheckError(f"waveform file {path}: the clk pin's delay tck {tck[0]:.4g} s was not measured")
+
+
+def droop_from_file(path: Path, run: dict, ts: tuple, err: str | None = None) -> dict[tuple, dict]:
+    """The decisions of one condition's waveform file (measure_droop), or, for every decision of the
+    run, the error: `err` (the run failed), a missing, empty, garbled or truncated file (read_wave),
+    a condition the simulator did not apply (the probes), a clk pin delay not measured.
+    run: SI temp, vcm, vid, tdr, fdd, fdl, follow, vdd, vlat, fclk, tstop."""
+    try:
+        if err:
+            raise CheckError(err)
+        w = _cols(read_wave(path, DROOP_COLUMNS, run["tstop"], "independent droop deck"), DROOP_COLUMNS)
+        _check_droop_probes(w, run, path)
+        return measure_droop(w, {"vdd": run["vdd"], "vlat": run["vlat"], "fclk": run["fclk"]}, ts)
+    except CheckError as e:
+        return {(t, s): {"value": None, "wrong": None, "glitch": None, "pin_vdd": None, "pin_vlat": None,
+                         "error": str(e), "parts": {}} for t, s in droop_decisions(ts).values()}
+
+
+def _case_values(cond: dict, name: str) -> list[float]:
+    v = cond[name]
+    vals = [float(x) for x in (v if isinstance(v, (list, tuple)) else [v])]
+    if not vals:
+        raise CheckError(f"independent droop: condition {name} has no value")
+    return vals
+
+
+def run_droop(view: str, dut_netlist: Path, kit: str, points: list[tuple], cond: dict,
+              workdir: Path, jobs: int | None = None) -> dict[tuple, dict]:
+    """The independent droop decisions at each point (corner, temp, vcm).
+
+    cond: SI values of DROOP_COND (vdd, vlat, t_dR, cload, fclk, rsup, cdec) and the cases
+    DROOP_CASES: vcm_follow (0/1), droop_vdd and droop_vlat (percent), vid (magnitude, V), each a
+    value or a list (the runs are their product, one 11-decision transient each); optional "t_s"
+    (a list; DROOP_TS if absent). One ngspice process per point (every case of it), at most
+    `jobs` (<= 2) at once.
+
+    Returns {(corner, temp, vcm, vcm_follow, droop_vdd, droop_vlat, |vid|, sign, t_s): {"value":
+    delay (s) or None, "wrong", "glitch", "error", "conditions" (SI, vid signed, t_s), "sweep": None,
+    "parts", "seconds"}}. A run or waveform that fails gives errors (and no figure) for its decisions."""
+    get_kit(kit, "comparator")
+    missing = [n for n in DROOP_COND + DROOP_CASES if n not in cond]
+    if missing:
+        raise CheckError(f"independent droop: conditions missing: {', '.join(missing)}")
+    if not points:
+        raise CheckError("independent droop: no point to run")
+    ts = tuple(float(x) for x in cond.get("t_s", DROOP_TS))
+    if not ts or len(set(ts)) != len(ts):
+        raise CheckError(f"independent droop: t_s {ts} must be distinct values")
+    fclk = float(cond["fclk"])
+    per = 1.0 / fclk
+    shape = droop_shape(ts, per)
+    stop = droop_tstop(ts, fclk)
+    base = {n: float(cond[n]) for n in DROOP_COND}
+    cases = [(fw, dd, dl, vid) for fw in _case_values(cond, "vcm_follow") for dd in _case_values(cond, "droop_vdd")
+             for dl in _case_values(cond, "droop_vlat") for vid in _case_values(cond, "vid")]
+    for fw, dd, dl, vid in cases:
+        if fw not in (0.0, 1.0) or not (0 <= dd < 100 and 0 <= dl < 100) or vid <= 0:
+            raise CheckError(f"independent droop: case vcm_follow {fw:g}, droop_vdd {dd:g} %, droop_vlat "
+                             f"{dl:g} %, vid {vid:g} V is not one (follow 0/1, droops 0..100 %, vid > 0)")
+    jobs = max(1, min(2, jobs or 1))
+    workdir = Path(workdir)
+
+    def one(i_point):
+        i, (corner, temp, vcm) = i_point
+        corner, temp, vcm = str(corner), float(temp), float(vcm)
+        wd = workdir / f"droop_{view}_{corner}_{i}"
+        runs = []
+        for n, (fw, dd, dl, vid) in enumerate(cases):
+            runs.append({"temp": temp, "vcm": vcm, "vid": vid, "vdd": base["vdd"], "vlat": base["vlat"],
+                         "tdr": base["t_dR"], "cload": base["cload"], "per": per, "rsup": base["rsup"],
+                         "cdec": base["cdec"], "fdd": dd / 100, "fdl": dl / 100, "follow": fw,
+                         "vhc": base["vlat"] / 2, "shape": shape, "tstop": stop, "wave": f"w_{n}.txt",
+                         "fclk": fclk, "case": (fw, dd, dl, vid)})
+        try:
+            write_deck("droop", kit, corner, dut_netlist,
+                       [{k: v for k, v in r.items() if k not in ("case", "fclk")} for r in runs], wd)
+            for r in runs:
+                (wd / r["wave"]).unlink(missing_ok=True)
+            err, secs = _ngspice(wd)
+        except CheckError as e:
+            err, secs = str(e), 0.0
+        with _TIMES_LOCK:
+            TIMES.append({"figure": "droop", "view": view, "corner": corner, "runs": len(runs),
+                          "seconds": round(secs, 1), "workdir": str(wd)})
+        res = {}
+        for r in runs:
+            fw, dd, dl, vid = r["case"]
+            got = droop_from_file(wd / r["wave"], r, ts, err)
+            for (t_s, sgn), m in got.items():
+                cc = {"corner": corner, "temperature": temp, "vcm": vcm, **base, "vcm_follow": fw,
+                      "droop_vdd": dd, "droop_vlat": dl, "vid": vid if sgn == "+" else -vid, "t_s": t_s}
+                res[(corner, temp, vcm, fw, dd, dl, vid, sgn, t_s)] = {**m, "conditions": cc, "sweep": None,
+                                                                       "seconds": round(secs, 1)}
+        return res
+    out: dict[tuple, dict] = {}
+    with ThreadPoolExecutor(max_workers=jobs) as ex:
+        for r in ex.map(one, enumerate(points)):
+            out.update(r)
+    return out
+
+
+def droop_tolerances(tol: dict | float | None = None) -> dict[str, float]:
+    """{"dd": relative, "glitch": relative, "glitch_floor": absolute (fraction of vdd), "pin": absolute (V)}:
+    the module's DROOP_TOL_DD, DROOP_TOL_GLITCH, DROOP_FLOOR_GLITCH, DROOP_TOL_PIN, replaced by `tol`'s
+    entries (a number: dd)."""
+    t = {"dd": DROOP_TOL_DD, "glitch": DROOP_TOL_GLITCH, "glitch_floor": DROOP_FLOOR_GLITCH, "pin": DROOP_TOL_PIN}
+    if isinstance(tol, dict):
+        bad = set(tol) - set(t)
+        if bad:
+            raise CheckError(f"droop tolerances: unknown entries {sorted(bad)}")
+        t.update({k: float(v) for k, v in tol.items()})
+    elif tol is not None:
+        t["dd"] = float(tol)
+    return t
+
+
+_DROOP_MATCH = ("vdd", "vlat", "t_dR", "cload", "fclk", "rsup", "cdec")
+_DROOP_UNITLESS = {None: 1.0, "": 1.0, "-": 1.0, "%": 0.01}
+
+
+def _droop_key(c: dict) -> tuple:
+    vid = float(c["vid"])
+    return (str(c["corner"]), float(c["temperature"]), float(c["vcm"]), float(c["vcm_follow"]),
+            float(c["droop_vdd"]), float(c["droop_vlat"]), abs(vid), _sign(vid), float(c["t_s"]))
+
+
+def _near_droop(key: tuple, known) -> tuple:
+    for k in known:
+        if (len(k) == len(key) and str(k[0]) == str(key[0]) and k[7] == key[7]
+                and all(math.isclose(float(a), float(b), rel_tol=1e-9, abs_tol=1e-15)
+                        for a, b in zip(k[1:7] + k[8:], key[1:7] + key[8:]))):
+            return k
+    return key
+
+
+def compare_droop(reported_records: list[dict], independent: dict[tuple, dict], tol: dict | float | None = None,
+                  case: str | None = None) -> list[dict]:
+    """The datasheet droop bench's records <quantity>_<case> (DROOP_QUANTITIES; case "step" unless
+    given) against the independent run (run_droop), one pair per decision and quantity, the key
+    (corner, temperature, vcm, vcm_follow, droop_vdd, droop_vlat, |vid|, sign of vid, t_s).
+
+    dd: |independent - reported| <= tol dd * reported; where the bench wrote no decision (1 s) and the
+    deck saw none ("no decision"), the pair agrees; one of them alone fails. wrong: equal (0/1).
+    glitch: |independent - reported| <= max(tol glitch * reported, glitch floor). pin_vdd, pin_vlat (the
+    lowest pin voltages during evaluation: the droop each applied): |independent - reported| <= tol pin.
+    Fails, with the reason: a decision or quantity either side lacks, two records of one, a record
+    without a usable condition, unit or value, conditions (vdd, vlat, t_dR, cload, fclk, rsup, cdec)
+    not those of the independent run, an independent error (a run that failed, a t_s not applied)."""
+    t = droop_tolerances(tol)
+    case = case or "step"
+    names = {f"{q}_{case}": q for q in DROOP_QUANTITIES}
+    pairs: list[dict] = []
+
+    def pair(key, q, reported, ind, passed, why, diff=None):
+        k = tuple(key) + (None,) * (9 - len(key))
+        return {"corner": k[0], "temp": k[1], "vcm": k[2], "vcm_follow": k[3], "droop_vdd": k[4],
+                "droop_vlat": k[5], "vid": k[6], "sign": k[7], "t_s": k[8], "quantity": q,
+                "reported": reported, "independent": ind, "passed": passed, "why": why, "diff": diff}
+
+    rep: dict[tuple, dict] = {}
+    for r in reported_records:
+        q = names.get(r.get("param"))
+        if q is None:
+            continue
+        c = r.get("conditions") or {}
+        try:
+            key = _droop_key(c)
+            unit = r.get("unit")
+            scale = UNITS[unit] if q in ("dd", "pin_vdd", "pin_vlat") else _DROOP_UNITLESS[unit]
+            value = None if r.get("value") is None else float(r["value"]) * scale
+            if value is not None and not math.isfinite(value):
+                raise ValueError(f"value {r['value']}")
+        except (KeyError, TypeError, ValueError, CheckError) as e:
+            pairs.append(pair((c.get("corner"), c.get("temperature"), c.get("vcm")), q,
+                              f"{r.get('value')!r} {r.get('unit')}", None, False,
+                              f"a datasheet {r.get('param')} record without a usable condition, unit or value "
+                              f"({e!r}): {c}"))
+            continue
+        key = _near_droop(key, independent)
+        slot = rep.setdefault(key, {})
+        if q in slot:
+            slot[q]["dup"] = True
+        else:
+            slot[q] = {"value": value, "conditions": c}
+    for key in sorted(set(rep) | set(independent), key=lambda k: tuple(str(x) for x in k)):
+        got, ind = rep.get(key, {}), independent.get(key)
+        for q in DROOP_QUANTITIES:
+            r = got.get(q)
+            rv = r and r["value"]
+            iv = None if ind is None else (ind.get("value") if q == "dd" else ind.get(q))
+            if r is None:
+                pairs.append(pair(key, q, None, iv, False, f"the datasheet bench has no {q}_{case} of this decision"))
+                continue
+            if r.get("dup"):
+                pairs.append(pair(key, q, rv, iv, False, f"two datasheet {q}_{case} records of this decision"))
+                continue
+            if ind is None:
+                pairs.append(pair(key, q, rv, None, False, "no independent run of this decision"))
+                continue
+            off = ""
+            ic = ind.get("conditions") or {}
+            for n in _DROOP_MATCH:
+                if n not in r["conditions"] or n not in ic:
+                    off = f"condition {n} missing on the {'datasheet bench' if n in ic else 'independent'} side"
+                    break
+                a, b = float(r["conditions"][n]), float(ic[n])
+                if not math.isclose(a, b, rel_tol=1e-9, abs_tol=1e-15):
+                    off = f"the datasheet bench ran at {n} {a:g}, the independent deck at {b:g}"
+                    break
+            err = str(ind.get("error") or "")
+            none_ind = err.startswith("no decision")
+            if off:
+                pairs.append(pair(key, q, rv, iv, False, off))
+            elif rv is None:
+                pairs.append(pair(key, q, None, iv, False, f"the datasheet bench reported no {q}_{case}"))
+            elif err and not none_ind:
+                pairs.append(pair(key, q, rv, None, False, f"independent droop: {err}"))
+            elif q == "dd":
+                none_rep = rv >= NO_DECISION_S * (1 - 1e-9)
+                if none_rep and none_ind:
+                    pairs.append(pair(key, q, rv, None, True, "both benches: no decision (the expected output "
+                                                                "did not rise within the evaluation half)"))
+                elif none_rep or none_ind:
+                    pairs.append(pair(key, q, rv, iv, False, "no decision in the " + (
+                        "datasheet bench only" if none_rep else f"independent deck only ({err})")))
+                else:
+                    diff = iv - rv
+                    ok = abs(diff) <= t["dd"] * abs(rv) * (1 + 1e-12)
+                    pairs.append(pair(key, q, rv, iv, ok, f"{'agree' if ok else 'differ'} by {diff / rv:+.2%}, "
+                                      f"{'within' if ok else 'past'} ±{t['dd']:.0%}", diff))
+            elif iv is None:
+                pairs.append(pair(key, q, rv, None, False, f"independent droop: no {q}"))
+            elif q == "wrong":
+                ok = int(round(rv)) == int(iv) and rv in (0.0, 1.0)
+                pairs.append(pair(key, q, rv, iv, ok, "the same decision" if ok else
+                                  f"the decisions differ: datasheet bench wrong={rv:g}, independent wrong={iv:g}",
+                                  iv - rv))
+            elif q in ("pin_vdd", "pin_vlat"):
+                diff = iv - rv
+                ok = abs(diff) <= t["pin"] * (1 + 1e-12)
+                pairs.append(pair(key, q, rv, iv, ok, f"{'agree' if ok else 'differ'} by {diff * 1e3:+.3f} mV, "
+                                  f"{'within' if ok else 'past'} ±{t['pin'] * 1e3:g} mV", diff))
+            else:  # glitch
+                diff = iv - rv
+                lim = max(t["glitch"] * abs(rv), t["glitch_floor"])
+                ok = abs(diff) <= lim * (1 + 1e-12)
+                pairs.append(pair(key, q, rv, iv, ok, f"{'agree' if ok else 'differ'} by {diff:+.4f} of vdd, "
+                                  f"{'within' if ok else 'past'} ±{lim:.4f} (±{t['glitch']:.0%}, at least "
+                                  f"±{t['glitch_floor']:g})", diff))
+    if not pairs:
+        raise CheckError(f"no droop figure ({', '.join(names)}) to compare with the independent deck")
+    return pairs
+
+
+def droop_agreement_check(view: str, kit: str, pairs: list[dict], tol: dict | float | None = None) -> dict:
+    """One check "droop independent <view>": per point (corner, temperature, vcm) the decisions that
+    agree in one summary (their count, the largest delay and glitch differences and where), every
+    failing pair in full. It fails when any pair fails or when there is no pair."""
+    t = droop_tolerances(tol)
+
+    def where(p):
+        try:
+            return f"{p['corner']} {float(p['temp']):g} °C vcm {float(p['vcm']):g} V"
+        except (TypeError, ValueError):
+            return f"{p['corner']} {p['temp']} vcm {p['vcm']}"
+
+    def case(p):
+        try:
+            return (f"follow {float(p['vcm_follow']):g} vdd -{float(p['droop_vdd']):g} vlat -{float(p['droop_vlat']):g} "
+                    f"vid {p['sign']}{float(p['vid']) * 1e3:g} mV t_s {float(p['t_s']) * 1e12:g} ps")
+        except (TypeError, ValueError):
+            return "(no case)"
+
+    def val(p, v):
+        if v is None:
+            return "-"
+        if not isinstance(v, (int, float)):
+            return repr(v)
+        if p["quantity"] in ("pin_vdd", "pin_vlat"):
+            return f"{v:.5f} V"
+        return f"{v * 1e9:.4f} ns" if p["quantity"] == "dd" else f"{v:.4g}"
+    parts: list[str] = []
+    for pt in dict.fromkeys((p["corner"], p["temp"], p["vcm"]) for p in pairs):
+        here = [p for p in pairs if (p["corner"], p["temp"], p["vcm"]) == pt]
+        good = [p for p in here if p["passed"]]
+        if good:
+            s = f"{where(here[0])}: {len(good)} of {len(here)} pairs agree"
+            for q, fmt in (("dd", lambda p: f"{p['diff'] / p['reported']:+.2%}"),
+                           ("glitch", lambda p: f"{p['diff']:+.4f} of vdd")):
+                g = [p for p in good if p["quantity"] == q and p["diff"] is not None]
+                if g:
+                    w = max(g, key=lambda p: abs(p["diff"] / p["reported"]) if q == "dd" else abs(p["diff"]))
+                    s += f"; largest {q} difference {fmt(w)} ({case(w)})"
+            parts.append(s)
+        for p in here:
+            if not p["passed"]:
+                parts.append(f"{where(p)} {case(p)} {p['quantity']}: datasheet bench {val(p, p['reported'])}, "
+                             f"independent {val(p, p['independent'])}: FAIL ({p['why']})")
+    return {"check": f"droop independent {view}", "kit": kit, "block": "comparator",
+            "passed": bool(pairs) and all(p["passed"] for p in pairs),
+            "detail": (f"tolerance per decision: delay ±{t['dd']:.0%}, glitch ±{t['glitch']:.0%} or "
+                       f"±{t['glitch_floor']:g} of vdd, lowest pin voltages ±{t['pin'] * 1e3:g} mV, the decision "
+                       f"exactly; " + "; ".join(parts))
+            if pairs else "no pair to compare",
+            "pairs": pairs}
+
+
+# ------------------------------------------------------------------------------- static offset at the drooped supply
+# The offset shift under a supply step (the datasheet's droop_offset, comparator/xschem/tb_droop_offset.sch)
+# against a static reference: per Monte Carlo sample, the trip point with vdd and vlat held at (1 - f) of
+# their nominal values minus the trip point at nominal (comparator/bench/ind_droop_static.spice, a
+# bisection of its own after tb_offset.sch's method, the same samples). A step that lasts through the whole
+# evaluation should shift each trip point by about this; a step after the decision by about nothing.
+DROOP_STATIC_DECK = "ind_droop_static.spice"
+DROOP_STATIC_COND = ("vdd", "vlat", "t_dR", "cload", "fclk", "droop", "seeds")  # droop in percent, seeds a list
+DROOP_STATIC_RANGE = 409.6e-3  # bisection over +-this (V), tb_offset.sch's range (at vcm 1.00 V and an 85 %
+DROOP_STATIC_STEPS = 13  # supply one sample of 40 lay past +-51.2 mV); 819.2 mV / 2^13 = 0.1 mV bracket
+DROOP_STATIC_COLUMNS = ("seed", "trip_nom", "trip_droop", "inrange_nom", "inrange_droop", "undecided", "tlast")
+
+
+def read_droop_static(path: Path, seed: int, tstop: float, what: str = "static droop offset deck") -> dict:
+    """One sample's line of ind_droop_static.spice: {"trip_nom", "trip_droop", "shift"} (V), checked: the
+    header, one line of this seed, every value finite, both bisections in range, no undecided decision,
+    every transient at its stop time. Raises CheckError with the reason."""
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"{what}: file {path} is missing")
+    lines = [ln.split() for ln in path.read_text(encoding="utf-8", errors="replace").splitlines() if ln.strip()]
+    if not lines:
+        raise CheckError(f"{what}: file {path} is empty")
+    if tuple(lines[0]) != DROOP_STATIC_COLUMNS:
+        raise CheckError(f"{what}: file {path} is garbled: header {tuple(lines[0])}, expected {DROOP_STATIC_COLUMNS}")
+    if len(lines) != 2 or len(lines[1]) != len(DROOP_STATIC_COLUMNS):
+        raise CheckError(f"{what}: file {path} is garbled or truncated: {len(lines) - 1} sample lines "
+                         f"(expected 1 of {len(DROOP_STATIC_COLUMNS)} values)")
+    try:
+        v = dict(zip(DROOP_STATIC_COLUMNS, (float(x) for x in lines[1])))
+    except ValueError as e:
+        raise CheckError(f"{what}: file {path} is garbled: {e}") from None
+    if not all(math.isfinite(x) for x in v.values()):
+        raise CheckError(f"{what}: file {path} is garbled: a value that is not finite")
+    if v["seed"] != seed:
+        raise CheckError(f"{what}: file {path} is of seed {v['seed']:g}, not {seed}")
+    if v["tlast"] < tstop * (1 - 1e-6):
+        raise CheckError(f"{what}: file {path}: a transient stopped at {v['tlast']:.4g} s, before {tstop:.4g} s")
+    if v["inrange_nom"] != 1 or v["inrange_droop"] != 1:
+        raise CheckError(f"{what}: seed {seed}: the trip point lies outside ±{DROOP_STATIC_RANGE * 1e3:g} mV")
+    if v["undecided"] != 0:
+        raise CheckError(f"{what}: seed {seed}: {v['undecided']:g} undecided decisions")
+    return {"trip_nom": v["trip_nom"], "trip_droop": v["trip_droop"], "shift": v["trip_droop"] - v["trip_nom"]}
+
+
+def run_droop_static(view: str, dut_netlist: Path, kit: str, points: list[tuple], cond: dict,
+                     workdir: Path, jobs: int | None = None) -> dict[tuple, dict]:
+    """Per point (corner, temp, vcm) and seed: the static offset shift (trip point at the drooped supply
+    minus at the nominal one) of that Monte Carlo sample (models <corner>_mm), and per point its
+    population ("shift" |mean| + 3 sigma (ddof 1), "shift_mean", "shift_sigma"). cond: SI vdd, vlat, t_dR,
+    cload, fclk, "droop" (percent, vdd and vlat together), "seeds" (a list). One ngspice process per point,
+    at most `jobs` (<= 2) at once.
+
+    Returns {(corner, temp, vcm, seed): {"value": shift (V) or None, "error", "parts": {trip_nom,
+    trip_droop}, "conditions"}, (corner, temp, vcm, None): {"value": population dict or None, "error"}}."""
+    get_kit(kit, "comparator")
+    missing = [n for n in DROOP_STATIC_COND if n not in cond]
+    if missing:
+        raise CheckError(f"static droop offset: conditions missing: {', '.join(missing)}")
+    seeds = [int(s) for s in cond["seeds"]]
+    if not seeds or not points:
+        raise CheckError("static droop offset: no seed or no point to run")
+    per = 1.0 / float(cond["fclk"])
+    stop = 1e-9 + per / 2
+    f = float(cond["droop"]) / 100
+    if not 0 < f < 1:
+        raise CheckError(f"static droop offset: droop {cond['droop']} % is not one")
+    jobs = max(1, min(2, jobs or 1))
+    workdir = Path(workdir)
+
+    def one(i_point):
+        i, (corner, temp, vcm) = i_point
+        corner, temp, vcm = str(corner), float(temp), float(vcm)
+        wd = workdir / f"droop_static_{view}_{corner}_{i}"
+        runs = [{"seed": s, "temp": temp, "wave": f"s_{n}.txt", "vcm": vcm, "vdd": float(cond["vdd"]),
+                 "vlat": float(cond["vlat"]), "tdr": float(cond["t_dR"]), "cload": float(cond["cload"]), "per": per,
+                 "fdroop": f, "vrange": DROOP_STATIC_RANGE, "nsteps": DROOP_STATIC_STEPS} for n, s in enumerate(seeds)]
+        try:
+            write_deck("droop_static", kit, f"{corner}_mm", dut_netlist, runs, wd)
+            for r in runs:
+                (wd / r["wave"]).unlink(missing_ok=True)
+            err, secs = _ngspice(wd)
+        except CheckError as e:
+            err, secs = str(e), 0.0
+        with _TIMES_LOCK:
+            TIMES.append({"figure": "droop_static", "view": view, "corner": corner, "runs": len(runs),
+                          "seconds": round(secs, 1), "workdir": str(wd)})
+        res, shifts = {}, []
+        for r in runs:
+            cc = {"corner": corner, "temperature": temp, "vcm": vcm, "seed": r["seed"], "droop": f * 100,
+                  **{n: float(cond[n]) for n in ("vdd", "vlat", "t_dR", "cload", "fclk")}}
+            try:
+                if err:
+                    raise CheckError(err)
+                got = read_droop_static(wd / r["wave"], r["seed"], stop)
+                res[(corner, temp, vcm, r["seed"])] = {"value": got["shift"], "error": None, "parts": got,
+                                                       "conditions": cc, "seconds": round(secs, 1)}
+                shifts.append(got["shift"])
+            except CheckError as e:
+                res[(corner, temp, vcm, r["seed"])] = {"value": None, "error": str(e), "parts": {},
+                                                       "conditions": cc, "seconds": round(secs, 1)}
+        if len(shifts) == len(runs) and len(shifts) >= 2:
+            pop = offset_population(shifts)
+            res[(corner, temp, vcm, None)] = {"value": {"shift": pop["offset"], "shift_mean": pop["offset_mean"],
+                                                        "shift_sigma": pop["offset_sigma"]}, "error": None}
+        else:
+            res[(corner, temp, vcm, None)] = {"value": None, "error": f"{len(runs) - len(shifts)} of {len(runs)} "
+                                              f"samples without a shift (or fewer than 2 samples): no population"}
+        return res
+    out: dict[tuple, dict] = {}
+    with ThreadPoolExecutor(max_workers=jobs) as ex:
+        for r in ex.map(one, enumerate(points)):
+            out.update(r)
+    return out
+
+
+# Per-sample agreement of the datasheet's droop_shift (a step before the clk edge, held through the evaluation)
+# with the static shift: the two benches' 0.1 mV brackets (0.05 mV each side, on two trip points each: 0.2 mV)
+# + 0.3 mV for what the step (100 ps edge through rsup, 0.5 ns before the edge) leaves of the static case:
+# measured at most 0.10 mV (vcm 0.70 V) and 0.30 mV (vcm 1.00 V) over 40 samples at tt 27 °C
+# (comparator/bench/README.md, "Independent droop check").
+DROOP_STATIC_TOL = 0.5e-3
+DROOP_STATIC_POP = {"droop_offset": "shift", "droop_offset_mean": "shift_mean", "droop_offset_sigma": "shift_sigma"}
+
+
+def compare_droop_static(reported_records: list[dict], static: dict[tuple, dict],
+                         tol: float | None = None) -> list[dict]:
+    """The datasheet's droop offset records (droop_shift per sample, droop_offset, droop_offset_mean,
+    droop_offset_sigma per point; comparator/xschem/tb_droop_offset.sch) against run_droop_static. The
+    static shift is the reference of a step that lasts through the whole evaluation only: a record
+    whose droop_ts is not before the clk edge (< 0), or whose droop_vdd and droop_vlat are not both the
+    static run's droop, fails. Per seed |reported - static| <= tol (DROOP_STATIC_TOL); the population
+    within offset_bounds(n, tol) (the mean signed). Returns pairs like compare_offset's; a seed or a
+    figure either side lacks, two records of one, a garbled record, a static error: a failing pair."""
+    tol = DROOP_STATIC_TOL if tol is None else tol
+    pairs: list[dict] = []
+
+    def pair(pt, seed, q, rv, iv, ok, why, diff=None):
+        return {"corner": pt[0], "temp": pt[1], "vcm": pt[2], "seed": seed, "quantity": q, "sign": None,
+                "reported": rv, "independent": iv, "passed": ok, "why": why, "diff": diff}
+    st_pts: dict[tuple, dict] = {}
+    for k, v in static.items():
+        st_pts.setdefault(_near_point(k[:3], st_pts), {})[k[3]] = v
+    rep: dict[tuple, dict] = {}
+    for r in reported_records:
+        q = r.get("param")
+        if q != "droop_shift" and q not in DROOP_STATIC_POP:
+            continue
+        c = r.get("conditions") or {}
+        try:
+            pt = _near_point((str(c["corner"]), float(c["temperature"]), float(c["vcm"])), st_pts)
+            seed = int(float(c["seed"])) if q == "droop_shift" else None
+            value = float(r["value"]) * UNITS[r.get("unit")]
+            ts, dv, dl = float(c["droop_ts"]), float(c["droop_vdd"]), float(c["droop_vlat"])
+        except (KeyError, TypeError, ValueError) as e:
+            pairs.append(pair((c.get("corner"), c.get("temperature"), c.get("vcm")), c.get("seed"), q,
+                              f"{r.get('value')!r} {r.get('unit')}", None, False,
+                              f"a datasheet {q} record without a usable condition, unit or value ({e!r})"))
+            continue
+        slot = rep.setdefault(pt, {})
+        name = seed if q == "droop_shift" else q
+        if name in slot:
+            slot[name]["dup"] = True
+        else:
+            slot[name] = {"value": value, "ts": ts, "droops": (dv, dl)}
+    for pt in sorted(set(rep) | set(st_pts), key=lambda p: tuple(str(x) for x in p)):
+        rp, st = rep.get(pt, {}), st_pts.get(pt, {})
+        ok_seeds = {}
+        if st.get(None, {}).get("error"):
+            pairs.append(pair(pt, None, "population", None, None, False, f"static droop offset: {st[None]['error']}"))
+        for name in sorted(n for n in set(rp) | set(st) if isinstance(n, int)):
+            r, s = rp.get(name), st.get(name)
+            rv = r and r["value"]
+            sv = s and s.get("value")
+            droop = s and (s.get("conditions") or {}).get("droop")
+            if r is None:
+                pairs.append(pair(pt, name, "shift", None, sv, False, "the datasheet bench has no droop_shift of this sample"))
+            elif r.get("dup"):
+                pairs.append(pair(pt, name, "shift", rv, sv, False, "two datasheet droop_shift records of this sample"))
+            elif s is None:
+                pairs.append(pair(pt, name, "shift", rv, None, False, "no static run of this sample"))
+            elif s.get("error") or sv is None:
+                pairs.append(pair(pt, name, "shift", rv, None, False, f"static droop offset: {s.get('error')}"))
+            elif r["ts"] >= 0:
+                pairs.append(pair(pt, name, "shift", rv, sv, False, f"the datasheet's step starts {r['ts'] * 1e12:g} ps "
+                                  f"after the clk edge: the static shift is the reference of a step before it only"))
+            elif not all(math.isclose(x, float(droop), rel_tol=1e-9) for x in r["droops"]):
+                pairs.append(pair(pt, name, "shift", rv, sv, False, f"the datasheet drooped vdd {r['droops'][0]:g} % "
+                                  f"and vlat {r['droops'][1]:g} %, the static run both by {float(droop):g} %"))
+            else:
+                diff = sv - rv
+                ok = abs(diff) <= tol * (1 + 1e-9)
+                pairs.append(pair(pt, name, "shift", rv, sv, ok, f"{'agree' if ok else 'differ'} by {diff * 1e3:+.4f} mV, "
+                                  f"{'within' if ok else 'past'} ±{tol * 1e3:g} mV", diff))
+                if ok:
+                    ok_seeds[name] = sv
+        seeds = sorted(n for n in rp if isinstance(n, int))
+        for q, sq in DROOP_STATIC_POP.items():
+            r = rp.get(q)
+            rv = r and r["value"]
+            if r is None or r.get("dup"):
+                pairs.append(pair(pt, None, q, rv, None, False, f"the datasheet bench has {'two' if r else 'no'} {q} "
+                                  f"record{'s' if r else ''} at this point"))
+                continue
+            lacking = [s for s in seeds if s not in ok_seeds]
+            if len(seeds) < 2 or lacking:
+                pairs.append(pair(pt, None, q, rv, None, False, f"{len(lacking)} of {len(seeds)} samples without a "
+                                  f"static shift that agrees: no static {sq}"))
+                continue
+            pop = offset_population([ok_seeds[s] for s in seeds])
+            iv = {"shift": pop["offset"], "shift_mean": pop["offset_mean"], "shift_sigma": pop["offset_sigma"]}[sq]
+            t = offset_bounds(len(seeds), tol)[{"shift": "offset", "shift_mean": "offset_mean",
+                                                 "shift_sigma": "offset_sigma"}[sq]]
+            diff = iv - rv
+            ok = abs(diff) <= t * (1 + 1e-9)
+            pairs.append(pair(pt, None, q, rv, iv, ok, f"{'agree' if ok else 'differ'} by {diff * 1e3:+.4f} mV, "
+                              f"{'within' if ok else 'past'} ±{t * 1e3:.4g} mV ({len(seeds)} samples)", diff))
+    if not pairs:
+        raise CheckError("no droop offset figure to compare with the static shift")
+    return pairs

@@ -102,7 +102,11 @@ def judge_records(spec: Spec, kit: str, records: list[dict], limits: dict, view:
                if (lo is not None and v < lo * (1 - 1e-12)) or (hi is not None and v > hi * (1 + 1e-12))]
         lim = " and ".join(x for x in (f"≥ {lo:g}" if lo is not None else "",
                                        f"≤ {hi:g}" if hi is not None else "") if x)
-        out_checks.append({"check": f"{name} {view}", "kit": kit, "passed": not bad,
-                           "detail": f"{len(pts)} values, limit {lim}"
-                           + ("" if not bad else f"; {len(bad)} past it, first {bad[0][1]:g} at {bad[0][0]}")})
+        detail = f"{len(pts)} values, limit {lim}"
+        if bad:
+            # the record farthest past its limit (the greatest past a maximum, the least past a minimum)
+            c, v = max(bad, key=lambda cv: max(cv[1] - hi if hi is not None else -math.inf,
+                                               lo - cv[1] if lo is not None else -math.inf))
+            detail += f"; {len(bad)} past it, worst {v:g} at {c}"
+        out_checks.append({"check": f"{name} {view}", "kit": kit, "passed": not bad, "detail": detail})
     return rows, out_checks

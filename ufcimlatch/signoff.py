@@ -50,8 +50,17 @@ RUN_OUTPUTS = ("results.json", "bench_schematic", "bench_extracted", "layout", "
 # those pairs only in the "ci" form: the offset's (40 samples clocked continuously at each point,
 # about 12 minutes per view for its 18 points with 4 processes); the offset bench itself runs at
 # every condition in both forms.
+# Each CI_FORM entry: bench -> ((corner, temperature) pairs, {condition: values} that replace the
+# datasheet's enumeration in the CI form, or {}).
 CI_PAIRS = (("tt", 27.0), ("ss", -40.0), ("ff", 85.0))
-CI_FORM = {"noise": CI_PAIRS}
+# The droop benches' short form: every t_s or ripple phase, both ends of the input range, inputs fixed
+# and following vdd, |vid| 1 and 5 mV, with vdd and vlat drooped together (make characterise also runs
+# each rail alone and the undrooped reference).
+CI_RAILS = {"droop_vdd": [15], "droop_vlat": [15]}
+CI_FORM: dict[str, tuple[tuple, dict]] = {
+    "noise": (CI_PAIRS, {}), "droop_offset": (CI_PAIRS, {}),
+    "droop_step": (CI_PAIRS, CI_RAILS), "droop_step_1mv": (CI_PAIRS, CI_RAILS),
+    "droop_ripple": (CI_PAIRS, CI_RAILS), "droop_ripple_1mv": (CI_PAIRS, CI_RAILS)}
 CI_FORM_CHECKS = {"offset": CI_PAIRS}
 FORMS = ("full", "ci")
 
@@ -313,25 +322,48 @@ def run_view_benches(workdir: Path, path: str, jobs: int, dut_netlist: Path | No
     names = list(bench.datasheet.bench_params(bench.datasheet.load(DATASHEET)[0]))
     short = [p for p in CI_FORM if p in names]
     rest = [p for p in names if p not in short]
-    pairs = [(p, c, t) for p in short for c, t in CI_FORM[p]]
-    share = max(1, jobs // (len(pairs) + 1))
-    with ThreadPoolExecutor(max_workers=1 + len(pairs)) as ex:
-        main = ex.submit(run_bench, workdir, path, max(1, jobs - share * len(pairs)), dut_netlist, rest)
-        subs = [ex.submit(run_bench, workdir / f"{p}_{c}_{t:g}", "runner", share, dut_netlist, [p],
-                          {"corner": [c], "temperature": [t]}) for p, c, t in pairs]
-        _wait(ex, [main] + subs)
+    # one runner per (corner, temperature) pair and set of replaced conditions, for all the benches
+    # that share them (in CI_FORM's order, the longest first)
+    groups: dict[tuple, list[str]] = {}
+    for p in short:
+        pairs_, extra = CI_FORM[p]
+        for c, t in pairs_:
+            groups.setdefault((c, t, tuple(sorted((k, tuple(v)) for k, v in extra.items()))), []).append(p)
+    pairs = [(p, c, t) for p in short for c, t in CI_FORM[p][0]]
+    # every short run starts at once, 2 processes each, beside the rest of the datasheet (CACE with half
+    # the processes, the runner with all); the sign-off's parallel_limit holds the processes that run
+    # at once to `jobs`, first come first served
+    workers = len(groups)
+    sub_jobs = 2 if jobs >= 2 else 1
+    with ThreadPoolExecutor(max_workers=1) as one, ThreadPoolExecutor(max_workers=workers) as ex:
+        main = one.submit(run_bench, workdir, path, max(1, jobs // 2) if path == "cace" and dut_netlist is None
+                          else jobs, dut_netlist, rest)
+        subs = [ex.submit(run_bench, workdir / f"ci_{i}_{c}_{t:g}", "runner", sub_jobs, dut_netlist, ps,
+                          {"corner": [c], "temperature": [t], **{k: list(v) for k, v in extra}})
+                for i, ((c, t, extra), ps) in enumerate(groups.items())]
+        _wait(ex, subs + [main])
     res = main.result()
     paths = [res.path]
     for f in subs:
         paths += f.result().path.split("+")
         res = merge_results(res, f.result())
     res.path = "+".join(dict.fromkeys(p for part in paths for p in part.split("+")))
-    res.notes.append("sign-off form ci: " + "; ".join(f"{p} at {c} {t:g} °C" for p, c, t in pairs))
+    res.notes.append("sign-off form ci: " + "; ".join(
+        f"{p} at {c} {t:g} °C" + "".join(f", {k} {v}" for k, v in CI_FORM[p][1].items()) for p, c, t in pairs))
     return res
 
 
 def signoff(kit: str, out: Path, path: str = "cace", jobs: int | None = None,
             command: str | None = None, form: str = "full") -> dict:
+    """The sign-off (see _signoff), with at most `jobs` simulation processes running at once
+    (ufcimlatch.bench.tools.parallel_limit), however many of its steps run beside each other."""
+    from .bench import tools
+    with tools.parallel_limit(jobs or jobs_default()):
+        return _signoff(kit, out, path, jobs, command, form)
+
+
+def _signoff(kit: str, out: Path, path: str = "cace", jobs: int | None = None,
+             command: str | None = None, form: str = "full") -> dict:
     """Every bench of the datasheet on the schematic and on the extracted netlist, judged by the
     one judge; layout, DRC, LVS, extraction, LEF and area; the independent check of each figure;
     tau two ways, the noise sources' static case and the metastability rate. The layout flow runs
@@ -566,36 +598,100 @@ def signoff(kit: str, out: Path, path: str = "cace", jobs: int | None = None,
         R["checks"].append({"check": f"noise sources static {view}", "kit": kit, "passed": c["passed"],
                             "detail": c["detail"]})
 
+    def droop_conditions(pname, names):
+        """SI values of the droop checks' conditions: the supplies from the specification, the rest
+        from the datasheet's droop parameter `pname` (its conditions, else the defaults)."""
+        defaults, params = _read_datasheet(DATASHEET)
+        if pname not in params:
+            raise CheckError(f"datasheet {DATASHEET}: no parameter {pname}")
+        supply = spec.kit(kit).supply
+        cond = {"vdd": supply, "vlat": supply}
+        for name in names:
+            if name not in cond:
+                cond[name] = _values(DATASHEET, defaults, pname, params[pname], name)[0]
+        return cond, defaults, params
+
+    def droop_independent(view):
+        """The droop step bench's decisions (ufcimlatch.independent "droop"): the cases and points the
+        view's bench ran (its dd_step records), the rest of the conditions from the specification
+        and the datasheet, never from the results."""
+        if view not in benches:
+            raise CheckError(f"no {view} datasheet bench result to compare")
+        net = SCHEMATIC_NETLIST if view == "schematic" else Path(R.get("pex_netlist") or "")
+        # the 1 mV parameter's delay (dd1_step, a figure without the row's limit) is compared as dd_step
+        recs = [dict(r, param="dd_step") if r.get("param") == "dd1_step" else r for r in benches[view].values]
+        steps = [r["conditions"] for r in recs if r.get("param") == "dd_step"]
+        if not steps:
+            raise CheckError(f"the {view} bench run has no droop_step record (dd_step)")
+        cond, defaults, params = droop_conditions("droop_step", independent.DROOP_COND)
+        for name in ("vcm_follow", "droop_vdd", "droop_vlat"):
+            cond[name] = sorted({float(c[name]) for c in steps})
+        cond["vid"] = sorted({abs(float(c["vid"])) for c in steps})
+        cond["t_s"] = _values(DATASHEET, defaults, "droop_step", params["droop_step"], "t_s")
+        pts = sorted({(str(c["corner"]), float(c["temperature"]), float(c["vcm"])) for c in steps})
+        ind = independent.run("droop", view, net, kit, pts, cond, out / "independent" / view / "droop", 2)
+        c = independent.agreement_check("droop", view, kit, independent.compare("droop", recs, ind))
+        R["checks"].append({k: c[k] for k in ("check", "kit", "passed", "detail") if k in c} | {"pairs": c.get("pairs")})
+
+    def droop_static(view):
+        """The offset shift under droop against the static offset at the drooped supply (a step that
+        starts before the clk edge lasts through the whole evaluation), at the points and seeds the
+        view's droop_offset bench ran."""
+        if view not in benches:
+            raise CheckError(f"no {view} datasheet bench result to compare")
+        net = SCHEMATIC_NETLIST if view == "schematic" else Path(R.get("pex_netlist") or "")
+        recs = benches[view].values
+        shifts = [r["conditions"] for r in recs if r.get("param") == "droop_shift"]
+        if not shifts:
+            raise CheckError(f"the {view} bench run has no droop_offset record (droop_shift)")
+        cond, _, _ = droop_conditions("droop_offset", ("t_dR", "cload", "fclk", "droop_vdd", "droop_vlat"))
+        if cond["droop_vdd"] != cond["droop_vlat"]:
+            raise CheckError("the droop_offset bench droops vdd and vlat by different amounts: the static "
+                             "check runs them together")
+        cond["droop"] = cond.pop("droop_vdd")
+        cond.pop("droop_vlat")
+        cond["seeds"] = sorted({int(float(c["seed"])) for c in shifts})
+        pts = sorted({(str(c["corner"]), float(c["temperature"]), float(c["vcm"])) for c in shifts})
+        st = independent.run_droop_static(view, net, kit, pts, cond, out / "independent" / view / "droop_static", 2)
+        pairs = independent.compare_droop_static(recs, st)
+        c = independent.offset_agreement_check(view, kit, pairs, independent.DROOP_STATIC_TOL)
+        R["checks"].append({"check": f"droop offset static {view}", "kit": kit, "passed": c["passed"],
+                            "detail": c["detail"], "pairs": pairs})
+
     def ind_jobs(figure):
         """ngspice processes of one figure's independent run: the Monte Carlo figure (40 samples at
         each of its points) gets more than the waveform figures (one process per corner)."""
         return max(2, jobs // 2) if figure in independent.MC_FIGURES else 2
 
-    ind_workers = max(1, jobs // 3)
-    # the checks of the schematic queue behind ind_workers + 1 workers beside the extracted benches
-    with ThreadPoolExecutor(max_workers=2 + ind_workers) as ex:
+    def view_checks(view):
+        """(name, function) of the independent checks of one view, the longest first."""
+        figs = list(independent.MC_FIGURES) + list(independent.FIGURES)
+        return ([(f"{f} independent {view}", lambda f=f: independent_check(view, f, ind_jobs(f))) for f in figs[:1]]
+                + [(f"droop offset static {view}", lambda: droop_static(view)),
+                   (f"noise sources static {view}", lambda: noise_static(view)),
+                   (f"droop independent {view}", lambda: droop_independent(view)),
+                   (f"tau {view}", lambda: tau_check(view)),
+                   (f"noise independent {view}", lambda: noise_independent(view))]
+                + [(f"{f} independent {view}", lambda f=f: independent_check(view, f, ind_jobs(f)))
+                   for f in figs[1:]])
+
+    # The extracted benches beside the checks of the schematic, then the checks of the extracted view:
+    # every step starts at once; the parallel_limit holds the simulations to `jobs`, in turn
+    checks_s = view_checks("schematic")
+    with ThreadPoolExecutor(max_workers=1 + len(checks_s)) as ex:
         futs = []
         if R.get("pex_netlist"):
             futs.append(ex.submit(bench_view, "extracted", lambda: run_view_benches(
-                out / "bench_extracted", "runner", max(1, jobs - ind_workers), Path(R["pex_netlist"]), form)))
+                out / "bench_extracted", "runner", jobs, Path(R["pex_netlist"]), form)))
         else:
             def no_netlist():
                 raise CheckError("no extracted netlist: the layout flow did not reach extraction")
             step("bench extracted", no_netlist)
-        for fig in independent.FIGURES + independent.MC_FIGURES:
-            futs.append(ex.submit(step, f"{fig} independent schematic",
-                                  lambda f=fig: independent_check("schematic", f, ind_jobs(f))))
-        futs.append(ex.submit(step, "tau schematic", lambda: tau_check("schematic")))
-        futs.append(ex.submit(step, "noise independent schematic", lambda: noise_independent("schematic")))
-        futs.append(ex.submit(step, "noise sources static schematic", lambda: noise_static("schematic")))
+        futs += [ex.submit(step, name, fn) for name, fn in checks_s]
         _wait(ex, futs)
-    with ThreadPoolExecutor(max_workers=max(1, jobs // 2)) as ex:
-        _wait(ex, [ex.submit(step, f"{fig} independent extracted",
-                             lambda f=fig: independent_check("extracted", f, ind_jobs(f)))
-                   for fig in independent.FIGURES + independent.MC_FIGURES]
-              + [ex.submit(step, "tau extracted", lambda: tau_check("extracted")),
-                 ex.submit(step, "noise independent extracted", lambda: noise_independent("extracted")),
-                 ex.submit(step, "noise sources static extracted", lambda: noise_static("extracted"))])
+    checks_e = view_checks("extracted")
+    with ThreadPoolExecutor(max_workers=len(checks_e)) as ex:
+        _wait(ex, [ex.submit(step, name, fn) for name, fn in checks_e])
     step("metastability", lambda: R.__setitem__("metastability", metastability_table(R)))
 
     R["times"]["total"] = round(time.monotonic() - t_start, 1)

@@ -8,6 +8,10 @@ specification), the ledger of what was once met (records/met.yaml), the record o
 built (records/coverage.yaml) and the JUnit report of this run's tests (BUILD/test-report.xml),
 in which each test names the items it proves (pytest marker `proves`).
 
+A check of a results file (a datasheet limit that is not a row, an independent agreement) that fails
+and was never met stands on the list with its detail and gates nothing; once it passes it must enter
+the ledger, and from then on a failure fails CI.
+
 It fails (exit 1) when a test failed that is not a listed miss (records/misses.yaml: a test case
 that fails stays in, printed on the list, while it fails for its listed reason); when something
 once met is now missed or not measured; when a row or check
@@ -39,9 +43,9 @@ DEFAULT_BLOCK = "comparator"
 
 @dataclass
 class Entry:
-    kind: str  # row, item, stretch
+    kind: str  # row, check, item, miss, stretch
     key: tuple
-    status: str  # missed, not measured, not built, partial, measured
+    status: str  # missed, failing, not measured, not built, partial, measured, listed miss
     detail: str = ""
 
     def line(self) -> str:
@@ -266,6 +270,9 @@ def build_list(spec: Spec, results: list[dict], ledger: dict, coverage: dict,
         if c["passed"] and k not in led_checks:
             faults.append("passed now but not in the ledger records/met.yaml; add under checks: "
                           f"- {{check: {k[0]}, kit: {k[1]}, block: {k[2]}}}")
+        elif not c["passed"] and k not in led_checks:
+            # never met: printed with its figure, gating nothing until it passes and enters the ledger
+            unmet.append(Entry("check", k, "failing", " ".join(str(c.get("detail", "")).split())[:400]))
 
     # Items: the coverage record's claims, borne out by the tests that declare they prove them.
     idents = {i.ident for i in spec.items}

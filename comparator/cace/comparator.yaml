@@ -142,6 +142,54 @@ default_conditions:
     display: Samples
     description: Monte Carlo samples per condition of a Monte Carlo bench (one ngspice process draws them in turn)
     typical: 40
+  rsup:
+    display: Rsup (ohm)
+    description: >-
+      Supply network of the droop benches, which the user must provide: each drooped rail (the vdd pin,
+      the vlat pin) is fed from its own source through at most this series resistance, with at least cdec
+      from the pin to vss; the droop and ripple conditions are that source's voltage. Chosen from the
+      comparator's peak supply current (schematic, tb_delay.sch's stimulus, 5 mV, 10 fF, 50 MHz, ideal
+      supplies; ngspice at tt 27, ss -40, ff 85 and ff -40 °C, vcm 0.70 and 1.00 V): vlat 0.140 to
+      0.225 mA (ff -40 °C), at the reset's precharge; vdd 0.045 to 0.076 mA, during the evaluation. 20
+      ohm drops at most 4.5 mV at that peak; in this network (20 ohm, 1 pF) the undrooped pins lost at
+      most 3.9 mV (vlat) and 1.5 mV (vdd) over a clock period at ff -40 °C, 1.00 V, under the 10 mV
+      the droop benches allow for the comparator's own current, with room for the extracted netlist.
+      A supply with less resistance loses less (not simulated here)
+    unit: Ω
+    typical: 20
+  cdec:
+    display: Cdec
+    description: >-
+      Decoupling capacitance from each drooped supply pin (vdd, vlat) to vss in the droop benches, which
+      the user must provide at least (with rsup). With rsup 20 ohm the time constant is 20 ps, a fifth
+      of the step's 100 ps edge, so the pin sees the source's step almost unchanged (more decoupling
+      only slows the step at the pin: a milder case). The comparator draws at most 95 fC per clock
+      period from vlat and 38 fC from vdd (ff 85 °C, 1.00 V); with 1 pF that charge is replaced through
+      rsup within the phase that draws it (the losses under rsup)
+    unit: pF
+    typical: 1
+  droop_vdd:
+    display: Droop of vdd
+    description: >-
+      Step-down of the vdd rail's source in the droop benches, in percent of vdd (0 = no droop). In
+      tb_droop.sch the source steps down by this much with a 100 ps edge at t_s after the clk pin's
+      rising edge and recovers at the clk pin's falling edge; in tb_droop_ripple.sch any value but 0
+      puts the 100 mV peak-to-peak ripple on this rail. The clock/reset buffers (clkbuf) run on their
+      own undrooped supply Vdrv = vlat (the user's clock domain)
+    typical: 0
+  droop_vlat:
+    display: Droop of vlat
+    description: >-
+      Step-down of the vlat rail's source in the droop benches, in percent of vlat (0 = no droop), as
+      droop_vdd for vdd; clk and rstn keep swinging from vss to the undrooped vlat (Vdrv)
+    typical: 0
+  vcm_follow:
+    display: Vcm follows vdd
+    description: >-
+      0: the inputs are fixed at vcm +- vid/2. 1: the inputs scale with the vdd rail's source,
+      (vcm +- vid/2) * v(vdd source)/vdd, as a column precharged from vdd presents them (a bench-side
+      behavioural source); with droop_vdd = 0 both are the same
+    typical: 0
   corner:
     display: Corner
     description: Process corner (section of libs.tech/combined/sky130.lib.spice)
@@ -656,6 +704,398 @@ parameters:
       vcm:
         unit: V
         enumerate: [1.00]
+
+  droop_step:
+    display: Decisions under a supply step (droop)
+    description: >-
+      |vid| 5 mV (the specification's delay row's input; its delay is held against that row's limit).
+      tb_droop.sch: the vdd and/or vlat rail's source (droop_vdd, droop_vlat in percent) steps down with
+      a 100 ps edge at t_s after the clk pin's rising 50 % crossing and recovers at its falling edge, in
+      each of the measured decisions k = 2 .. 11 (t_s = -0.5 ns, 0, 100 ps, 300 ps, 1 ns, each in one
+      decision of each sign of vid: k = 2, 3 the first t_s, k = 4, 5 the second, ...), through the
+      supply network rsup, cdec that the user provides (see rsup). The clk pin's edge is taken as the
+      buffer input's 50 % time plus 180 ps (the buffer's delay, 176 to 185 ps over the corners). clk and
+      rstn come through clkbuf on the undrooped Vdrv = vlat. Inputs as in tb_delay.sch (vid + for odd k,
+      - for even k, switching mid-reset), times v(vdd source)/vdd when vcm_follow = 1. One data line
+      per decision: vid t_s dd wrong glitch pin_vdd pin_vlat; the line's vid and t_s are its record's
+      conditions. A run that stops before its end or misses a clk edge writes no line.
+      droop_cases.py counts the distinct (sign of vid, t_s) decisions of the run (a repeated line is an
+      error).
+    spec:
+      dd_step:
+        display: Decision delay under the step, clk pin 50 % to the expected output's vdd/2 (nominal) crossing (1 s = none in the evaluation half)
+        unit: ns
+        maximum:
+          value: 3
+      wrong_step:
+        display: Wrong or missing decision (1) at the end of the evaluation half (0.1 ns before clk falls), else 0; right = the expected output crossed vdd/2 and ends above 0.9 v(vdd pin), the other below 0.1 v(vdd pin)
+        maximum:
+          value: 0
+      glitch_step:
+        display: Peak of the losing output during the evaluation half as a fraction of the nominal vdd (the next gate's logic threshold 0.5)
+        maximum:
+          value: 0.5
+      pin_vdd_step:
+        display: Lowest voltage at the vdd pin during the evaluation half
+        unit: V
+      pin_vlat_step:
+        display: Lowest voltage at the vlat pin during the evaluation half
+        unit: V
+      decisions_step:
+        display: Distinct decisions (sign of vid, t_s) in the run's data file, 10 = five t_s with both signs
+        minimum:
+          value: 10
+        maximum:
+          value: 10
+    tool:
+      ngspice:
+        template: tb_droop.sch
+        format: ascii
+        suffix: .data
+        variables: [vid, t_s, dd_step, wrong_step, glitch_step, pin_vdd_step, pin_vlat_step]
+        script: droop_cases.py
+        script_variables: [decisions_step]
+        spiceinit_path: bench/spiceinit
+    conditions:
+      t_s:
+        display: Step time t_s
+        description: >-
+          Start of the step after the clk pin's rising 50 % crossing. Not a run condition: every run
+          applies these five values, one per decision pair (the bench's .param ts1 .. ts5); each data
+          line's t_s column (in s) is its record's t_s
+        unit: ns
+        enumerate: [-0.5, 0, 0.1, 0.3, 1]
+      droop_vdd:
+        enumerate: [0, 15]
+      droop_vlat:
+        enumerate: [0, 15]
+      vcm_follow:
+        enumerate: [0, 1]
+      vid:
+        unit: mV
+        enumerate: [5]
+      corner:
+        enumerate: [tt, ss, ff]
+      temperature:
+        unit: °C
+        enumerate: [-40, 27, 85]
+      vcm:
+        unit: V
+        enumerate: [0.70, 1.00]
+
+  droop_step_1mv:
+    display: Decisions under a supply step (droop), |vid| 1 mV
+    description: >-
+      |vid| 1 mV: the decision (wrong_step) and the glitch held to their limits; the delay dd1_step is a
+      figure (the specification's delay row is at 5 mV). Otherwise as droop_step:
+      tb_droop.sch: the vdd and/or vlat rail's source (droop_vdd, droop_vlat in percent) steps down with
+      a 100 ps edge at t_s after the clk pin's rising 50 % crossing and recovers at its falling edge, in
+      each of the measured decisions k = 2 .. 11 (t_s = -0.5 ns, 0, 100 ps, 300 ps, 1 ns, each in one
+      decision of each sign of vid: k = 2, 3 the first t_s, k = 4, 5 the second, ...), through the
+      supply network rsup, cdec that the user provides (see rsup). The clk pin's edge is taken as the
+      buffer input's 50 % time plus 180 ps (the buffer's delay, 176 to 185 ps over the corners). clk and
+      rstn come through clkbuf on the undrooped Vdrv = vlat. Inputs as in tb_delay.sch (vid + for odd k,
+      - for even k, switching mid-reset), times v(vdd source)/vdd when vcm_follow = 1. One data line
+      per decision: vid t_s dd wrong glitch pin_vdd pin_vlat; the line's vid and t_s are its record's
+      conditions. A run that stops before its end or misses a clk edge writes no line.
+      droop_cases.py counts the distinct (sign of vid, t_s) decisions of the run (a repeated line is an
+      error).
+    spec:
+      dd1_step:
+        display: Decision delay under the step, clk pin 50 % to the expected output's vdd/2 (nominal) crossing (1 s = none in the evaluation half); a figure
+        unit: ns
+      wrong_step:
+        display: Wrong or missing decision (1) at the end of the evaluation half (0.1 ns before clk falls), else 0; right = the expected output crossed vdd/2 and ends above 0.9 v(vdd pin), the other below 0.1 v(vdd pin)
+        maximum:
+          value: 0
+      glitch_step:
+        display: Peak of the losing output during the evaluation half as a fraction of the nominal vdd (the next gate's logic threshold 0.5)
+        maximum:
+          value: 0.5
+      pin_vdd_step:
+        display: Lowest voltage at the vdd pin during the evaluation half
+        unit: V
+      pin_vlat_step:
+        display: Lowest voltage at the vlat pin during the evaluation half
+        unit: V
+      decisions_step:
+        display: Distinct decisions (sign of vid, t_s) in the run's data file, 10 = five t_s with both signs
+        minimum:
+          value: 10
+        maximum:
+          value: 10
+    tool:
+      ngspice:
+        template: tb_droop.sch
+        format: ascii
+        suffix: .data
+        variables: [vid, t_s, dd1_step, wrong_step, glitch_step, pin_vdd_step, pin_vlat_step]
+        script: droop_cases.py
+        script_variables: [decisions_step]
+        spiceinit_path: bench/spiceinit
+    conditions:
+      t_s:
+        display: Step time t_s
+        description: >-
+          Start of the step after the clk pin's rising 50 % crossing. Not a run condition: every run
+          applies these five values, one per decision pair (the bench's .param ts1 .. ts5); each data
+          line's t_s column (in s) is its record's t_s
+        unit: ns
+        enumerate: [-0.5, 0, 0.1, 0.3, 1]
+      droop_vdd:
+        enumerate: [0, 15]
+      droop_vlat:
+        enumerate: [0, 15]
+      vcm_follow:
+        enumerate: [0, 1]
+      vid:
+        unit: mV
+        enumerate: [1]
+      corner:
+        enumerate: [tt, ss, ff]
+      temperature:
+        unit: °C
+        enumerate: [-40, 27, 85]
+      vcm:
+        unit: V
+        enumerate: [0.70, 1.00]
+
+  droop_ripple:
+    display: Decisions under a supply ripple
+    description: >-
+      |vid| 5 mV (the specification's delay row's input; its delay is held against that row's limit).
+      tb_droop_ripple.sch: a 100 mV peak-to-peak sine (50 mV around the nominal value) on the source of
+      each rail whose droop condition is not 0 (droop_vdd, droop_vlat), at fclk*(1 + 1/16), so that its
+      phase at the clk pin's rising edge walks 22.5 degrees per decision over the 16 measured decisions
+      k = 2 .. 17 (phase (k - 2)*22.5 degrees; the source is nominal - 50 mV * sin(phase), falling
+      through nominal at phase 0). Supply network, clock domain, inputs and the clk pin's edge as in
+      droop_step. One data line per decision: vid phase dd wrong glitch pin_vdd pin_vlat; the line's vid
+      and phase are its record's conditions (each phase has one sign of vid: + at odd k). A run that
+      stops before its end or misses a clk edge writes no line. droop_cases.py counts the distinct
+      (sign of vid, phase) decisions of the run (a repeated line is an error).
+    spec:
+      dd_ripple:
+        display: Decision delay under the ripple, clk pin 50 % to the expected output's vdd/2 (nominal) crossing (1 s = none in the evaluation half)
+        unit: ns
+        maximum:
+          value: 3
+      wrong_ripple:
+        display: Wrong or missing decision (1) at the end of the evaluation half, else 0 (as wrong_step)
+        maximum:
+          value: 0
+      glitch_ripple:
+        display: Peak of the losing output during the evaluation half as a fraction of the nominal vdd
+        maximum:
+          value: 0.5
+      pin_vdd_ripple:
+        display: Lowest voltage at the vdd pin during the evaluation half
+        unit: V
+      pin_vlat_ripple:
+        display: Lowest voltage at the vlat pin during the evaluation half
+        unit: V
+      decisions_ripple:
+        display: Distinct decisions (sign of vid, phase) in the run's data file, 16 = the 16 phases
+        minimum:
+          value: 16
+        maximum:
+          value: 16
+    tool:
+      ngspice:
+        template: tb_droop_ripple.sch
+        format: ascii
+        suffix: .data
+        variables: [vid, phase, dd_ripple, wrong_ripple, glitch_ripple, pin_vdd_ripple, pin_vlat_ripple]
+        script: droop_cases.py
+        script_variables: [decisions_ripple]
+        spiceinit_path: bench/spiceinit
+    conditions:
+      phase:
+        display: Ripple phase at the clk edge (degrees)
+        description: >-
+          The ripple's phase at the clk pin's rising edge of the decision, in degrees (0 to 337.5 in
+          steps of 22.5). Not a run condition: every run walks through all 16; each data line's phase
+          column is its record's phase
+        enumerate: [0, 22.5, 45, 67.5, 90, 112.5, 135, 157.5, 180, 202.5, 225, 247.5, 270, 292.5, 315, 337.5]
+      droop_vdd:
+        enumerate: [0, 15]
+      droop_vlat:
+        enumerate: [0, 15]
+      vcm_follow:
+        enumerate: [0, 1]
+      vid:
+        unit: mV
+        enumerate: [5]
+      corner:
+        enumerate: [tt, ss, ff]
+      temperature:
+        unit: °C
+        enumerate: [-40, 27, 85]
+      vcm:
+        unit: V
+        enumerate: [0.70, 1.00]
+
+  droop_ripple_1mv:
+    display: Decisions under a supply ripple, |vid| 1 mV
+    description: >-
+      |vid| 1 mV: the decision (wrong_ripple) and the glitch held to their limits; the delay dd1_ripple is a
+      figure (the specification's delay row is at 5 mV). Otherwise as droop_ripple:
+      tb_droop_ripple.sch: a 100 mV peak-to-peak sine (50 mV around the nominal value) on the source of
+      each rail whose droop condition is not 0 (droop_vdd, droop_vlat), at fclk*(1 + 1/16), so that its
+      phase at the clk pin's rising edge walks 22.5 degrees per decision over the 16 measured decisions
+      k = 2 .. 17 (phase (k - 2)*22.5 degrees; the source is nominal - 50 mV * sin(phase), falling
+      through nominal at phase 0). Supply network, clock domain, inputs and the clk pin's edge as in
+      droop_step. One data line per decision: vid phase dd wrong glitch pin_vdd pin_vlat; the line's vid
+      and phase are its record's conditions (each phase has one sign of vid: + at odd k). A run that
+      stops before its end or misses a clk edge writes no line. droop_cases.py counts the distinct
+      (sign of vid, phase) decisions of the run (a repeated line is an error).
+    spec:
+      dd1_ripple:
+        display: Decision delay under the ripple, clk pin 50 % to the expected output's vdd/2 (nominal) crossing (1 s = none in the evaluation half); a figure
+        unit: ns
+      wrong_ripple:
+        display: Wrong or missing decision (1) at the end of the evaluation half, else 0 (as wrong_step)
+        maximum:
+          value: 0
+      glitch_ripple:
+        display: Peak of the losing output during the evaluation half as a fraction of the nominal vdd
+        maximum:
+          value: 0.5
+      pin_vdd_ripple:
+        display: Lowest voltage at the vdd pin during the evaluation half
+        unit: V
+      pin_vlat_ripple:
+        display: Lowest voltage at the vlat pin during the evaluation half
+        unit: V
+      decisions_ripple:
+        display: Distinct decisions (sign of vid, phase) in the run's data file, 16 = the 16 phases
+        minimum:
+          value: 16
+        maximum:
+          value: 16
+    tool:
+      ngspice:
+        template: tb_droop_ripple.sch
+        format: ascii
+        suffix: .data
+        variables: [vid, phase, dd1_ripple, wrong_ripple, glitch_ripple, pin_vdd_ripple, pin_vlat_ripple]
+        script: droop_cases.py
+        script_variables: [decisions_ripple]
+        spiceinit_path: bench/spiceinit
+    conditions:
+      phase:
+        display: Ripple phase at the clk edge (degrees)
+        description: >-
+          The ripple's phase at the clk pin's rising edge of the decision, in degrees (0 to 337.5 in
+          steps of 22.5). Not a run condition: every run walks through all 16; each data line's phase
+          column is its record's phase
+        enumerate: [0, 22.5, 45, 67.5, 90, 112.5, 135, 157.5, 180, 202.5, 225, 247.5, 270, 292.5, 315, 337.5]
+      droop_vdd:
+        enumerate: [0, 15]
+      droop_vlat:
+        enumerate: [0, 15]
+      vcm_follow:
+        enumerate: [0, 1]
+      vid:
+        unit: mV
+        enumerate: [1]
+      corner:
+        enumerate: [tt, ss, ff]
+      temperature:
+        unit: °C
+        enumerate: [-40, 27, 85]
+      vcm:
+        unit: V
+        enumerate: [0.70, 1.00]
+
+  droop_offset:
+    display: Offset shift under a supply droop, Monte Carlo with input bisection
+    description: >-
+      Shift of each Monte Carlo sample's trip point when vdd and vlat step down together during the
+      decision. tb_droop_offset.sch draws the samples exactly as tb_offset.sch does (setseed seed + i and
+      mc_source in one ngspice process, the kit's _mm section, the same instance order: with samples = 40
+      and seed = 1 the seeds are 1 to 40 and each sample has the offset bench's mismatch). vdd and vlat
+      each come from an ideal source through rsup with cdec on the pin; the clock/reset buffers (clkbuf)
+      stay on their own undrooped supply Vdrv = vlat. Per sample a short transient gives droop_tclk, the
+      clk pin's rising vlat/2 crossing; then two 13-step bisections of vid over -409.6 mV .. +409.6 mV
+      (0.1 mV bracket, tran 50 ps, reltol 1e-5, each step one transient from the reset state to the end
+      of the first evaluation half-period, as the offset bench): first with the sources held
+      (trip_nodroop), then with the sources stepping down by droop_vdd and droop_vlat percent (15 and 15:
+      the rails together) with a 100 ps edge that starts droop_ts after droop_tclk and holding the drooped
+      level to the read-out (trip_droop). droop_shift = trip_droop - trip_nodroop. droop_inrange is 1 when
+      both bisections flipped within the range; droop_undecided counts the decisions of both with the
+      outputs less than vdd/2 apart at the read-out. Data file: one line per sample, seed trip_nodroop
+      trip_droop droop_shift droop_inrange droop_undecided droop_tclk. The script droop_offset.py gives
+      droop_offset = |mean| + 3 sigma of the shifts (sigma with n - 1), droop_offset_mean and
+      droop_offset_sigma, one value per simulation; a figure without a limit.
+    spec:
+      droop_offset:
+        display: Absolute mean plus 3 sigma of the samples' trip-point shifts under the droop
+        unit: mV
+      droop_offset_mean:
+        display: Mean shift of the samples (signed, trip with droop minus trip without)
+        unit: mV
+      droop_offset_sigma:
+        display: Standard deviation of the shifts (n - 1)
+        unit: mV
+      trip_nodroop:
+        display: Trip point of one sample without the droop (same supply network, sources held)
+        unit: mV
+      trip_droop:
+        display: Trip point of one sample with the droop step
+        unit: mV
+      droop_shift:
+        display: Shift of one sample's trip point, trip_droop - trip_nodroop
+        unit: mV
+      droop_inrange:
+        display: Both trip points inside the bisection range (1 when both outputs won at least once in each bisection, else 0)
+        minimum:
+          value: 1
+      droop_undecided:
+        display: Undecided decisions of the sample in both bisections (outputs less than vdd/2 apart at the end of evaluation)
+        maximum:
+          value: 0
+      droop_tclk:
+        display: The clk pin's rising vlat/2 crossing in the sample's first transient (the step's time reference)
+        unit: ns
+    tool:
+      ngspice:
+        template: tb_droop_offset.sch
+        format: ascii
+        suffix: .data
+        variables: [seed, trip_nodroop, trip_droop, droop_shift, droop_inrange, droop_undecided, droop_tclk]
+        script: droop_offset.py
+        script_variables: [droop_offset, droop_offset_mean, droop_offset_sigma]
+        spiceinit_path: bench/spiceinit
+    conditions:
+      samples:
+        enumerate: [40]
+      seed:
+        display: Seed
+        description: >-
+          First seed: sample i (i = 0 .. samples - 1) is drawn after setseed seed + i, as in the offset bench,
+          so the seeds are seed to seed + samples - 1 and each sample is the offset bench's sample of that seed
+        enumerate: [1]
+      droop_vdd:
+        enumerate: [15]
+      droop_vlat:
+        enumerate: [15]
+      droop_ts:
+        display: Droop step time
+        description: >-
+          Start of the droop step's 100 ps edge after the clk pin's rising vlat/2 crossing (droop_tclk).
+          Of -0.5 ns, 0, 100 ps, 300 ps and 1 ns the shift was largest at -0.5 ns, then 0, at every
+          corner, temperature and vcm run (runner, 40 samples; comparator/bench/README.md, Droop offset shift):
+          the bench runs at -0.5 ns, a step that lasts through the whole decision
+        unit: ps
+        enumerate: [-500]
+      corner:
+        enumerate: [tt, ss, ff]
+      temperature:
+        unit: °C
+        enumerate: [-40, 27, 85]
+      vcm:
+        unit: V
+        enumerate: [0.70, 1.00]
 
   area:
     display: Layout area

@@ -97,7 +97,9 @@ def run_cace(datasheet: Path, workdir: Path, jobs: int, corner: str | None = Non
     env = tools.tool_env(run_root)
     cmd = ["cace", str(ds_copy), "-j", str(max(1, int(jobs))), "--no-progress-bar",
            "-s", "schematic", "-p", *bench_params]
-    proc = tools.run(cmd, run_root, env, tools.CACE_TIMEOUT_S, "CACE", log_stem="cace")
+    # CACE runs up to `jobs` ngspice processes at once: it takes as many processor slots
+    proc = tools.run(cmd, run_root, env, tools.CACE_TIMEOUT_S, "CACE", log_stem="cace",
+                     slots=max(1, int(jobs)))
     if proc.returncode not in (0, 2):
         raise BenchError(f"CACE exited {proc.returncode} (1 error, 3 unknown, 4 cancelled); "
                          f"log: {run_root / 'cace_stdout.out'}\n{(proc.stdout or '')[-1500:]}")

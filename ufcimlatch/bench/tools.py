@@ -9,6 +9,8 @@ import shutil
 import signal
 import subprocess
 import threading
+from collections import deque
+from contextlib import contextmanager
 from pathlib import Path
 
 from .result import BenchError
@@ -98,10 +100,78 @@ def reset_abort() -> None:
         _ABORT.clear()
 
 
+class Slots:
+    """A count of processor slots shared by every tool run in this process (first come, first
+    served): an ngspice process takes one, a CACE run as many as the simulations it runs at once.
+    A wait for slots ends with BenchError when the run is interrupted."""
+
+    def __init__(self, total: int):
+        if int(total) < 1:
+            raise BenchError(f"a slot count of {total} (at least 1)")
+        self.total = int(total)
+        self.free = self.total
+        self._cv = threading.Condition()
+        self._queue: deque = deque()
+
+    def acquire(self, n: int, what: str) -> int:
+        n = max(0, min(int(n), self.total))
+        if n == 0:
+            return 0
+        ticket = object()
+        with self._cv:
+            self._queue.append(ticket)
+            try:
+                while not (self._queue[0] is ticket and self.free >= n):
+                    if _ABORT.is_set():
+                        raise BenchError(f"{what} not started: the run was interrupted")
+                    self._cv.wait(0.2)
+                self.free -= n
+            finally:
+                self._queue.remove(ticket)
+                self._cv.notify_all()
+        return n
+
+    def release(self, n: int) -> None:
+        if n:
+            with self._cv:
+                self.free += n
+                self._cv.notify_all()
+
+
+_SLOTS: Slots | None = None
+
+
+@contextmanager
+def parallel_limit(total: int | None):
+    """Within the block at most `total` simulation processes of this package run at once, however
+    many workers start them (None: no limit). The sign-off sets it to its --jobs."""
+    global _SLOTS
+    before = _SLOTS
+    _SLOTS = Slots(total) if total else None
+    try:
+        yield _SLOTS
+    finally:
+        _SLOTS = before
+
+
 def run(cmd: list[str], cwd: Path, env: dict[str, str], timeout: float, what: str,
-        log_stem: str | None = None) -> subprocess.CompletedProcess:
+        log_stem: str | None = None, slots: int | None = None) -> subprocess.CompletedProcess:
     """Run one tool in its own process group; past `timeout` s the group is killed and that
-    raises BenchError naming `what`."""
+    raises BenchError naming `what`. Under a parallel_limit the run first waits for `slots`
+    processor slots (default: 1 for ngspice, 0 for other tools)."""
+    if slots is None:
+        slots = 1 if os.path.basename(str(cmd[0])) == "ngspice" else 0
+    pool = _SLOTS
+    held = pool.acquire(slots, what) if pool is not None else 0
+    try:
+        return _run(cmd, cwd, env, timeout, what, log_stem)
+    finally:
+        if pool is not None:
+            pool.release(held)
+
+
+def _run(cmd: list[str], cwd: Path, env: dict[str, str], timeout: float, what: str,
+         log_stem: str | None) -> subprocess.CompletedProcess:
     with _LIVE_LOCK:
         if _ABORT.is_set():
             raise BenchError(f"{what} not started: the run was interrupted")

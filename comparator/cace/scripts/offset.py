@@ -34,18 +34,25 @@ def _count(text, name):
     return int(value)
 
 
-def postprocess(collated_values, condition_set):
-    for column in ("seed", "trip"):
+def check_samples(collated_values, condition_set, columns):
+    """Raise unless the data file has each of `columns` and one line per sample of the bench's run:
+    its seed column is seed .. seed + samples - 1 in order (the conditions `seed` and `samples`).
+    Shared with droop_offset.py (the offset shift under droop draws the same samples)."""
+    for column in ("seed",) + tuple(columns):
         if column not in collated_values:
             raise ValueError(f"the data file has no column {column}")
     samples = _count(condition_set["samples"], "samples")
     first = _count(condition_set["seed"], "seed")
     seeds = [float(s) for s in collated_values["seed"]]
-    trips = [float(t) for t in collated_values["trip"]]
     want = [float(first + i) for i in range(samples)]
     if seeds != want:
         raise ValueError(f"the data file has {len(seeds)} sample line(s) with seeds "
                          f"{seeds[:5]}{' ...' if len(seeds) > 5 else ''}; the bench runs "
                          f"{samples} samples, seeds {first} to {first + samples - 1} in order")
+
+
+def postprocess(collated_values, condition_set):
+    check_samples(collated_values, condition_set, ("trip",))
+    trips = [float(t) for t in collated_values["trip"]]
     offset, mean, sigma = offset_stats(trips)
     return {"offset": [offset], "offset_mean": [mean], "offset_sigma": [sigma]}

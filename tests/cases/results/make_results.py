@@ -17,7 +17,7 @@ import yaml
 
 HERE = Path(__file__).resolve().parent
 SCALE = {"": 1.0, "V": 1.0, "mV": 1e-3, "s": 1.0, "ns": 1e-9, "ps": 1e-12, "fF": 1e-15,
-         "pF": 1e-12, "MHz": 1e6, "°C": 1.0, "fJ": 1e-15}
+         "pF": 1e-12, "MHz": 1e6, "°C": 1.0, "fJ": 1e-15, "Ω": 1.0}
 CORNER = {"tt": 1.0, "ss": 1.45, "ff": 0.75}
 VCM = {0.70: 1.3, 0.85: 1.0, 1.00: 0.95}
 

@@ -58,8 +58,17 @@ When a run first meets a row or passes a check, the unmet list fails and prints 
 `full`); the tests' sign-off (`make test`, CI) runs form `ci`, which differs only where
 `ufcimlatch.signoff.CI_FORM` says (the noise bench at tt 27 °C, ss −40 °C and ff 85 °C) and where
 `CI_FORM_CHECKS` says (the offset's independent check at the same three pairs, both ends of the
-input common-mode range; the offset bench itself runs at all nine conditions in both forms). A row
+input common-mode range; the offset bench itself runs at all nine conditions in both forms). The
+droop benches' CI form runs the same three pairs with vdd and vlat drooped together
+(`CI_RAILS`); make characterise adds each rail alone and the undrooped reference. A row
 condition that the CI form does not measure stays on the unmet list as not measured.
+
+The sign-off holds the simulation processes that run at once to its `--jobs`
+(`ufcimlatch.bench.tools.parallel_limit`: an ngspice process takes one slot, a CACE run as many as
+its `-j`, first come first served), so its steps start together and no core idles while a long
+step runs. A check of a results file that fails and was never met (a droop figure past the
+datasheet's limit, an independent check that disagrees) is printed on the unmet list and gates
+nothing; once it passes in CI it enters the ledger and gates from then on.
 
 ## A failing test case
 

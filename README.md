@@ -119,6 +119,25 @@ delay 1.38 ns), 10^−13.5 on the schematic. The offset's independent check (con
 sample) agrees at every condition in both views. The specification's fault "latch tail at quarter W"
 is planted but not caught (the ss delay rises to 1.65 ns, inside 3 ns): a listed miss.
 
+Supply droop (issue 9; the CI-form sign-off, `python -m ufcimlatch signoff --kit sky130A --form ci`,
+8 cores, at the working tree that became the issue's commit: tt 27 °C, ss −40 °C and ff 85 °C, vdd and
+vlat stepping down 15 % together through 20 Ω with 1 pF on each pin, both ends of the input range,
+inputs fixed and following vdd; make characterise has not been run with the droop benches yet, so each
+rail alone and the other six conditions are not measured). Schematic: no wrong decision in 240 step and
+384 ripple decisions; the 5 mV delay under the step reaches 4.02 ns at ss −40 °C, 0.70 V with the inputs
+following vdd (past the specification's 3 ns; 1 mV: 4.90 ns), under the ripple at most 1.33 ns; the
+losing output's peak at most 0.11 of vdd. Extracted netlist: 32 of 240 step and 48 of 384 ripple decisions
+wrong or missing, all at 1.00 V (its own offset of about 2 mV makes −1 mV wrong there even without a
+droop, as the delay bench also shows at −1 and −2 mV), the 5 mV delay up to 5.76 ns (ss −40 °C, 0.70 V,
+inputs following), the glitch up to 1.04 of vdd (a wrong decision). The offset shift of the 40 samples
+when both rails step down before the clock edge (|mean| + 3σ of the shift) is 1.9 to 4.2 mV at 0.70 V and
+26 to 37 mV at 1.00 V (the drooped rail, 1.02 V, then sits 20 mV above the inputs): at the top of the
+input range a droop about doubles the offset. These checks stand on the unmet list as failing (a droop
+figure gates nothing until it is met; the ones met in CI are in the ledger and gate from now on). The
+independent droop deck (the same pin droop from a current sink on the pin) agrees on every decision in
+both views; the static offset at the drooped supply agrees with the shift at tt 27 °C and ff 85 °C and
+leaves samples undecided at ss −40 °C, as the bench's own undecided check does.
+
 What that run cost: 2642 s for the sign-off (44 min in all) on 8 cores: the schematic's benches 757 s
 (CACE, and the noise bench on the runner at nine conditions), the extracted benches 1138 s, the
 offset's independent check 759 / 685 s. The offset bench is one ngspice run per condition (40 samples

@@ -1324,3 +1324,596 @@ Planted faults (patches applied to a copy of comparator/, the unpatched copy thr
 Not run: CACE's own path (the parameter has a dut_filter: the runner path only); the 4-seed form at any point;
 make characterise's 9 conditions; vcm 0.70 V except ss; the tail's own contribution apart; sky130 `_mm` sections
 (no mismatch in this bench).
+
+## Droop benches: `comparator/xschem/tb_droop.sch` (`droop_step`) and `tb_droop_ripple.sch` (`droop_ripple`)
+
+The comparator under a drooping supply (issue 9): the decision, its delay and the losing output's glitch
+while the vdd and/or vlat rail steps down by 15 % (`tb_droop.sch`) or carries a 100 mV peak-to-peak ripple
+(`tb_droop_ripple.sch`). Both run under CACE and under the runner, like every bench above; the offset shift
+under droop is a separate bench (`droop_offset`).
+
+The datasheet runs each bench as two parameters: `droop_step` / `droop_ripple` at |vid| 5 mV, whose delay
+`dd_<kind>` is held to the specification's delay limit (the delay row is at 5 mV), and `droop_step_1mv` /
+`droop_ripple_1mv` at |vid| 1 mV, whose delay `dd1_<kind>` is a figure; both hold the decision (`wrong_<kind>`)
+and the glitch to their limits. The measurements below were made before that split, when one parameter ran
+both |vid| (the same simulations; the 1 mV delays are now named dd1_<kind>). The CI form
+(`ufcimlatch.signoff.CI_FORM`) runs both at tt 27 °C, ss −40 °C and ff 85 °C with vdd and vlat drooped
+together; make characterise runs all nine conditions, each rail alone, both and the undrooped reference.
+
+### The supply network a user must provide (datasheet conditions `rsup`, `cdec`)
+
+Each drooped rail (the vdd pin, the vlat pin) is fed from its own source through a series resistance `rsup`
+= 20 Ω, with `cdec` = 1 pF from the pin to vss. The droop and ripple conditions describe that source's
+voltage; what the pin sees is the source filtered by rsup·cdec = 20 ps plus the comparator's own current
+through rsup. A user provides per rail at most 20 Ω from the drooping source to the pin and at least 1 pF
+on the pin; the figures below hold for exactly this network (a lower resistance loses less; not simulated).
+The clock and reset buffers (`clkbuf`) stay on their own undrooped source `Vdrv` = vlat: the user's clock
+domain, so clk and rstn keep swinging from 0 to the undrooped vlat.
+
+Why 20 Ω and 1 pF: the comparator's peak supply current (schematic, `tb_delay.sch`'s stimulus with ideal
+supplies, 5 mV, 10 fF, 50 MHz, decision k = 3, `tran 5p`, a hand deck kept out of the repository; tt 27, ss −40, ff 85 and ff
+−40 °C at vcm 0.70 and 1.00 V) is 0.140–0.225 mA from vlat (at the reset's precharge; the most at ff
+−40 °C) and 0.045–0.076 mA from vdd (the output inverters during evaluation). The charge per clock period
+is at most 95 fC from vlat and 38 fC from vdd (ff 85 °C, 1.00 V). 20 Ω × 0.225 mA = 4.5 mV. Measured in the
+network (same deck, undrooped, ff −40 °C, vcm 1.00 V, the lowest pin voltage over one clock period):
+
+| rsup, cdec    | 10 Ω, 1 pF | 10 Ω, 10 pF | 20 Ω, 0.5 pF | 20 Ω, 1 pF | 40 Ω, 1 pF | 50 Ω, 1 pF | 1 Ω, 1 pF |
+| :------------ | ---------: | ----------: | -----------: | ---------: | ---------: | ---------: | --------: |
+| vlat loss, mV | 2.1        | 1.6         | 4.2          | 3.9        | 7.1        | 8.7        | 0.2       |
+| vdd loss, mV  | 0.8        | 0.6         | 1.5          | 1.5        | 2.7        | 3.3        | 0.1       |
+
+20 Ω / 1 pF keeps the comparator's own loss at about half of the 10 mV allowed for it (the design rule of these benches),
+leaving room for the extracted netlist's extra capacitance; its 20 ps time constant is a fifth of the step's
+100 ps edge, so the pin sees the source's step almost unchanged (more decoupling only softens the step: a
+milder case). In the benches' undrooped runs (droop 0/0) the pins' lowest voltage during the evaluation half
+was 1.1988–1.1996 V (schematic and extracted, tt 27, ss −40 and ff 85 °C, 1248 records each): a loss of at most
+1.2 mV while the comparator decides.
+
+### What the benches drive
+
+Same DUT, `clkbuf` drivers, pulses (period 1/fclk, td0 = 1 ns, 50 ps edges, rstn t_dR later), `Vclkm` /
+`Vrstm` ammeters and `cload` as `tb_delay.sch`. Differences:
+- Rails: `Bdd` (node `vdd_src`) → `Rsdd` (rsup) → pin `vdd`, `Cddd` (cdec) on the pin; `Blat` (`vlat_src`) →
+  `Rslat` → `vlat`, `Cdlat`. Behavioural sources (ideal, bench side), driven by one shape node `dw`:
+  step bench `vdd_src = vdd·(1 − droop_vdd/100·v(dw))` (likewise vlat), ripple bench
+  `vdd_src = vdd − 50 mV·rip_vdd·v(dw)` with `rip_vdd` = 1 when droop_vdd ≠ 0, else 0.
+- Time origin: the clk pin's rising 50 % crossing of decision k is taken as `tck1 + (k−1)·tper`, the buffer
+  input's 50 % time (td0 + 25 ps) plus `tbuf` = 180 ps. Measured (`meas` on the bench's own netlist): the
+  buffer delay is 185.1 ps at ss −40 °C; README table above: 176–185 ps. So a step lands within −5..+4 ps of
+  its nominal t_s.
+- Step (`Vdw`, a PWL): in every measured decision k = 2 .. 11, v(dw) goes 0 → 1 from `tck + t_s` over 100 ps
+  and back 1 → 0 from `tck + tper/2` (the clk pin's ideal fall) over 100 ps, so the rail recovers in the reset
+  half before the next decision. t_s of decision k = `ts(floor((k−2)/2)+1)`, the `.param ts1..ts5` = −0.5 ns,
+  0, 100 ps, 300 ps, 1 ns (passed to `.control` with `.csparam`): both signs of vid at each t_s.
+- Ripple (`Bdw`): v(dw) = sin(2π·fr·(t − tck2)), fr = fclk·(1 + 1/16) = 53.125 MHz at 50 MHz; tck2 = the clk pin's
+  ideal edge of decision 2, so the source is nominal − 50 mV·sin(phase) and the phase at decision k's clk edge is
+  (k − 2)·22.5° (mod 360°): 16 measured decisions k = 2 .. 17 walk the whole cycle, + signs (odd k) on the odd
+  multiples of 22.5°, − signs on the even ones.
+- Inputs: `Vsg` (node `sg`) is +1 for odd k and −1 for even k, switching mid-reset as tb_delay.sch's inputs;
+  `Binp`, `Binn` = (vcm ± v(sg)·|vid|/2)·(1 + vcm_follow·(v(vdd_src)/vdd − 1)): with `vcm_follow` = 1 the inputs
+  scale with the vdd source (a column precharged from vdd), with 0 they are fixed. Without a vdd droop both
+  are the same (seen: identical figures in every such pair of runs).
+
+### What they measure (inside `.control`)
+
+`tran 5p` to `td0 + (K − 0.5)·tper + 0.5 ns` (K = 11: 211.5 ns; K = 17: 331.5 ns at 50 MHz). Per decision k:
+`tc` = the clk pin's k-th rising crossing of vlat/2 (the undrooped clock domain), `tend = tc + tper/2 − 0.1 ns`;
+- `dd` = the first rising crossing of the nominal vdd/2 by the expected output (outp for vid > 0) after `tc`,
+  minus `tc`; none before `tend`: 1 s;
+- `wrong` = 0 when the expected output crossed and at `tend` is above 0.9·v(vdd pin) while the other is below
+  0.1·v(vdd pin), else 1 (a wrong or missing decision);
+- `glitch` = the other (losing) output's peak from `tc` to `tend` over the nominal vdd;
+- `pin_vdd`, `pin_vlat` = the lowest pin voltages from `tc` to `tend` (no limit: they show what the pin got).
+The values go into vectors; only when the transient reached its stop time and every clk crossing was found
+does the bench write `CACE{filename}_CACE{N}.data`, one line per decision in k order:
+`vid t_s dd wrong glitch pin_vdd pin_vlat` (step; SI) or `vid phase dd wrong glitch pin_vdd pin_vlat` (ripple;
+phase in degrees). Otherwise it writes nothing and prints `tb_droop: the transient stopped at ...` or
+`tb_droop: N of 10 clk pin crossings found ...` (the runner and CACE then have no result file: an error).
+
+### Records, checks and the decision count
+
+`t_s` and `phase` are conditions of their parameter in the datasheet (not run conditions: no template
+placeholder uses them), so the runner and the CACE path (`ufcimlatch.bench.datafile.records`: a column named
+as a condition is the line's condition) put each line's signed vid and its t_s or phase into every record of
+that line: a record past a limit names the decision that missed. `t_s`'s `enumerate` lists the bench's five
+values (a test holds the bench's `.param` line to it). The judge (`ufcimlatch.judge.judge_records`) checks
+every record against the datasheet limits: `dd_*` ≤ 3 ns (the specification's delay limit, on every record:
+both |vid| of 1 and 5 mV), `wrong_*` ≤ 0, `glitch_*` ≤ 0.5. The reader refuses a garbled or short line
+(BenchError); a *missing* line would pass the reader, so `comparator/cace/scripts/droop_cases.py` (CACE's
+`postprocess`, run on both paths) returns the count of distinct (sign of vid, t_s) or (sign, phase)
+decisions of each run as `decisions_step` / `decisions_ripple`, held to exactly 10 / 16; a repeated decision,
+a vid of 0 or a missing column raise.
+
+### Figures (2026-12-17, working tree over commit 59f7e7e; 50 MHz, t_dR 100 ps, cload 10 fF, vdd = vlat = 1.2 V, rsup 20 Ω, cdec 1 pF)
+
+Commands (from the repository root; one process per condition set): for each of `-p droop_step` and
+`-p droop_ripple` and each of `--corner tt --temperature 27`, `--corner ss --temperature -40`,
+`--corner ff --temperature 85`: `python3 -m ufcimlatch.bench runner -p PARAM --corner C --temperature T -j J`
+(schematic, -j 1) and the same with `--dut` a copy of `build/signoff/sky130A/layout/comparator.pex.spice`
+(written 18:27 that day by the sign-off's layout step from comparator/layout/comparator.tcl of this commit;
+extracted, -j 2). 32 condition sets each (droop_vdd × droop_vlat × vcm_follow × vid × vcm), 384 ngspice runs
+in all. Each row: wrong decisions of all the row's decisions (both |vid|, both signs, every t_s or phase), the
+greatest delay at |vid| 1 mV and 5 mV with the t_s (ns) or phase that gave it ("none": no decision, 1 s),
+the greatest glitch. Without a vdd droop, vcm_follow 0 and 1 gave identical figures: one row.
+
+Schematic:
+
+| corner | vdd/vlat droop % | vcm V | follow | step: wrong | dd 1 mV ns (t_s ns) | dd 5 mV ns (t_s ns) | glitch (t_s ns) | ripple: wrong | dd 1 mV ns (phase) | dd 5 mV ns (phase) | glitch (phase) |
+| :-- | :-- | --: | :-- | --: | --: | --: | --: | --: | --: | --: | --: |
+| tt 27 °C | 0/0 | 0.70 | 0, 1 | 0/20 | 0.987 (0.1) | 0.802 (0) | 0.033 (0.3) | 0/32 | 0.987 (90°) | 0.802 (90°) | 0.033 (0°) |
+| tt 27 °C | 0/0 | 1.00 | 0, 1 | 0/20 | 0.864 (0) | 0.686 (0) | 0.052 (0) | 0/32 | 0.864 (0°) | 0.686 (0°) | 0.052 (0°) |
+| tt 27 °C | 0/15 | 0.70 | 0, 1 | 0/20 | 1.038 (-0.5) | 0.834 (-0.5) | 0.140 (-0.5) | 0/32 | 1.004 (45°) | 0.805 (45°) | 0.046 (45°) |
+| tt 27 °C | 0/15 | 1.00 | 0, 1 | 0/20 | 1.003 (-0.5) | 0.845 (-0.5) | 0.327 (-0.5) | 0/32 | 0.916 (45°) | 0.726 (45°) | 0.077 (45°) |
+| tt 27 °C | 15/0 | 0.70 | 0 | 0/20 | 1.079 (0.3) | 0.896 (0.3) | 0.033 (1) | 0/32 | 1.010 (22.5°) | 0.824 (22.5°) | 0.052 (225°) |
+| tt 27 °C | 15/0 | 0.70 | 1 | 0/20 | 1.909 (-0.5) | 1.710 (-0.5) | 0.033 (1) | 0/32 | 1.107 (45°) | 0.917 (45°) | 0.053 (225°) |
+| tt 27 °C | 15/0 | 1.00 | 0 | 0/20 | 0.958 (0.3) | 0.776 (0.3) | 0.052 (1) | 0/32 | 0.886 (22.5°) | 0.706 (22.5°) | 0.080 (225°) |
+| tt 27 °C | 15/0 | 1.00 | 1 | 0/20 | 0.957 (0.3) | 0.774 (-0.5) | 0.052 (1) | 0/32 | 0.884 (22.5°) | 0.703 (22.5°) | 0.083 (225°) |
+| tt 27 °C | 15/15 | 0.70 | 0 | 0/20 | 1.264 (-0.5) | 0.967 (-0.5) | 0.033 (1) | 0/32 | 1.034 (22.5°) | 0.829 (22.5°) | 0.038 (202.5°) |
+| tt 27 °C | 15/15 | 0.70 | 1 | 0/20 | 1.915 (0) | 1.599 (0) | 0.033 (1) | 0/32 | 1.123 (45°) | 0.915 (45°) | 0.039 (202.5°) |
+| tt 27 °C | 15/15 | 1.00 | 0 | 0/20 | 1.353 (-0.5) | 1.040 (-0.5) | 0.052 (1) | 0/32 | 0.950 (45°) | 0.750 (45°) | 0.056 (202.5°) |
+| tt 27 °C | 15/15 | 1.00 | 1 | 0/20 | 1.288 (-0.5) | 0.980 (-0.5) | 0.052 (1) | 0/32 | 0.945 (45°) | 0.745 (45°) | 0.058 (225°) |
+| ss -40 °C | 0/0 | 0.70 | 0, 1 | 0/20 | 1.346 (0.1) | 1.037 (0.1) | 0.006 (0.3) | 0/32 | 1.345 (90°) | 1.037 (90°) | 0.006 (0°) |
+| ss -40 °C | 0/0 | 1.00 | 0, 1 | 0/20 | 1.127 (1) | 0.775 (0) | 0.007 (-0.5) | 0/32 | 1.127 (90°) | 0.775 (90°) | 0.007 (0°) |
+| ss -40 °C | 0/15 | 0.70 | 0, 1 | 0/20 | 1.687 (-0.5) | 1.093 (-0.5) | 0.011 (-0.5) | 0/32 | 1.410 (22.5°) | 1.047 (225°) | 0.006 (202.5°) |
+| ss -40 °C | 0/15 | 1.00 | 0, 1 | 0/20 | 2.316 (-0.5) | 1.426 (-0.5) | 0.136 (-0.5) | 0/32 | 1.351 (45°) | 0.876 (45°) | 0.011 (45°) |
+| ss -40 °C | 15/0 | 0.70 | 0 | 0/20 | 1.510 (0.1) | 1.198 (-0.5) | 0.006 (1) | 0/32 | 1.382 (22.5°) | 1.073 (22.5°) | 0.006 (202.5°) |
+| ss -40 °C | 15/0 | 0.70 | 1 | 0/20 | 4.797 (-0.5) | 4.408 (-0.5) | 0.006 (1) | 0/32 | 1.662 (22.5°) | 1.346 (22.5°) | 0.006 (202.5°) |
+| ss -40 °C | 15/0 | 1.00 | 0 | 0/20 | 1.295 (0.3) | 0.926 (0) | 0.007 (0.3) | 0/32 | 1.154 (22.5°) | 0.803 (22.5°) | 0.013 (202.5°) |
+| ss -40 °C | 15/0 | 1.00 | 1 | 0/20 | 1.298 (0.1) | 0.933 (0.1) | 0.007 (0.3) | 0/32 | 1.138 (0°) | 0.793 (22.5°) | 0.014 (225°) |
+| ss -40 °C | 15/15 | 0.70 | 0 | 0/20 | 2.000 (-0.5) | 1.273 (-0.5) | 0.004 (-0.5) | 0/32 | 1.450 (22.5°) | 1.072 (22.5°) | 0.006 (202.5°) |
+| ss -40 °C | 15/15 | 0.70 | 1 | 0/20 | 4.897 (0) | 4.017 (0) | 0.004 (1) | 0/32 | 1.718 (22.5°) | 1.325 (22.5°) | 0.007 (202.5°) |
+| ss -40 °C | 15/15 | 1.00 | 0 | 0/20 | 3.204 (-0.5) | 1.731 (-0.5) | 0.006 (1) | 0/32 | 1.381 (22.5°) | 0.905 (45°) | 0.008 (202.5°) |
+| ss -40 °C | 15/15 | 1.00 | 1 | 0/20 | 2.629 (0.3) | 1.366 (-0.5) | 0.006 (1) | 0/32 | 1.349 (22.5°) | 0.884 (45°) | 0.008 (202.5°) |
+| ff 85 °C | 0/0 | 0.70 | 0, 1 | 0/20 | 0.893 (1) | 0.729 (0) | 0.079 (0) | 0/32 | 0.893 (90°) | 0.729 (0°) | 0.079 (0°) |
+| ff 85 °C | 0/0 | 1.00 | 0, 1 | 0/20 | 0.809 (0) | 0.660 (0) | 0.106 (0) | 0/32 | 0.809 (0°) | 0.660 (0°) | 0.106 (0°) |
+| ff 85 °C | 0/15 | 0.70 | 0, 1 | 0/20 | 0.893 (1) | 0.729 (1) | 0.249 (-0.5) | 0/32 | 0.898 (202.5°) | 0.736 (225°) | 0.102 (45°) |
+| ff 85 °C | 0/15 | 1.00 | 0, 1 | 0/20 | 0.809 (1) | 0.692 (-0.5) | 0.410 (-0.5) | 0/32 | 0.823 (67.5°) | 0.675 (45°) | 0.142 (45°) |
+| ff 85 °C | 15/0 | 0.70 | 0 | 0/20 | 0.987 (0.3) | 0.814 (0.3) | 0.079 (1) | 0/32 | 0.920 (22.5°) | 0.751 (22.5°) | 0.104 (225°) |
+| ff 85 °C | 15/0 | 0.70 | 1 | 0/20 | 1.413 (-0.5) | 1.208 (-0.5) | 0.079 (1) | 0/32 | 0.979 (45°) | 0.804 (45°) | 0.107 (225°) |
+| ff 85 °C | 15/0 | 1.00 | 0 | 0/20 | 0.910 (0.3) | 0.747 (0.3) | 0.106 (1) | 0/32 | 0.838 (22.5°) | 0.683 (22.5°) | 0.142 (225°) |
+| ff 85 °C | 15/0 | 1.00 | 1 | 0/20 | 0.912 (0.3) | 0.745 (0.1) | 0.106 (1) | 0/32 | 0.837 (22.5°) | 0.681 (22.5°) | 0.146 (225°) |
+| ff 85 °C | 15/15 | 0.70 | 0 | 0/20 | 1.053 (-0.5) | 0.845 (-0.5) | 0.079 (1) | 0/32 | 0.921 (22.5°) | 0.748 (45°) | 0.081 (202.5°) |
+| ff 85 °C | 15/15 | 0.70 | 1 | 0/20 | 1.362 (0) | 1.126 (0) | 0.079 (1) | 0/32 | 0.975 (45°) | 0.797 (45°) | 0.084 (225°) |
+| ff 85 °C | 15/15 | 1.00 | 0 | 0/20 | 1.075 (-0.5) | 0.874 (-0.5) | 0.106 (1) | 0/32 | 0.863 (45°) | 0.703 (45°) | 0.108 (202.5°) |
+| ff 85 °C | 15/15 | 1.00 | 1 | 0/20 | 1.050 (-0.5) | 0.847 (-0.5) | 0.106 (1) | 0/32 | 0.859 (45°) | 0.699 (45°) | 0.110 (225°) |
+
+Extracted (the parasitic netlist):
+
+| corner | vdd/vlat droop % | vcm V | follow | step: wrong | dd 1 mV ns (t_s ns) | dd 5 mV ns (t_s ns) | glitch (t_s ns) | ripple: wrong | dd 1 mV ns (phase) | dd 5 mV ns (phase) | glitch (phase) |
+| :-- | :-- | --: | :-- | --: | --: | --: | --: | --: | --: | --: | --: |
+| tt 27 °C | 0/0 | 0.70 | 0, 1 | 0/20 | 1.294 (0) | 1.015 (0) | 0.041 (0) | 0/32 | 1.294 (0°) | 1.015 (0°) | 0.041 (0°) |
+| tt 27 °C | 0/0 | 1.00 | 0, 1 | 5/20 | none (-0.5) | 0.930 (0) | 1.000 (-0.5) | 8/32 | none (0°) | 0.930 (90°) | 1.000 (0°) |
+| tt 27 °C | 0/15 | 0.70 | 0, 1 | 0/20 | 1.371 (-0.5) | 1.056 (-0.5) | 0.279 (-0.5) | 0/32 | 1.324 (45°) | 1.020 (45°) | 0.060 (45°) |
+| tt 27 °C | 0/15 | 1.00 | 0, 1 | 6/20 | none (-0.5) | 1.318 (-0.5) | 1.000 (-0.5) | 8/32 | none (0°) | 1.015 (45°) | 1.000 (0°) |
+| tt 27 °C | 15/0 | 0.70 | 0 | 0/20 | 1.421 (0) | 1.134 (-0.5) | 0.041 (1) | 0/32 | 1.328 (0°) | 1.043 (45°) | 0.063 (225°) |
+| tt 27 °C | 15/0 | 0.70 | 1 | 0/20 | 2.542 (-0.5) | 2.247 (-0.5) | 0.041 (1) | 0/32 | 1.453 (45°) | 1.171 (45°) | 0.068 (225°) |
+| tt 27 °C | 15/0 | 1.00 | 0 | 5/20 | none (-0.5) | 1.057 (0) | 0.850 (-0.5) | 8/32 | none (0°) | 0.960 (45°) | 1.042 (45°) |
+| tt 27 °C | 15/0 | 1.00 | 1 | 5/20 | none (-0.5) | 1.053 (0.3) | 0.850 (-0.5) | 8/32 | none (0°) | 0.940 (0°) | 1.042 (45°) |
+| tt 27 °C | 15/15 | 0.70 | 0 | 0/20 | 1.828 (-0.5) | 1.254 (-0.5) | 0.041 (1) | 0/32 | 1.372 (45°) | 1.052 (45°) | 0.044 (180°) |
+| tt 27 °C | 15/15 | 0.70 | 1 | 0/20 | 2.605 (0) | 2.133 (0) | 0.041 (1) | 0/32 | 1.483 (45°) | 1.170 (45°) | 0.047 (225°) |
+| tt 27 °C | 15/15 | 1.00 | 0 | 6/20 | none (-0.5) | none (-0.5) | 0.850 (-0.5) | 8/32 | none (0°) | 1.061 (45°) | 1.042 (45°) |
+| tt 27 °C | 15/15 | 1.00 | 1 | 5/20 | none (-0.5) | 1.401 (-0.5) | 0.850 (-0.5) | 8/32 | none (0°) | 1.022 (45°) | 1.042 (45°) |
+| ss -40 °C | 0/0 | 0.70 | 0, 1 | 0/20 | 1.883 (0.1) | 1.384 (0) | 0.006 (0.1) | 0/32 | 1.883 (0°) | 1.384 (0°) | 0.006 (0°) |
+| ss -40 °C | 0/0 | 1.00 | 0, 1 | 5/20 | none (-0.5) | 1.193 (0.1) | 1.000 (-0.5) | 8/32 | none (0°) | 1.193 (90°) | 1.000 (0°) |
+| ss -40 °C | 0/15 | 0.70 | 0, 1 | 0/20 | 2.550 (-0.5) | 1.482 (-0.5) | 0.029 (-0.5) | 0/32 | 2.002 (0°) | 1.392 (225°) | 0.006 (180°) |
+| ss -40 °C | 0/15 | 1.00 | 0, 1 | 6/20 | none (-0.5) | none (-0.5) | 1.000 (-0.5) | 8/32 | none (0°) | 1.497 (45°) | 1.000 (0°) |
+| ss -40 °C | 15/0 | 0.70 | 0 | 0/20 | 2.129 (1) | 1.581 (-0.5) | 0.005 (1) | 0/32 | 1.934 (0°) | 1.426 (0°) | 0.008 (180°) |
+| ss -40 °C | 15/0 | 0.70 | 1 | 0/20 | 6.793 (-0.5) | 6.174 (-0.5) | 0.004 (1) | 0/32 | 2.299 (45°) | 1.806 (22.5°) | 0.008 (225°) |
+| ss -40 °C | 15/0 | 1.00 | 0 | 5/20 | none (-0.5) | 1.417 (0) | 0.850 (-0.5) | 8/32 | none (0°) | 1.230 (0°) | 1.042 (45°) |
+| ss -40 °C | 15/0 | 1.00 | 1 | 3/20 | none (0.1) | 1.422 (0.3) | 0.850 (0.1) | 8/32 | none (0°) | 1.241 (225°) | 1.042 (45°) |
+| ss -40 °C | 15/15 | 0.70 | 0 | 0/20 | 3.299 (1) | 1.745 (-0.5) | 0.004 (1) | 0/32 | 2.066 (0°) | 1.432 (0°) | 0.006 (180°) |
+| ss -40 °C | 15/15 | 0.70 | 1 | 0/20 | 7.246 (0) | 5.763 (0) | 0.003 (1) | 0/32 | 2.394 (45°) | 1.783 (45°) | 0.006 (180°) |
+| ss -40 °C | 15/15 | 1.00 | 0 | 6/20 | none (-0.5) | none (-0.5) | 0.850 (-0.5) | 8/32 | none (0°) | 1.545 (45°) | 1.042 (45°) |
+| ss -40 °C | 15/15 | 1.00 | 1 | 5/20 | none (-0.5) | 2.519 (0.3) | 0.850 (-0.5) | 8/32 | none (0°) | 1.402 (45°) | 1.042 (45°) |
+| ff 85 °C | 0/0 | 0.70 | 0, 1 | 0/20 | 1.131 (-0.5) | 0.888 (0) | 0.088 (0) | 0/32 | 1.131 (0°) | 0.888 (0°) | 0.088 (0°) |
+| ff 85 °C | 0/0 | 1.00 | 0, 1 | 5/20 | none (-0.5) | 0.850 (1) | 1.000 (-0.5) | 8/32 | none (0°) | 0.850 (90°) | 1.000 (0°) |
+| ff 85 °C | 0/15 | 0.70 | 0, 1 | 0/20 | 1.123 (1) | 0.888 (1) | 0.391 (-0.5) | 0/32 | 1.135 (90°) | 0.897 (225°) | 0.118 (45°) |
+| ff 85 °C | 0/15 | 1.00 | 0, 1 | 5/20 | none (-0.5) | 0.921 (-0.5) | 1.000 (-0.5) | 8/32 | none (0°) | 0.883 (45°) | 1.000 (0°) |
+| ff 85 °C | 15/0 | 0.70 | 0 | 0/20 | 1.253 (0.1) | 0.991 (0) | 0.088 (1) | 0/32 | 1.167 (45°) | 0.916 (45°) | 0.117 (225°) |
+| ff 85 °C | 15/0 | 0.70 | 1 | 0/20 | 1.792 (-0.5) | 1.510 (-0.5) | 0.088 (1) | 0/32 | 1.236 (45°) | 0.986 (45°) | 0.125 (225°) |
+| ff 85 °C | 15/0 | 1.00 | 0 | 5/20 | none (-0.5) | 0.972 (0) | 0.850 (-0.5) | 8/32 | none (0°) | 0.883 (45°) | 1.042 (45°) |
+| ff 85 °C | 15/0 | 1.00 | 1 | 5/20 | none (-0.5) | 0.974 (0.3) | 0.850 (-0.5) | 8/32 | none (0°) | 0.868 (45°) | 1.042 (45°) |
+| ff 85 °C | 15/15 | 0.70 | 0 | 0/20 | 1.448 (-0.5) | 1.045 (-0.5) | 0.091 (-0.5) | 0/32 | 1.180 (45°) | 0.914 (45°) | 0.089 (135°) |
+| ff 85 °C | 15/15 | 0.70 | 1 | 0/20 | 1.742 (0) | 1.416 (0) | 0.088 (1) | 0/32 | 1.239 (45°) | 0.977 (45°) | 0.093 (225°) |
+| ff 85 °C | 15/15 | 1.00 | 0 | 5/20 | none (-0.5) | 1.451 (-0.5) | 0.850 (-0.5) | 8/32 | none (0°) | 0.930 (45°) | 1.042 (45°) |
+| ff 85 °C | 15/15 | 1.00 | 1 | 5/20 | none (-0.5) | 1.118 (-0.5) | 0.850 (-0.5) | 8/32 | none (0°) | 0.906 (45°) | 1.042 (45°) |
+
+What the judge makes of them (limits dd ≤ 3 ns, wrong ≤ 0, glitch ≤ 0.5 on every record):
+- Schematic: no wrong decision and no glitch past 0.5 in any of the 2496 decisions (960 step, 1536 ripple).
+  32 step records past 3 ns, all at ss −40 °C: vcm 0.70 V with vcm_follow 1 and a vdd droop (15/0 and 15/15:
+  up to 4.80 / 4.90 ns at 1 mV and 4.41 / 4.02 ns at 5 mV; the inputs fall to 0.595 V with vdd, below the
+  range where the input pair is quick), and two 1 mV records at vcm 1.00 V, 15/15, fixed inputs (3.20 ns, both
+  signs at t_s −0.5 ns; the 5 mV delay there 1.73 ns). The ripple's delays are at most 1.72 ns.
+  The greatest glitch is 0.41 (ff 85 °C, vcm 1.00 V, vlat alone drooped, t_s −0.5 ns; 0.33 at tt).
+- Extracted: wrong decisions already without droop. At vcm 1.00 V the extracted comparator decides outp for
+  vid = −1 mV in every decision at all three conditions (droop 0/0 included; the delay bench agrees:
+  `runner -p delay --corner tt --temperature 27 --cond vcm=1.00 --cond vid=1` (and `vid=2`) with the same
+  `--dut`: sign 0 for −1 and −2 mV, 1 for +1 and +2 mV), so its systematic offset there exceeds +2 mV; the
+  datasheet's delay bench runs only at 5 mV and did not show it. On top of that, droop-made misses at 5 mV:
+  vlat alone or both rails 15 % down, t_s −0.5 ns, vcm 1.00 V, vid −5 mV, wrong at tt 27 and ss −40 °C:
+  with vlat at 1.02 V and vdd at 1.2 V the latch nodes hang near 0.62 V for about 2 ns (the latch pfets' gate
+  drive 0.4 V, under their threshold), both outputs rise past vdd/2 together (glitch 1.0) and the latch
+  resolves to outp (waveform of `tt`, 0/15, vid −5 mV, decision k = 2, read with `meas` on the run's netlist).
+  Delays past 3 ns at ss −40 °C with vcm_follow 1 and a vdd droop at vcm 0.70 V: up to 7.25 ns at 1 mV and
+  6.17 ns at 5 mV, and 3.30 ns at 1 mV (t_s 1 ns) with both rails drooped and fixed inputs.
+
+The issue's independent figures (commit 39b468b: the sign held, a 5 mV delay past 3 ns at ss −40 °C at one
+input common mode, no decision within 10 ns with an input common mode following vdd/2) are close to the
+schematic's: here, with the inputs following vdd (vcm 0.70 V), every decision came, in at most 4.9 ns
+(schematic) / 7.3 ns (extracted).
+
+### The worst t_s (for `droop_offset`)
+
+Over the drooped step runs (droop ≠ 0/0; per row and |vid| the t_s of the greatest delay, rows with a
+missing decision left out): t_s = −0.5 ns gives the greatest delay in 43 of 72 schematic groups and 28 of 50
+extracted groups (0: 7 and 11; 100 ps: 4 and 1; 300 ps: 12 and 4; 1 ns: 6 and 6); where another t_s is
+worse, −0.5 ns is within 6.4 % (schematic) and 16 % (extracted, ss −40 °C, 15/0, vcm 1.00 V, follow 1, 5 mV:
+t_s 300 ps) of it. The single greatest delay is at t_s = 0 (ss −40 °C, 15/15, vcm 0.70 V, follow 1, 1 mV:
+4.90 ns schematic, 7.25 ns extracted; t_s −0.5 ns there: 4.80 ns schematic). The droop-made wrong
+decisions of the extracted netlist are all at t_s −0.5 ns. So the worst t_s of this bench is −0.5 ns: the
+step is complete at the source 0.4 ns before the clk pin's edge, i.e. the decision is made on a drooped
+supply whose precharge has followed it; t_s = 0 (the step during the integration) is the worst in the
+case with the largest delay.
+
+### Cost (measured, this machine, 8 cores shared with other sessions' runs)
+
+Wall time of the runner per batch of 32 condition sets, divided per ngspice run: schematic with one process,
+step 9.1–14.6 s (ff 85 to ss −40 °C), ripple 10.6–11.9 s; extracted with two processes, step 9.2–10.8 s,
+ripple 12.0–12.4 s per run (2.5–3.3 min per batch). One datasheet condition (corner, temperature) is 32 runs
+per parameter; the CI's short form (tt 27, ss −40, ff 85) is 192 runs per view (about 37 core-minutes), the
+full nine conditions 576 per view. 8 of the 32 runs of each batch repeat another (vcm_follow 1 without a vdd
+droop), and the step's and the ripple's droop 0/0 runs are the same undrooped circuit; CACE enumerates the full
+product, so the datasheet cannot leave them out.
+
+CACE path: `python3 -m ufcimlatch.bench cace -p droop_step --corner tt --temperature 27 --cond vcm=1.00
+--cond droop_vdd=15 --cond droop_vlat=0 --cond vcm_follow=1 --cond vid=1 -j 1` (exit 0, 12.6 s, CACE's
+status Pass for every result) gave the runner's figures of that condition set digit for digit;
+`-p droop_ripple` at tt 27, vcm 0.70, 0/15, fixed inputs, 5 mV alike. A test holds the two paths equal.
+
+### Tests (`tests/test_droop_bench.py`, 44 tests, 65 s with at most 2 ngspice at once)
+
+The datasheet entries (template, columns, conditions, limits: dd's from the specification's delay row),
+the supply network's descriptions, the step bench's `.param ts1..ts5` against the datasheet's t_s and the PWL's
+use of them, the ripple's frequency and phases. Data files (tests/cases/droop/, the good ones written by the
+runner at ss −40 °C): a garbled field and a short line are refused by the reader, a missing file too; a
+missing line gives decisions 9 (or 15), which the judge fails while every other check passes; a repeated
+decision, vid 0, a missing column raise in the script. The judge on the good records with one record moved:
+dd 3 ns passes, 3.001 ns and 1 s fail; wrong 0 passes, 1 fails; glitch 0.5 passes, 0.5005 fails; decisions
+n ± 1 fail, n passes; each time every other check passes and the failing detail names the decision's t_s or
+phase. Runner (tt 27 °C, vcm 0.70 V, 15/15, vcm_follow 1, 5 mV): 10 and 16 records per result with
+every case and sign once, in k order, the pins at 1.02 V (step) and down to 1.15 V (ripple), the netlist's
+rail network and Vdrv, every check passing; the CACE path gives the same records; with droop 0/0 the step
+bench's delay and glitch equal the delay bench's delay and vwrong/vdd (within 1 % and 2 %; seen: 0.8016
+against 0.8013 ns, 0.01264 against 0.01269 V) and the pins lose under 10 mV; a transient cut to half its
+stop time writes no data file (result file missing) and says why in the log.
+
+### Not done
+
+- ff −40 °C and the other six datasheet conditions were not run (the CI's three only); the schematic's
+  vlat-alone glitch grows towards ff (0.41 at ff 85 °C) and the peak supply current was greatest at ff −40 °C.
+- Other rsup / cdec than 20 Ω / 1 pF in the benches (only the network-loss probe above).
+- The step's time origin is the clk buffer's input plus 180 ps, not the measured clk pin crossing (the
+  offset bench `tb_droop_offset.sch` measures it per sample): the step lands within −5..+4 ps of t_s.
+
+## Droop offset shift: `comparator/xschem/tb_droop_offset.sch` (datasheet parameter `droop_offset`)
+
+How far each Monte Carlo sample's trip point moves when vdd and vlat step down together during its
+decision. Figures below: runs of 2026-12-17 on this machine (8 shared cores, one ngspice thread per
+process), tree = commit 59f7e7e plus the issue-9 working changes, schematic netlist, combined library.
+
+### What the bench drives
+
+- The offset bench's drive (`tb_offset.sch`): `Vclk` / `Vrst` ideal pulses at the inputs of the two
+  `clkbuf` instances, 50 ps edges, first rising edge at td0 = 1 ns, t_dR 100 ps, period 1/fclk; `cload`
+  on each output; inputs DC at vcm ± vid/2 set by `alter`; `.lib ... combined/sky130.lib.spice
+  CACE{corner}_mm`; `tran 50p` with `.option reltol=1e-5`.
+- Supply network of the droop benches (default conditions `rsup`, `cdec`): `Vdd` and `Vlat` are ideal
+  sources on nodes `vdd_s` / `vlat_s`, each feeding its pin through `rsup` (20 Ω) with `cdec` (1 pF)
+  from the pin to ground. `Vdrv` (the buffers' supply, the user's clock domain) is an ideal source at
+  vlat that is never drooped.
+- The step: `Vdd` and `Vlat` are `pulse` sources that the control loop sets with `alter @vdd[pulse] =
+  [ ... ]`. Without droop both levels are the nominal value. With droop they go to (1 − droop_vdd/100)
+  vdd and (1 − droop_vlat/100) vlat (15 % and 15 %: both rails together), with a 100 ps edge that
+  starts at t_clk + droop_ts, and stay there until the read-out (one decision per transient, so there is
+  no recovery to simulate).
+- t_clk is the clk **pin's** rising vlat/2 crossing, measured (`meas`) per sample in one short
+  undrooped transient (vid = 0, to 2 ns) before its bisections: 1.206 ns at tt 27 °C, 1.211 ns at ss −40 °C and 1.201 ns at ff 85 °C (the buffer input's
+  50 % time, 1.025 ns, plus the buffer's delay). `droop_step` (tb_droop.sch) uses the buffer input's
+  50 % time plus a fixed 180 ps, so the same t_s in the two benches is within 10 ps.
+
+### What it measures (inside `.control`)
+
+Per sample i: `setseed seed+i` and `mc_source`, as the offset bench does (no `.option seed`; the
+instances x1, xclk, xrst come first in the same order, and the bench's R, C and sources draw
+nothing), so sample i has the offset bench's mismatch. Then two bisections with the offset bench's
+step text (both with the same pulse times, so the pass without droop differs from the other only in
+the step's level): 13 steps over ±409.6 mV down to a 0.1 mV bracket, each step one transient from the reset
+state to the end of the first evaluation half-period, trip point = midpoint of the last bracket.
+First without the step (trip_nodroop), then with it (trip_droop). droop_shift = trip_droop −
+trip_nodroop.
+
+- `droop_inrange` = 1 when both bisections flipped inside the range, else 0.
+- `droop_undecided` = the decisions of both bisections with |v(outp) − v(outn)| < vdd/2 at the
+  read-out (the sign is still used). The stdout line per sample gives how many of them came without the
+  droop.
+- A transient that stops more than 1 ps short, or a clk pin that never crosses vlat/2 (no time reference
+  for the step), gives the sample no data line; the script then refuses the file (a missing sample).
+
+Data file `tb_droop_offset_N.data`: one line per sample, `seed trip_nodroop trip_droop droop_shift
+droop_inrange droop_undecided droop_tclk` (SI).
+
+Script `comparator/cace/scripts/droop_offset.py`: shifts = trip_droop − trip_nodroop (taken from the
+two trip columns; a droop_shift column more than 1 nV off them is refused), `droop_offset` = |mean| +
+3·std (ddof = 1), `droop_offset_mean` (signed), `droop_offset_sigma`. The sample check (seeds seed ..
+seed+samples−1 in order) and the statistic are offset.py's own functions `check_samples` and
+`offset_stats`, loaded from beside the script: `check_samples` was factored out of offset.py's
+`postprocess` for this, with the same messages and behaviour.
+
+Datasheet: conditions samples [40], seed [1] (seeds 1–40), droop_vdd [15], droop_vlat [15], droop_ts
+[100 ps], corner [tt, ss, ff] × temperature [−40, 27, 85], vcm [0.70, 1.00]; rsup and cdec from the
+default conditions. No limit on the figure (no claim yet); checks `droop_inrange` ≥ 1 and
+`droop_undecided` ≤ 0, as the offset bench has.
+
+### Results (runner path, 40 samples, seeds 1–40, rsup 20 Ω, cdec 1 pF, 15 % on vdd and vlat together)
+
+Command: `python3 -m ufcimlatch.bench runner -p droop_offset --cond droop_ts=-500,0,100,300[,1000]
+--cond vcm=0.70,1.00 --corner C --temperature T --workdir <scratch folder> -j 1` (23:07–23:22 UTC). Shift figure = |mean| + 3σ of
+the shifts / the largest |shift| of the 40 samples, in mV; "offset" = |mean| + 3σ of the trip points
+without → with the step (the offset row's statistic).
+
+| condition | vcm | t_s −0.5 ns | t_s 0 | t_s 100 ps | t_s 300 ps | t_s 1 ns |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt 27 °C | 0.70 V | 2.84 / 2.6 | 1.29 / 1.2 | 0.97 / 0.9 | 0.38 / 0.3 | 0.00 / 0.0 |
+| tt 27 °C | 1.00 V | **27.71 / 26.1** | 11.86 / 11.4 | 1.67 / 1.3 | 0.30 / 0.3 | 0.00 / 0.0 |
+| ss −40 °C | 0.70 V | 2.01 / 1.9 | 0.86 / 0.8 | 0.72 / 0.7 | 0.62 / 0.6 | not run |
+| ss −40 °C | 1.00 V | **34.41 / 32.4** | 13.41 / 12.8 | 1.76 / 1.7 | 0.13 / 0.1 | not run |
+| ff 85 °C | 0.70 V | 3.92 / 3.6 | 2.20 / 1.9 | 1.53 / 1.3 | 0.26 / 0.2 | not run |
+| ff 85 °C | 1.00 V | **26.37 / 24.9** | 12.88 / 12.4 | 1.97 / 1.6 | 0.25 / 0.3 | not run |
+
+Mean shift (signed) at t_s −0.5 ns: +0.30, +2.82 (tt), +0.20, +3.49 (ss), +0.34, +2.59 mV (ff) for vcm
+0.70, 1.00 V; at t_s 100 ps +0.07 to +0.18 mV. The offset (|mean| + 3σ of the trip points) without → with
+the step at vcm 1.00 V: tt 27 °C 29.95 → 55.24 (t_s −0.5 ns), 29.94 → 40.39 (0), 29.94 → 30.92 mV (100 ps);
+ss −40 °C 27.69 → 59.37, 27.72 → 39.67, 27.72 → 29.16 mV; ff 85 °C 34.87 → 59.44, 34.93 → 46.59, 34.93 →
+36.03 mV. At vcm 0.70 V: 16.11 → 17.05 (tt), 15.53 → 16.02 (ss), 17.11 → 18.97 mV (ff) at t_s −0.5 ns.
+(The undrooped figure moves by a few hundredths of a mV with t_s: the pulse times, and so the
+transient's time points, depend on t_s, and a sample's trip point can move by one 0.1 mV bracket.) 26 runs, 1040 data lines, no sample without a line.
+
+- The worst t_s for the shift is −0.5 ns (the rails already drooped when clk rises) at all six points,
+  then 0. From 300 ps on the shift is within about two 0.1 mV brackets, and at 1 ns (tt 27 °C) it is zero:
+  the decision is made by then.
+- At vcm 1.00 V the shift follows the sample's own offset: the regression slope of the shift on
+  trip_nodroop is 0.77 (tt 27 °C), 1.02 (ss −40 °C) and 0.67 (ff 85 °C) at t_s −0.5 ns, 0.33 to 0.41 at
+  t_s 0, so the offset under the droop is up to about twice the undrooped one (above). At vcm 0.70 V the
+  slope is below 0.08 everywhere. Likely cause (not measured): with vlat at 1.02 V an input common mode of
+  1.00 V leaves the input pair little headroom, so less input gain builds up before the latch fires
+  and the latch's own mismatch weighs more (the same mechanism the offset bench's text gives for vcm 1.00
+  against 0.70 V).
+- `droop_inrange` was 1 for every sample. `droop_undecided` was 0 at tt 27 °C and ff 85 °C; at ss −40 °C it
+  was 1 in 1 to 10 of the 40 samples in 7 of the 8 runs (none at vcm 0.70 V, t_s 0; 10 at vcm 1.00 V,
+  t_s −0.5 ns; 24 decisions in all), every one in the drooped bisection (the stdout line per sample
+  counts them apart): near the trip point the drooped latch at
+  ss −40 °C resolves slowly. Seed 4, vcm 1.00 V, t_s 300 ps, rails drooped: decision at 6.1, 7.5 and
+  8.8 ns after the clk edge for vid = −7.70, −7.75, −7.725 mV and none within the 9.8 ns evaluation for
+  −7.80 mV (hand deck from the runner's netlist). So the check fails at ss −40 °C; the trip points are
+  still bracketed (the sign at the read-out is used), but it is the datasheet's call whether an
+  undecided decision in the bisection is a failure here (the offset bench had none).
+- Without the step the trip points are the offset bench's own samples in the 20 Ω / 1 pF network:
+  `runner -p offset --cond vcm=0.70,1.00 --corner tt --temperature 27` against the droop bench's
+  trip_nodroop at tt 27 °C (the five t_s runs above): equal for all 40 samples at vcm 0.70 V; at
+  1.00 V one 0.1 mV bracket apart for 4 to 6 of the 40 (the network and the time points; offset 29.93
+  to 29.95 mV here against 29.99 mV there).
+
+### Cost
+
+One ngspice process per condition set: about 6 s to load, then 40 samples × 2 × 13 = 1040 transients.
+Measured (the 26 runs above, one or two of these processes at once while other jobs shared the
+machine): 52 to 108 s per run, mean 69 s (about 1.6 s per sample: 26 transients of 11 ns and one of
+2 ns). Wall clock of the runner calls: tt 27 °C, 10 condition sets, 720 s; ss −40 °C, 8 sets, 553 s;
+ff 85 °C, 4 + 4 sets, 241 and 305 s (two calls side by side). A full row (18 condition sets, one t_s) is
+18 runs, about 18 core-minutes, twice the offset bench's transients.
+
+### Tests (`tests/test_droop_offset.py`)
+
+20 tests, 44 s with 2 ngspice processes at once (measured 23:07 UTC, machine shared).
+
+- Datasheet entry: template, columns, script, conditions (samples 40, seed 1, droop_vdd = droop_vlat =
+  15, corner × temperature, vcm 0.70 and 1.00 V; rsup and cdec from the default conditions), the two
+  checks' limits and no limit on the figures.
+- Bench text: the bisection step's lines equal the offset bench's (25 lines, comments aside), the same
+  range, steps, `tran` step, `reltol`, seed loop and `_mm` section, no `.option seed`, the instances
+  x1, xclk, xrst first in the same order; both rails stepped through `rsup`/`cdec`, `Vdrv` not.
+- Script on tests/cases/droop_offset/*.data (written for these tests; the figure by hand: shifts +1, +2,
+  +3, +6 mV give 9.480741 mV): the swapped trip columns give the opposite mean and the same figure (a
+  shift taken the other way round fails); two spreads in both orders; a garbled value, a missing file, a
+  missing sample (seed 3), other samples/seed than the run's, a droop_shift column that is not
+  trip_droop − trip_nodroop, and one sample alone are refused with their reasons.
+- Records through the one judge: the figure is a record only (no row, no check); a sample with
+  droop_inrange 0 or droop_undecided 1 fails that check, naming its seed, and the other check passes.
+- ngspice, runner path (tt 27 °C, vcm 1.00 V, t_s 0, seeds 1–3, the offset bench beside it, the rails
+  at (0, 0), (0, 15), (15, 0) and (15, 15) %): trip_nodroop within one 0.1 mV bracket of the offset
+  bench's trip for each seed; no step → every shift exactly 0; both rails → each sample shifts by more
+  than 0.3 mV (measured +0.6, +0.9, +1.7 mV); droop_tclk between 1.1 and 1.4 ns; the figure is the
+  statistic of the three shifts. CACE path (one run, both rails): the same 21 records as the runner's.
+  Every DUT and buffer device draws the same delvto at seed 2 in the two benches' decks (`mc_source`,
+  `op`, `print @m...[delvto]`).
+
+### Not done
+
+- The extracted netlist was not run through this bench.
+- droop_ts stays at 100 ps in the datasheet until the step bench's worst t_s is chosen; for the shift,
+  −0.5 ns is the worst of the measured ones.
+- Single rails (vdd alone, vlat alone) were run only in the tests' 3-sample runs (tt 27 °C, vcm 1.00 V,
+  t_s 0): shifts of seeds 1, 2, 3: vdd alone +1.1, +0.1, −0.1 mV; vlat alone −1.3, +0.6, +1.9 mV; both
+  +0.6, +0.9, +1.7 mV (not additive).
+
+## Independent droop check: `comparator/bench/ind_droop.spice` (figure "droop" in `ufcimlatch/independent.py`)
+
+All figures below: runs on 2026-12-17 between 22:15 and 23:20 UTC on this machine, one ngspice thread per
+process, one ngspice process at a time until 23:05 and two after, tree = commit 59f7e7e plus the issue-9
+working changes (the datasheet bench `tb_droop.sch` as saved at 22:21 and its `comparator.yaml` entries: rsup 20 Ω,
+cdec 1 pF, t_s referred to the buffer input's 50 % time + 180 ps), models `libs.tech/combined`, 5 mV and
+1 mV, t_dR 100 ps, 10 fF, 50 MHz, vdd = vlat = 1.2 V.
+
+### Method (another source model, its own drivers, timing and reading)
+
+- The droop by a Norton equivalent of the datasheet's network: each rail's ideal source stays at its nominal
+  value behind the same `rsup`, `cdec` on the pin, and a voltage-controlled current sink from the pin to
+  ground, i = f·V0/rsup·s(t) (f = droop_vdd or droop_vlat / 100), pulls the pin down. A source V0·(1 − f·s)
+  behind rsup and a source V0 behind rsup beside a sink f·V0·s/rsup are the same two-terminal network, so
+  the pin sees the same droop (the comparator's own current through rsup included) from other elements.
+  s(t) is one PWL (0 → 1 with a 100 ps edge, held, 1 → 0 with a 100 ps edge 1 ns after the drivers' input
+  starts to fall, in the reset half), shared by both rails, each sink scaled by its own f.
+- t_s from its own clk pin: each condition first runs a 3 ns transient (decision 1, no droop), measures the
+  clk pin's vlat/2 crossing after the drivers' input edge (tck), sets it (`alterparam tck=...; reset`) and
+  runs the whole transient; decision k's droop starts at t1 + (k−1)·per + tck + t_s. The datasheet bench
+  takes the buffer input's 50 % time + 180 ps instead. Python reads the applied t_s back from the waveforms
+  (s(t)'s 50 % crossing less half its edge, minus the clk pin's crossing) and refuses a decision whose
+  applied t_s is more than 2 ps off.
+- Drivers: not clkbuf; the two-inverter drivers of `ind_delay.spice` (W 1.5/4 then 4/12 µm, L 0.35 µm) on
+  their own undrooped source vdrv = vlat. Decisions: k = 1 settles, k = 2j (vid −) and 2j + 1 (vid +) at the
+  j-th t_s of (−0.5 ns, 0, 100 ps, 300 ps, 1 ns), the inputs switched mid-reset; with vcm_follow = 1 the
+  inputs are (vcm ± vid/2)·(1 − f_vdd·s(t)) (behavioural sources), the datasheet's v(vdd source)/vdd.
+- Reading: the deck only writes waveforms (`wrdata`: the probes of the conditions applied, s(t), the pins,
+  clk, inputs and outputs); `measure_droop` computes per decision: dd = the expected output's first rising
+  vdd/2 (nominal) crossing after the clk pin's crossing, before the drivers' input falls, minus the clk
+  pin's crossing ("no decision" when none); wrong = 0 when at that end the expected output is above vdd/2
+  and the other below, else 1 (the bench: above 0.9 and below 0.1 of the vdd pin, 0.1 ns before the clk pin
+  falls); glitch = the other output's peak over the same window / nominal vdd; pin_vdd, pin_vlat = the
+  lowest pin voltages over the window. A missing, empty, garbled or truncated file, a condition the
+  simulator did not apply (probes: temperature, vcm, vid, t_dR, both droop fractions, vcm_follow), a clk pin
+  delay not measured, or a t_s not applied gives an error for the decision, never a figure.
+- One ngspice process per (corner, temperature, vcm) runs every case (vcm_follow × droop_vdd × droop_vlat ×
+  vid: 16 transients of 11 decisions).
+
+API: `independent.run("droop", view, dut, kit, points, cond, workdir, jobs)` (cond: vdd, vlat, t_dR, cload,
+fclk, rsup, cdec in SI, and vcm_follow, droop_vdd, droop_vlat (percent), vid, each a value or a list;
+optional t_s), `compare("droop", records, independent)` (the bench's `dd_step`, `wrong_step`,
+`glitch_step`, `pin_vdd_step`, `pin_vlat_step` records, one pair per decision and quantity, keyed by
+corner, temperature, vcm, vcm_follow, droop_vdd, droop_vlat, |vid|, sign, t_s) and
+`agreement_check("droop", view, kit, pairs)` (check "droop independent <view>"). "droop" is not in
+`FIGURES` or `MC_FIGURES`: the sign-off does not run it yet.
+
+### Agreement with the datasheet bench (measured)
+
+Bench: `python -m ufcimlatch.bench runner`-equivalent calls (`run_runner(..., params=["droop_step"],
+conditions={"vcm": [V], "vcm_follow": [0, 1], "vid": [1, 5], "droop_vdd": [0, 15], "droop_vlat": [0, 15]},
+corner=C, temperature=T, jobs=1)`, 16 runs per point); deck: `independent.run("droop", ...)` with the same
+conditions (rsup 20 Ω, cdec 1 pF), one process per point; `compare` + `agreement_check`. Each point: 16
+cases × 10 decisions × 5 quantities = 800 pairs.
+
+| view | point | pairs failing | largest delay difference (case: follow, vdd %, vlat %, vid, t_s) | largest glitch difference | largest pin difference | longest delay |
+| :-- | :-- | --: | --: | --: | --: | --: |
+| schematic | tt 27 °C 0.70 V | 0 | −0.13 % (0, 15, 15, 1 mV, 100 ps) | +0.0005 | 0.010 mV | 1.914 ns |
+| schematic | tt 27 °C 1.00 V | 0 | −0.34 % (1, 15, 15, 5 mV, 300 ps) | −0.0023 (of 0.186) | 0.009 mV | 1.353 ns |
+| schematic | ss −40 °C 0.70 V | 0 | −0.86 % (1, 15, 15, 5 mV, 300 ps) | +0.0003 | 0.024 mV | 4.897 ns |
+| schematic | ss −40 °C 1.00 V | 0 | −1.78 % (1, 15, 15, 5 mV, 300 ps) | −0.0036 (of 0.136) | 0.030 mV | 3.204 ns |
+| schematic | ff 85 °C 0.70 V | 0 | +0.47 % (1, 15, 0, 5 mV, 100 ps) | +0.0012 (of 0.216) | 0.009 mV | 1.413 ns |
+| schematic | ff 85 °C 1.00 V | 0 | −0.35 % (0, 15, 0, 1 mV, 0) | +0.0030 (of 0.345) | 0.006 mV | 1.075 ns |
+| extracted | tt 27 °C 0.70 V | 0 | −0.22 % (1, 15, 15, 5 mV, 300 ps) | +0.0018 (of 0.172) | 0.010 mV | 2.605 ns |
+| extracted | ss −40 °C 0.70 V | 0 | −0.98 % (1, 15, 0, 5 mV, 1 ns) | +0.0002 | 0.021 mV | 7.247 ns |
+
+(extracted = a copy of `build/signoff/sky130A/layout/comparator.pex.spice` as it stood at 22:36.) Every one of
+the 1280 decisions was right in both (wrong 0 on both sides: the exact comparison of the decision has not
+yet met a wrong one) and every expected output crossed within the evaluation half (no "no decision"). Wall
+clock per point: bench 132–276 s for its 16 runs one at a time (8.2–17 s per run), deck 77–136 s for the
+16 cases in one process (about 6 s of it loading the library), both views.
+
+The largest delay differences sit where the step lands while an output is rising (vcm_follow 1, t_s 100 to
+300 ps): there the delay moves by 2 to 2.5 ps per ps of t_s, and the two benches place the step from
+different references (this deck: its own clk pin's measured crossing; the bench: the buffer input + 180 ps,
+while clkbuf's delay is 176–185 ps) behind different drivers (clk edge). Moving this deck's t_s by −5 ps at
+ss −40 °C 1.00 V (follow 1, both rails, 5 mV) moved that decision from 1.1771 to 1.1865 ns (bench 1.1985)
+and the 100 ps one from 1.1699 to 1.1575 ns (bench 1.1641): no single shift explains both, so part of the
+difference is the drivers' edge.
+
+### Tolerance (derived) and what it catches
+
+Per decision: delay within ±5 % of the bench's (2.8 times the largest difference measured, 1.78 %); glitch
+within ±10 % or ±0.01 of vdd, whichever is larger (2.8 times the largest absolute difference, 0.0036 at a
+glitch of 0.136); lowest vdd and vlat pin voltages within ±1 mV (33 times 0.030 mV); the decision (wrong)
+exactly; "no decision" on both sides agrees, on one side fails (`DROOP_TOL_DD`, `DROOP_TOL_GLITCH`,
+`DROOP_FLOOR_GLITCH`, `DROOP_TOL_PIN`).
+
+- A factor of 2 on the delay (either way) is 20 tolerances: with the bench's records ×2 or ×0.5, every
+  delay pair fails (160 of 160 at each of the 8 points above).
+- A factor of 2 on the glitch fails where the glitch is above 0.01 of vdd (doubled) or 0.02 (halved):
+  the vlat-droop cases before the late step at tt and ff (0.021 to 0.41) and most at ss −40 °C 1.00 V (up
+  to 0.133); the smallest glitches (0.002 to 0.007: ss −40 °C 0.70 V, and vdd droop at tt 27 °C 0.70 V)
+  stay under the floor.
+- A swapped rail: the bench's vdd-only records put where the deck drooped vlat alone and the other way
+  round. Each swapped decision fails in both pin voltages (180 mV apart); before the late step the delay or
+  the glitch fails too in 64 of 64 decisions at tt 27 °C (both vcm; 0.70 V extracted too), ff 85 °C (both vcm), 58 of 64
+  at ss −40 °C 0.70 V extracted, 52 at ss −40 °C 0.70 V and 50 at ss −40 °C 1.00 V (schematic). vdd alone
+  against vlat alone, deck, vid +5 mV, delay (ns) / glitch (fraction of vdd) at t_s −0.5 ns, 0, 100 ps,
+  300 ps, 1 ns:
+
+| point | no droop | vdd alone −15 % | vlat alone −15 % |
+| :-- | :-- | :-- | :-- |
+| tt 27 °C 0.70 V, follow 0 | 0.802/0.011 | 0.895/0.005 0.894/0.005 0.894/0.005 0.896/0.005 0.802/0.011 | 0.834/0.037 0.823/0.025 0.824/0.021 0.825/0.023 0.802/0.011 |
+| tt 27 °C 0.70 V, follow 1 | 0.802/0.011 | 1.710/0.004 1.682/0.004 1.540/0.004 1.170/0.004 0.802/0.011 | as follow 0 |
+| ss −40 °C 0.70 V, follow 0 | 1.037/0.004 | 1.198/0.004 1.194/0.004 1.192/0.004 1.191/0.004 1.039/0.004 | 1.092/0.003 1.058/0.002 1.060/0.003 1.058/0.003 1.037/0.004 |
+| ss −40 °C 0.70 V, follow 1 | 1.037/0.004 | 4.408/0.003 4.312/0.002 3.974/0.003 3.093/0.003 1.038/0.004 | as follow 0 |
+| ss −40 °C 1.00 V, follow 0 | 0.772/0.006 | 0.898/0.006 0.922/0.006 0.916/0.006 0.918/0.006 0.772/0.006 | 1.414/0.014 1.039/0.005 0.917/0.004 0.940/0.005 0.772/0.006 |
+| ff 85 °C 1.00 V, follow 0 | 0.659/0.068 | 0.737/0.020 0.741/0.020 0.741/0.021 0.746/0.037 0.660/0.068 | 0.692/0.226 0.671/0.175 0.650/0.146 0.635/0.120 0.660/0.068 |
+
+  A vdd droop slows the output inverters (delay up, glitch down); a vlat droop lowers the latch nodes'
+  precharge, which opens the output pull-ups (glitch up to 0.41 of vdd at ff 85 °C 1.00 V, 1 mV) and, at
+  vcm 1.00 V, leaves the input pair close to the drooped rail (ss −40 °C: 1.414 ns at t_s −0.5 ns). Where
+  the two rails give nearly the same delay and glitch (ss −40 °C 1.00 V, t_s 100 ps: 0.916 against 0.917 ns)
+  only the pins tell them apart. The late step (1 ns) leaves the delay within 0.02 % of the undrooped one
+  wherever the undrooped decision takes under 0.9 ns; at ss −40 °C (1.04 to 1.35 ns) it lands before the
+  decision and slows it.
+
+### The offset shift against the static offset at the drooped supply (`run_droop_static`, `compare_droop_static`)
+
+`comparator/bench/ind_droop_static.spice`: per Monte Carlo sample, the trip point by bisection with vdd
+and vlat at their nominal value and at 85 % (ideal sources on the pins, static; the clock drivers on their
+own nominal supply), shift = drooped − nominal. Written anew after `tb_offset.sch`'s method (±409.6 mV, 13
+steps, 0.1 mV bracket, one `tran 50p` per step from the reset state, reltol 1e-5) with the same samples
+(`setseed <seed>; mc_source`, the DUT then clkbuf's devices written by hand in `tb_offset.sch`'s order, as
+`ind_offset.spice`): its nominal trip points equal the offset bench's (seeds 1, 2 at tt 27 °C 0.70 V: 5.55,
+−3.35 mV; D2's trip_nodroop within 0.1 mV on all 40). ±51.2 mV was tried first and dropped: at vcm 1.00 V
+one sample of 40 (seed 25) lay past it at the drooped supply.
+
+Against `tb_droop_offset.sch` (droop_offset; runner, samples 40, seed 1, both rails −15 %), tt 27 °C, mV:
+
+| vcm | static: mean / σ / \|mean\| + 3σ | step at t_s −0.5 ns: mean / σ / figure | per-sample \|difference\| | t_s 1 ns | t_s 100 ps |
+| :-- | :-- | :-- | :-- | :-- | :-- |
+| 0.70 V | +0.298 / 0.858 / 2.871 | +0.295 / 0.847 / 2.836 | ≤ 0.10 | 0 / 0 / 0 (every sample 0) | +0.098 / 0.290 / 0.966 |
+| 1.00 V | +2.865 / 8.408 / 28.09 | +2.820 / 8.296 / 27.71 | ≤ 0.30 | 0 / 0 / 0 (every sample 0) | not run |
+
+So a step that lasts through the evaluation shifts each sample by its static shift (within the two
+bisections' brackets and 0.3 mV), and a step after the decision by nothing. At vcm 1.00 V the drooped
+supply (1.02 V) leaves the inputs 20 mV under it: single samples move by −12.9 to +17.8 mV.
+`compare_droop_static(records, static)` holds the two per sample within ±0.5 mV (`DROOP_STATIC_TOL`: two
+brackets, 0.2 mV, + 0.3 mV measured) and the population within `offset_bounds`; it refuses a record whose
+step does not start before the clk edge (t_s ≥ 0) or whose rails are not the static run's. Wall clock: the
+static deck 40 samples × 26 transients in 66 s (1.00 V) and 104 s (0.70 V, beside another process), one
+process each; the bench 54–57 s per run of 40 samples.
+
+### Tests (`tests/test_independent_droop.py`, 89 tests, 87–132 s wall, at most 2 ngspice processes)
+
+Without ngspice: the shape and its refusal of a t_s that does not fit; decisions from waveforms written in
+the test (known delays, glitch, wrong ending, no decision); a droop 3 ps off its t_s refused; a missing,
+empty, garbled (header, value, short row) or cut waveform and a waveform of another condition (each probe)
+refused for every decision; runs with ngspice replaced (one process per point, a missing file fails its
+case only, a failed ngspice every decision, bad arguments); `compare` on records written in the test:
+each tolerance just past / just within on each side, ×2 and ×0.5 on the delay, the other rail's records,
+a decision that differs either way, no decision on both / one side, a missing, doubled, garbled or
+mismatched record or independent result, the summary's largest difference in both orders; the same for
+`compare_droop_static`. With ngspice (tt 27 °C, 0.70 V, 5 mV, inputs fixed, the four rail cases): the deck
+alone (every decision right, t_s applied within 2 ps, pins at 1.02 V less under 10 mV, the late step
+within 0.5 % of the undrooped delay, vdd alone against vlat alone past the tolerances), the deck against
+`tb_droop.sch` (200 pairs agree), the bench's records ×2 / ×0.5 (every delay pair fails, nothing else) and
+with the rails swapped (exactly the swapped cases' pins, and their delay and glitch before the late step,
+fail), the static deck's samples and files, and the static shift against `tb_droop_offset.sch` at t_s
+−0.5 ns (seeds 1, 2).
+
+### Not done
+
+- The sign-off does not run the check: "droop" is not in `FIGURES`/`MC_FIGURES` (the lead's
+  `signoff.py` / `independent_conditions` would need the droop conditions and points).
+- The ripple bench (`tb_droop_ripple.sch`, droop_ripple) has no independent check here.
+- No wrong decision occurred in any case run, so the exact comparison of `wrong` is shown on written
+  records only.
+- Points run: the six schematic points above and two extracted ones; not ss/ff at the other temperatures.

@@ -526,13 +526,14 @@ def meta_rows(R: dict) -> list[list[str]]:
     return out
 
 
-def mc_rows(R: dict) -> list[list[str]]:
-    """The offset bench's population per view and condition (its script's figures)."""
+def population_rows(R: dict, names: tuple[str, str, str] = ("offset", "offset_mean", "offset_sigma")) -> list[list[str]]:
+    """A Monte Carlo bench's population per view and condition (its script's three figures `names`:
+    |mean| + 3 sigma, the mean and sigma, in mV), with the sample count and the seeds."""
     out = []
     for view, vals in (R.get("values") or {}).items():
         by: dict[tuple, dict] = {}
         for v in vals:
-            if v.get("param") in ("offset", "offset_mean", "offset_sigma"):
+            if v.get("param") in names:
                 c = v["conditions"]
                 k = (str(c["corner"]), float(c["temperature"]), float(c["vcm"]))
                 by.setdefault(k, {"samples": c.get("samples"), "seed": c.get("seed")})[v["param"]] = \
@@ -540,9 +541,13 @@ def mc_rows(R: dict) -> list[list[str]]:
         for (corner, t, vcm), d in sorted(by.items()):
             n, s0 = d.get("samples"), d.get("seed")
             seeds = f"{int(s0)} to {int(s0) + int(n) - 1}" if n and s0 is not None else "-"
-            out.append([view, corner, _g(t), _g(vcm), _f(d.get("offset"), 1e3), _f(d.get("offset_mean"), 1e3),
-                        _f(d.get("offset_sigma"), 1e3), _f(n, 1, 3), seeds])
+            out.append([view, corner, _g(t), _g(vcm)] + [_f(d.get(x), 1e3) for x in names] + [_f(n, 1, 3), seeds])
     return out
+
+
+def mc_rows(R: dict) -> list[list[str]]:
+    """The offset bench's population per view and condition (its script's figures)."""
+    return population_rows(R)
 
 
 # The droop benches (issue 9): a family's results are dd_<family>, wrong_<family>, glitch_<family>
@@ -607,22 +612,7 @@ def droop_rows(R: dict) -> list[list[str]]:
 
 def droop_offset_rows(R: dict) -> list[list[str]]:
     """The offset shift under droop per view and condition (the droop_offset bench's script figures)."""
-    out = []
-    names = ("droop_offset", "droop_offset_mean", "droop_offset_sigma")
-    for view, vals in (R.get("values") or {}).items():
-        by: dict[tuple, dict] = {}
-        for v in vals:
-            if v.get("param") in names:
-                c = v["conditions"]
-                k = (str(c["corner"]), float(c["temperature"]), float(c["vcm"]))
-                by.setdefault(k, {"samples": c.get("samples"), "seed": c.get("seed")})[v["param"]] = \
-                    v["value"] * SCALE[v["unit"]]
-        for (corner, t, vcm), d in sorted(by.items()):
-            n, s0 = d.get("samples"), d.get("seed")
-            seeds = f"{int(s0)} to {int(s0) + int(n) - 1}" if n and s0 is not None else "-"
-            out.append([view, corner, _g(t), _g(vcm), _f(d.get(names[0]), 1e3), _f(d.get(names[1]), 1e3),
-                        _f(d.get(names[2]), 1e3), _f(n, 1, 3), seeds])
-    return out
+    return population_rows(R, ("droop_offset", "droop_offset_mean", "droop_offset_sigma"))
 
 
 def sections(R: dict) -> list[tuple[str, str, list[str], list[list[str]]]]:

@@ -334,6 +334,24 @@ TIMES: list[dict] = []  # every ngspice process run here: figure, view, corner, 
 _TIMES_LOCK = threading.Lock()
 
 
+def run_deck(figure: str, view: str, kit: str, corner: str, model: str, dut_netlist: Path, runs: list[dict],
+             wd: Path, drop: tuple = ()) -> tuple[str | None, float]:
+    """Write the figure's deck for `runs` (their keys but `drop`; models section `model`) in wd,
+    remove the waveform files an earlier run left, run ngspice once and record its time in TIMES.
+    Returns (error or None, seconds); a deck that cannot be written is an error, not a raise."""
+    try:
+        write_deck(figure, kit, model, dut_netlist, [{k: v for k, v in r.items() if k not in drop} for r in runs], wd)
+        for r in runs:
+            (wd / r["wave"]).unlink(missing_ok=True)
+        err, secs = _ngspice(wd)
+    except CheckError as e:
+        err, secs = str(e), 0.0
+    with _TIMES_LOCK:
+        TIMES.append({"figure": figure, "view": view, "corner": corner, "runs": len(runs),
+                      "seconds": round(secs, 1), "workdir": str(wd)})
+    return err, secs
+
+
 def run(figure: str, view: str, dut_netlist: Path, kit: str, points: list[tuple], cond: dict,
         workdir: Path, jobs: int | None = None) -> dict[tuple, dict]:
     """The independent figure at each point (corner, temp, vcm) and each sign of vid.
@@ -390,16 +408,7 @@ def run(figure: str, view: str, dut_netlist: Path, kit: str, points: list[tuple]
                              "wave": name, "tstop": tstop(figure, fclk)})
                 keys.append((corner, temp, vcm, val, c))
         res = {}
-        try:
-            write_deck(figure, kit, corner, dut_netlist, runs, wd)
-            for r in runs:
-                (wd / r["wave"]).unlink(missing_ok=True)
-            err, secs = _ngspice(wd)
-        except CheckError as e:
-            err, secs = str(e), 0.0
-        with _TIMES_LOCK:
-            TIMES.append({"figure": figure, "view": view, "corner": corner, "runs": len(runs),
-                          "seconds": round(secs, 1), "workdir": str(wd)})
+        err, secs = run_deck(figure, view, kit, corner, corner, dut_netlist, runs, wd)
         for r, (corner_, temp, vcm, val, c) in zip(runs, keys):
             try:
                 if err:
@@ -878,17 +887,8 @@ def run_offset(view: str, dut_netlist: Path, kit: str, points: list[tuple], cond
                          "tstep": tstep, "tstop": tstop, "wave": f"s_{n}.txt",
                          "vdd": base["vdd"], "vlat": base["vlat"], "tdr": base["t_dR"], "cload": base["cload"],
                          "per": per, "step": step, "settle": OFFSET_SETTLE})
-        try:
-            write_deck("offset", kit, f"{corner}_mm", dut_netlist,
-                       [{k: v for k, v in r.items() if k not in ("levels", "centre", "step", "settle")} for r in runs], wd)
-            for r in runs:
-                (wd / r["wave"]).unlink(missing_ok=True)
-            err, secs = _ngspice(wd)
-        except CheckError as e:
-            err, secs = str(e), 0.0
-        with _TIMES_LOCK:
-            TIMES.append({"figure": "offset", "view": view, "corner": corner, "runs": len(runs),
-                          "seconds": round(secs, 1), "workdir": str(wd)})
+        err, secs = run_deck("offset", view, kit, corner, f"{corner}_mm", dut_netlist, runs, wd,
+                             drop=("levels", "centre", "step", "settle"))
         res = {}
         for r in runs:
             try:
@@ -1332,17 +1332,7 @@ def run_droop(view: str, dut_netlist: Path, kit: str, points: list[tuple], cond:
                          "cdec": base["cdec"], "fdd": dd / 100, "fdl": dl / 100, "follow": fw,
                          "vhc": base["vlat"] / 2, "shape": shape, "tstop": stop, "wave": f"w_{n}.txt",
                          "fclk": fclk, "case": (fw, dd, dl, vid)})
-        try:
-            write_deck("droop", kit, corner, dut_netlist,
-                       [{k: v for k, v in r.items() if k not in ("case", "fclk")} for r in runs], wd)
-            for r in runs:
-                (wd / r["wave"]).unlink(missing_ok=True)
-            err, secs = _ngspice(wd)
-        except CheckError as e:
-            err, secs = str(e), 0.0
-        with _TIMES_LOCK:
-            TIMES.append({"figure": "droop", "view": view, "corner": corner, "runs": len(runs),
-                          "seconds": round(secs, 1), "workdir": str(wd)})
+        err, secs = run_deck("droop", view, kit, corner, corner, dut_netlist, runs, wd, drop=("case", "fclk"))
         res = {}
         for r in runs:
             fw, dd, dl, vid = r["case"]
@@ -1643,16 +1633,7 @@ def run_droop_static(view: str, dut_netlist: Path, kit: str, points: list[tuple]
         runs = [{"seed": s, "temp": temp, "wave": f"s_{n}.txt", "vcm": vcm, "vdd": float(cond["vdd"]),
                  "vlat": float(cond["vlat"]), "tdr": float(cond["t_dR"]), "cload": float(cond["cload"]), "per": per,
                  "fdroop": f, "vrange": DROOP_STATIC_RANGE, "nsteps": DROOP_STATIC_STEPS} for n, s in enumerate(seeds)]
-        try:
-            write_deck("droop_static", kit, f"{corner}_mm", dut_netlist, runs, wd)
-            for r in runs:
-                (wd / r["wave"]).unlink(missing_ok=True)
-            err, secs = _ngspice(wd)
-        except CheckError as e:
-            err, secs = str(e), 0.0
-        with _TIMES_LOCK:
-            TIMES.append({"figure": "droop_static", "view": view, "corner": corner, "runs": len(runs),
-                          "seconds": round(secs, 1), "workdir": str(wd)})
+        err, secs = run_deck("droop_static", view, kit, corner, f"{corner}_mm", dut_netlist, runs, wd)
         res, shifts = {}, []
         for r in runs:
             cc = {"corner": corner, "temperature": temp, "vcm": vcm, "seed": r["seed"], "droop": f * 100,

@@ -122,8 +122,11 @@ is planted but not caught (the ss delay rises to 1.65 ns, inside 3 ns): a listed
 Supply droop (issue 9; the CI-form sign-off, `python -m ufcimlatch signoff --kit sky130A --form ci`,
 8 cores, at the working tree that became the issue's commit: tt 27 °C, ss −40 °C and ff 85 °C, vdd and
 vlat stepping down 15 % together through 20 Ω with 1 pF on each pin, both ends of the input range,
-inputs fixed and following vdd; make characterise has not been run with the droop benches yet, so each
-rail alone and the other six conditions are not measured). Schematic: no wrong decision in 240 step and
+inputs fixed and following vdd). make characterise with the droop benches was started at ac8741f and
+had not finished when this was written (its CACE run of the whole datasheet passed the 1200 s guard of
+`ufcimlatch.bench.tools.CACE_TIMEOUT_S` and the schematic's benches fell back to the runner), so each
+rail alone, the undrooped reference and the other six conditions are not yet measured and the written
+datasheet (comparator/doc) has no droop section yet. Schematic: no wrong decision in 240 step and
 384 ripple decisions; the 5 mV delay under the step reaches 4.02 ns at ss −40 °C, 0.70 V with the inputs
 following vdd (past the specification's 3 ns; 1 mV: 4.90 ns), under the ripple at most 1.33 ns; the
 losing output's peak at most 0.11 of vdd. Extracted netlist: 32 of 240 step and 48 of 384 ripple decisions
@@ -135,8 +138,11 @@ when both rails step down before the clock edge (|mean| + 3σ of the shift) is 1
 input range a droop about doubles the offset. These checks stand on the unmet list as failing (a droop
 figure gates nothing until it is met; the ones met in CI are in the ledger and gate from now on). The
 independent droop deck (the same pin droop from a current sink on the pin) agrees on every decision in
-both views; the static offset at the drooped supply agrees with the shift at tt 27 °C and ff 85 °C and
-leaves samples undecided at ss −40 °C, as the bench's own undecided check does.
+both views; the static offset at the drooped supply agrees with the shift on the schematic at tt 27 °C
+and ff 85 °C; at ss −40 °C it leaves samples undecided (as the bench's own undecided check does) and
+differs by up to 1.2 mV on others, and on the extracted view it also differs at tt 27 °C, 1.00 V (3
+samples, up to 0.6 mV; CI-form sign-off at ac8741f): that check fails and is listed; its cause is not
+investigated.
 
 What that run cost: 2642 s for the sign-off (44 min in all) on 8 cores: the schematic's benches 757 s
 (CACE, and the noise bench on the runner at nine conditions), the extracted benches 1138 s, the
